@@ -1,0 +1,2 @@
+.subckt pclk_load pc a ab b bb y yb vss
+.ends
