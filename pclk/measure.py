@@ -1,0 +1,308 @@
+"""Figures of the whole-macro benches, computed from the vectors that a deck writes."""
+
+import os
+import sys
+
+import numpy as np
+
+PATTERN_FIRST = 13          # first period of the PFAL pattern
+PATTERN_LENGTH = 16
+STEADY_PERIOD = 30          # last period before the power-down
+STARTUP_PERIOD = 5
+REMAINING_LIMIT_PCT = 0.05  # the bench fails above this estimated remaining error
+CONVERGED_RATIO = 0.95
+
+SIGNALS = ["time", "vdd", "ivdd", "pc", "t1", "t2", "t3", "en1", "en2", "en3", "en4", "en5",
+           "pre", "wake", "a", "ab", "b", "bb", "y", "yb", "ncl", "icl"]
+
+
+class MeasureError(Exception):
+    pass
+
+
+# RAW FILE
+
+def read_raw(path):
+    """Read an ngspice raw file, binary or ASCII, of one real transient plot."""
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+
+    header = {}
+    names = []
+    position = 0
+    while True:
+        end = data.find(b"\n", position)
+        if end < 0:
+            raise MeasureError(f"{path}: header ends before the data")
+        line = data[position:end].decode("ascii", "replace").rstrip("\r")
+        position = end + 1
+        if line.startswith("Variables:"):
+            count = int(header.get("no. variables", "0"))
+            for _ in range(count):
+                end = data.find(b"\n", position)
+                fields = data[position:end].decode("ascii", "replace").split()
+                position = end + 1
+                if len(fields) < 3:
+                    raise MeasureError(f"{path}: garbled variable line {fields}")
+                names.append(fields[1].lower())
+            continue
+        if line.startswith("Binary:") or line.startswith("Values:"):
+            kind = line[:-1]
+            break
+        if ":" in line:
+            key, value = line.split(":", 1)
+            header[key.strip().lower()] = value.strip()
+        elif line.strip():
+            raise MeasureError(f"{path}: garbled header line {line!r}")
+
+    if "complex" in header.get("flags", "").lower():
+        raise MeasureError(f"{path}: complex data is not a transient record")
+    try:
+        count = int(header["no. variables"])
+        points = int(header["no. points"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"{path}: header lacks the variable or point count") from error
+    if count != len(names) or count == 0 or points < 2:
+        raise MeasureError(f"{path}: {len(names)} names for {count} variables, {points} points")
+
+    if kind == "Binary":
+        need = count * points * 8
+        if len(data) - position < need:
+            raise MeasureError(f"{path}: {len(data) - position} bytes of data, {need} needed")
+        table = np.frombuffer(data, dtype="<f8", count=count * points, offset=position)
+        table = table.reshape(points, count)
+    else:
+        words = data[position:].decode("ascii", "replace").split()
+        table = np.empty((points, count))
+        index = 0
+        try:
+            for point in range(points):
+                if int(words[index]) != point:
+                    raise MeasureError(f"{path}: point {point} is numbered {words[index]}")
+                index += 1
+                for column in range(count):
+                    table[point, column] = float(words[index])
+                    index += 1
+        except (IndexError, ValueError) as error:
+            raise MeasureError(f"{path}: garbled or short value table at point {point}") from error
+
+    vectors = {name: table[:, column].copy() for column, name in enumerate(names)}
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: data holds a value that is not finite")
+    if np.any(np.diff(vectors[names[0]]) < 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return vectors
+
+
+# WAVEFORM HELPERS
+
+def crossings(time, value, level, rising):
+    """Times where value crosses level in one direction, by linear interpolation."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def value_at(time, value, instant):
+    if instant < time[0] or instant > time[-1]:
+        raise MeasureError(f"no data at {instant * 1e9:.2f} ns")
+    return float(np.interp(instant, time, value))
+
+
+def integral(time, value, start, stop):
+    """Trapezoidal integral of value from start to stop."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"cannot integrate from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([value_at(time, value, start)], value[inside],
+                        [value_at(time, value, stop)]))
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)))
+
+
+def remaining_error(energies):
+    """Geometric estimate of how far the last value is from the sequence's limit."""
+    if len(energies) < 3:
+        raise MeasureError("three periods are needed to estimate the remaining error")
+    first, second, third = energies[-3:]
+    previous, last = second - first, third - second
+    if previous == 0.0:
+        return abs(last)
+    ratio = last / previous
+    if ratio >= CONVERGED_RATIO:
+        raise MeasureError(f"energy has not converged (ratio {ratio:.3f} a period)")
+    if ratio <= 0.0:
+        return max(abs(previous), abs(last))
+    return abs(last) * ratio / (1.0 - ratio)
+
+
+# PERIODS
+
+def periods(vectors, vdd):
+    """Start times and length of the power-clock periods, from the falling edges of en1."""
+    time = vectors["time"]
+    falls = crossings(time, vectors["en1"], 0.5 * vdd, rising=False)
+    if len(falls) < STEADY_PERIOD + 1:
+        raise MeasureError(f"{len(falls)} periods found, {STEADY_PERIOD + 1} needed")
+    spacing = np.diff(falls[:STEADY_PERIOD])
+    length = float(np.median(spacing))
+    if np.any(np.abs(spacing - length) > 0.01 * length):
+        raise MeasureError("the first periods are not evenly spaced")
+    gap = falls[STEADY_PERIOD] - falls[STEADY_PERIOD - 1]
+    if gap < 100 * length:
+        raise MeasureError(f"no power-down after period {STEADY_PERIOD}")
+    if falls[STEADY_PERIOD] + length > time[-1]:
+        raise MeasureError("the record ends before the period after wake is complete")
+    return list(falls[:STEADY_PERIOD + 1]), length
+
+
+def edges_in(time, value, level, rising, start, stop):
+    found = crossings(time, value, level, rising)
+    return found[(found >= start) & (found < stop)]
+
+
+# FIGURES
+
+def cycle_figures(vectors, vdd):
+    missing = [name for name in SIGNALS if name not in vectors]
+    if missing:
+        raise MeasureError(f"record lacks {', '.join(missing)}")
+    time = vectors["time"]
+    half = 0.5 * vdd
+    starts, length = periods(vectors, vdd)
+    figures = {}
+
+    # Energy from vdd, period by period
+    supply_power = -vectors["vdd"] * vectors["ivdd"]
+    energy = [integral(time, supply_power, start, start + length) for start in starts]
+    if min(energy) <= 0.0:
+        raise MeasureError("a period drew no energy from vdd")
+    steady = energy[STEADY_PERIOD - 1]
+    remaining = 100.0 * remaining_error(energy[:STEADY_PERIOD]) / steady
+
+    # Load capacitance, from the replica's charge once its ramp is over
+    charge = -integral(time, vectors["icl"], time[0], starts[0])
+    load = charge / value_at(time, vectors["ncl"], starts[0])
+    if not 1e-12 < load < 100e-12:
+        raise MeasureError(f"load replica reads {load * 1e12:.3f} pF")
+
+    figures["energy_pct"] = 100.0 * steady / (load * vdd ** 2)
+    figures["power_uw"] = 1e6 * steady / length
+    figures["startup_err_pct"] = 100.0 * abs(energy[STARTUP_PERIOD - 1] - steady) / steady
+    figures["wake_err_pct"] = 100.0 * abs(energy[STEADY_PERIOD] - steady) / steady
+    figures["steady_rem_pct"] = remaining
+    figures["load_pf"] = load * 1e12
+    figures["energy_pj"] = steady * 1e12
+
+    # Plateau ends in the steady period: the pc level as each tank's switch opens
+    start = starts[STEADY_PERIOD - 1]
+    worst = 0.0
+    for step in (1, 2, 3):
+        opens = edges_in(time, vectors[f"en{step + 1}"], half, False, start, start + length)
+        if len(opens) != 2:
+            raise MeasureError(f"S{step + 1} opens {len(opens)} times in the steady period")
+        for instant in opens:
+            level = value_at(time, vectors["pc"], instant)
+            worst = max(worst, abs(level - step * vdd / 4) / vdd)
+    figures["plateau_err_vdd"] = worst
+
+    # Tank presets, at 2 us after each wake edge or at the end of pre if sooner
+    wakes = crossings(time, vectors["wake"], half, rising=True)
+    pre_ends = crossings(time, vectors["pre"], half, rising=False)
+    if len(wakes) < 2 or len(pre_ends) < 2:
+        raise MeasureError("two wakes with their precharge are needed")
+    worst_end = 0.0
+    tank_errors = [0.0, 0.0, 0.0]
+    for wake in wakes[:2]:
+        later = pre_ends[pre_ends > wake]
+        if len(later) == 0:
+            raise MeasureError("a wake has no end of precharge")
+        worst_end = max(worst_end, later[0] - wake)
+        instant = min(wake + 2e-6, later[0])
+        for tank in range(3):
+            level = value_at(time, vectors[f"t{tank + 1}"], instant)
+            tank_errors[tank] = max(tank_errors[tank], abs(level - (tank + 1) * vdd / 4) / vdd)
+    for tank in range(3):
+        figures[f"tank{tank + 1}_err_vdd"] = tank_errors[tank]
+    figures["preset_end_us"] = worst_end * 1e6
+
+    # pc when hold starts, one step after S5 closes
+    hold_levels = []
+    for start in starts:
+        closes = edges_in(time, vectors["en5"], half, True, start, start + length)
+        if len(closes) != 1:
+            raise MeasureError(f"S5 closes {len(closes)} times in a period")
+        hold_levels.append(value_at(time, vectors["pc"], closes[0] + length / 16) / vdd)
+    figures["pc_hold_vdd"] = min(hold_levels)
+
+    # PFAL pattern, read during hold
+    errors = 0
+    high_min = float("inf")
+    seen = set()
+    for period in range(PATTERN_FIRST, PATTERN_FIRST + PATTERN_LENGTH):
+        start = starts[period - 1]
+        closes = edges_in(time, vectors["en5"], half, True, start, start + length)[0]
+        bits = []
+        for true_rail, false_rail in (("a", "ab"), ("b", "bb")):
+            high = value_at(time, vectors[true_rail], closes) / vdd
+            low = value_at(time, vectors[false_rail], closes) / vdd
+            if high > 0.8 and low < 0.2:
+                bits.append(1)
+            elif low > 0.8 and high < 0.2:
+                bits.append(0)
+            else:
+                raise MeasureError(f"inputs of period {period} are not a valid dual-rail pair")
+        seen.add(tuple(bits))
+        expected = bits[0] & bits[1]
+        high_rail, low_rail = ("y", "yb") if expected else ("yb", "y")
+        middle = closes + length * 3 / 16
+        if (value_at(time, vectors[high_rail], middle) < half
+                or value_at(time, vectors[low_rail], middle) > half):
+            errors += 1
+        window = (time >= closes + length / 16) & (time <= closes + length * 5 / 16)
+        if not np.any(window):
+            raise MeasureError(f"no samples in the hold of period {period}")
+        high_min = min(high_min, float(np.min(vectors[high_rail][window])) / vdd)
+    if len(seen) != 4:
+        raise MeasureError(f"the pattern holds {len(seen)} of the four input combinations")
+    figures["errors"] = errors
+    figures["high_min_vdd"] = high_min
+    return figures
+
+
+# COMMAND LINE
+
+def main(argv):
+    if len(argv) != 2 or argv[1] != "cycle":
+        print("usage: python3 -m pclk.measure cycle", file=sys.stderr)
+        return 2
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print("error: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+        return 1
+    try:
+        figures = cycle_figures(read_raw(os.path.join(folder, "cycle.raw")), vdd)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if figures["steady_rem_pct"] > REMAINING_LIMIT_PCT:
+        print(f"error: estimated remaining error {figures['steady_rem_pct']:.3g}% is over "
+              f"{REMAINING_LIMIT_PCT}%", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,177 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from pclk import measure
+from synthetic import LOAD, VDD, Record, write_raw
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "measure")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def figures(record):
+    return measure.cycle_figures(record.vectors(), VDD)
+
+
+# RAW FILE READER
+
+def test_ascii_record_reads_back():
+    vectors = measure.read_raw(os.path.join(CASES, "small_ascii.raw"))
+    assert list(vectors) == ["time", "pc", "ivdd"]
+    assert vectors["pc"].tolist() == [0.0, 0.6, 1.2]
+    assert vectors["ivdd"][2] == pytest.approx(-3e-3)
+
+
+@pytest.mark.parametrize("name", ["garbled_value.raw", "short_table.raw", "garbled_header.raw",
+                                  "no_such_file.raw"])
+def test_bad_record_fails(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(os.path.join(CASES, name))
+
+
+def test_truncated_binary_fails(tmp_path):
+    path = tmp_path / "cycle.raw"
+    write_raw(path, {"time": np.arange(4.0), "pc": np.ones(4)})
+    data = path.read_bytes()
+    path.write_bytes(data[:-8])
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(path)
+
+
+def test_missing_signal_fails():
+    vectors = Record().vectors()
+    del vectors["wake"]
+    with pytest.raises(measure.MeasureError, match="wake"):
+        measure.cycle_figures(vectors, VDD)
+
+
+# WAVEFORM HELPERS
+
+def test_crossings_pick_the_asked_edge():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert measure.crossings(time, value, 0.25, rising=True).tolist() == [0.25]
+    assert measure.crossings(time, value, 0.25, rising=False).tolist() == [2.75]
+
+
+def test_integral_of_a_ramp():
+    time = np.linspace(0.0, 1.0, 11)
+    assert measure.integral(time, 2.0 * time, 0.0, 1.0) == pytest.approx(1.0)
+    assert measure.integral(time, 2.0 * time, 0.5, 1.0) == pytest.approx(0.75)
+
+
+# REMAINING ERROR
+
+def test_geometric_sequence_limit():
+    limit, ratio = 5.0, 0.8
+    sequence = [limit + 0.3 * ratio ** n for n in range(30)]
+    assert measure.remaining_error(sequence) == pytest.approx(0.3 * ratio ** 29, rel=1e-6)
+
+
+def test_sequence_not_converged_fails():
+    sequence = [5.0 + 0.3 * 0.98 ** n for n in range(30)]
+    with pytest.raises(measure.MeasureError, match="converged"):
+        measure.remaining_error(sequence)
+
+
+def test_alternating_sequence_takes_the_larger_step():
+    assert measure.remaining_error([1.0, 1.2, 1.1]) == pytest.approx(0.2)
+
+
+# FIGURES ON A KNOWN RECORD
+
+def test_energy_figures_have_known_answers():
+    energy = lambda n: 5e-12 * (1.0 + 0.2 * 0.8 ** n)
+    result = figures(Record(energy=energy))
+    steady = energy(30)
+    assert result["energy_pct"] == pytest.approx(100 * steady / (LOAD * VDD ** 2), rel=2e-3)
+    assert result["power_uw"] == pytest.approx(1e6 * steady / 400e-9, rel=2e-3)
+    assert result["startup_err_pct"] == pytest.approx(
+        100 * (energy(5) - steady) / steady, rel=1e-2)
+    assert result["wake_err_pct"] == pytest.approx(100 * abs(energy(31) - steady) / steady, rel=2e-2)
+    assert result["load_pf"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_wake_period_uses_the_period_after_power_down():
+    energy = lambda n: 6e-12 if n == 31 else 5e-12
+    assert figures(Record(energy=energy))["wake_err_pct"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_supply_current_of_wrong_sign_fails():
+    vectors = Record().vectors()
+    vectors["ivdd"] = -vectors["ivdd"]
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_figures(vectors, VDD)
+
+
+@pytest.mark.parametrize("plateau, worst", [
+    ([0.03, -0.01, 0.0, 0.0, 0.0, -0.02], 0.03),
+    ([0.0, 0.0, 0.01, -0.045, 0.0, 0.02], 0.045),
+    ([0.0, 0.0, 0.0, 0.0, 0.0, 0.05], 0.05),
+])
+def test_plateau_worst_in_both_orders(plateau, worst):
+    assert figures(Record(plateau=plateau))["plateau_err_vdd"] == pytest.approx(worst, abs=1e-6)
+
+
+@pytest.mark.parametrize("presets", [[0.004, -0.001, 0.0], [0.0, 0.001, -0.004]])
+def test_tank_presets(presets):
+    result = figures(Record(presets=presets))
+    for tank in range(3):
+        assert result[f"tank{tank + 1}_err_vdd"] == pytest.approx(abs(presets[tank]), abs=1e-9)
+    assert result["preset_end_us"] == pytest.approx(1.96, abs=0.01)
+
+
+def test_pattern_counts_a_wrong_output():
+    assert figures(Record())["errors"] == 0
+    assert figures(Record(wrong_period=20))["errors"] == 1
+    assert figures(Record(wrong_period=12))["errors"] == 0
+
+
+def test_lowest_high_output():
+    assert figures(Record(outputs_high=0.91))["high_min_vdd"] == pytest.approx(0.91, abs=1e-6)
+
+
+def test_pattern_missing_a_combination_fails():
+    with pytest.raises(measure.MeasureError, match="combinations"):
+        figures(Record(bits=[(1, 1), (0, 1), (1, 0)] * 5 + [(1, 1)]))
+
+
+def test_missing_power_down_fails():
+    vectors = Record().vectors()
+    record = Record()
+    keep = vectors["time"] < record.starts[29] + 500e-9
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_figures({name: value[keep] for name, value in vectors.items()}, VDD)
+
+
+# COMMAND LINE
+
+def run(folder, vdd="1.2"):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd, PYTHONPATH=ROOT)
+    return subprocess.run([sys.executable, "-m", "pclk.measure", "cycle"], env=env,
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def test_command_prints_every_figure(tmp_path):
+    write_raw(tmp_path / "cycle.raw", Record().vectors())
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
+    for name in ("energy_pct", "plateau_err_vdd", "power_uw", "startup_err_pct",
+                 "wake_err_pct", "errors", "high_min_vdd", "steady_rem_pct", "pc_hold_vdd"):
+        assert name in names
+
+
+def test_command_fails_when_not_settled(tmp_path):
+    write_raw(tmp_path / "cycle.raw",
+              Record(energy=lambda n: 5e-12 * (1.0 + 0.2 * 0.9 ** n)).vectors())
+    done = run(tmp_path)
+    assert done.returncode == 1
+    assert "remaining error" in done.stderr
+
+
+def test_command_fails_without_record(tmp_path):
+    assert run(tmp_path).returncode == 1
