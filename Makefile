@@ -1,0 +1,35 @@
+PYTHON ?= python3
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+.PHONY: all seq test cycle signoff check clean
+
+all: seq
+
+# SEQUENCER NETLIST
+build/seq/stdcell_typ.lib: $(LIBERTY)
+	mkdir -p build/seq
+	cp $< $@
+
+build/seq/pclk_seq.v: rtl/pclk_seq.sv scripts/seq_synth.ys build/seq/stdcell_typ.lib
+	yosys -q -s scripts/seq_synth.ys
+
+build/seq/pclk_seq.spice: build/seq/pclk_seq.v scripts/seq_netlist.py
+	$(PYTHON) scripts/seq_netlist.py build/seq/pclk_seq.v $@
+
+seq: build/seq/pclk_seq.spice
+
+# TESTS AND RUNS
+test: seq
+	$(PYTHON) -m pytest -q tests
+
+cycle: seq
+	signoff sim signoff/pclk.toml cycle --corner tt --samples 0
+
+signoff: seq
+	signoff run signoff/pclk.toml
+
+check: test signoff
+	cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,89 @@
+power-clock macro, whole cycle: start-up, pattern, power-down and wake
+
+.include ip/pclk_macro.spice
+.option method=gear
+
+* SUPPLIES
+vsup vdd 0 {vdd}
+vlog vlogic 0 {vlogic}
+
+* CLOCK
+* The raw 40 MHz clock is masked during power-down. The mask changes only while the clock is low,
+* 14.8 us to 116.4 us, so the macro sees whole pulses and a clock held low.
+vraw clkraw 0 pulse(0 {vlogic} 0 0.5n 0.5n 12n 25n)
+vmask mask 0 pwl(0 1 14818n 1 14819n 0 116418n 0 116419n 1)
+bclk clksrc 0 v = v(clkraw) * v(mask)
+rclk clksrc clk 100
+
+* RESET AND WAKE
+* Both change half a clock away from a rising edge. The second wake comes exactly 290 periods
+* after the first, so the PFAL inputs below stay in phase with the power-clock.
+vrst rstsrc 0 pwl(0 0 212n 0 213n {vlogic})
+rrst rstsrc rst_n 1k
+vwake wakesrc 0 pwl(0 0 512n 0 513n {vlogic} 14187n {vlogic} 14188n 0 116512n 0 116513n {vlogic})
+rwake wakesrc wake 1k
+
+* MACRO
+xmac vdd vlogic 0 clk rst_n wake pc ready phase1 phase0 pclk_macro
+cready ready 0 5f
+cphase1 phase1 0 5f
+cphase0 phase0 0 5f
+
+* PFAL INPUTS
+* A preceding PFAL stage leads by a quarter period: its output ramps up in this gate's wait phase,
+* holds through evaluate and ramps down in hold. Period n starts at 2475 ns + (n-1)*400 ns.
+* The select levels below choose the rail that rises for each vector: a*b is 1 in periods 1 to 12,
+* then 11 00 01 10 00 11 10 01 11 01 00 10 10 11 11 11 in periods 13 to 28, and 11 again after.
+* Both rails stay low during the power-down.
+vtrap trap 0 pulse(0 {vdd} 2375n 100n 100n 100n 400n)
+vsa sa 0 pwl(0 0 2325n 0 2326n 1 7525n 1 7526n 0 8325n 0 8326n 1 8725n 1 8726n 0 9125n 0 9126n 1
++ 9925n 1 9926n 0 10325n 0 10326n 1 10725n 1 10726n 0 11525n 0 11526n 1 14325n 1 14326n 0
++ 118325n 0 118326n 1)
+vsab sab 0 pwl(0 0 7525n 0 7526n 1 8325n 1 8326n 0 8725n 0 8726n 1 9125n 1 9126n 0 9925n 0
++ 9926n 1 10325n 1 10326n 0 10725n 0 10726n 1 11525n 1 11526n 0)
+vsb sb 0 pwl(0 0 2325n 0 2326n 1 7525n 1 7526n 0 7925n 0 7926n 1 8325n 1 8326n 0 9125n 0 9126n 1
++ 9525n 1 9526n 0 9925n 0 9926n 1 11125n 1 11126n 0 12325n 0 12326n 1 14325n 1 14326n 0
++ 118325n 0 118326n 1)
+vsbb sbb 0 pwl(0 0 7525n 0 7526n 1 7925n 1 7926n 0 8325n 0 8326n 1 9125n 1 9126n 0 9525n 0
++ 9526n 1 9925n 1 9926n 0 11125n 0 11126n 1 12325n 1 12326n 0)
+ba asrc 0 v = v(trap) * v(sa)
+bab absrc 0 v = v(trap) * v(sab)
+bb bsrc 0 v = v(trap) * v(sb)
+bbb bbsrc 0 v = v(trap) * v(sbb)
+ra asrc a 1k
+rab absrc ab 1k
+rb bsrc b 1k
+rbb bbsrc bb 1k
+
+* LOAD
+xload pc a ab b bb y yb 0 pclk_load
+
+* LOAD REPLICA
+* Same two capacitors as the load, charged once, to give CL at this corner.
+vcl ncl 0 pwl(0 0 100n {vdd})
+xcl1 ncl 0 cap_cmim w=57.68u l=57.68u
+xcl2 ncl 0 cap_cmim w=57.68u l=57.68u
+
+.save v(vdd) i(vsup) v(pc) v(xmac.t1) v(xmac.t2) v(xmac.t3) v(xmac.en1) v(xmac.en2)
++ v(xmac.en3) v(xmac.en4) v(xmac.en5) v(xmac.pre) v(wake) v(a) v(ab) v(b) v(bb) v(y) v(yb)
++ v(ncl) i(vcl)
+
+.control
+set filetype=binary
+tran 0.1n 118925n
+let vdd = v(vdd)
+let ivdd = i(vsup)
+let t1 = v(xmac.t1)
+let t2 = v(xmac.t2)
+let t3 = v(xmac.t3)
+let en1 = v(xmac.en1)
+let en2 = v(xmac.en2)
+let en3 = v(xmac.en3)
+let en4 = v(xmac.en4)
+let en5 = v(xmac.en5)
+let pre = v(xmac.pre)
+let icl = i(vcl)
+write cycle.raw vdd ivdd pc t1 t2 t3 en1 en2 en3 en4 en5 pre wake a ab b bb y yb ncl icl
+rusage totcputime
+.endc
+.end

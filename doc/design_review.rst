@@ -1,0 +1,104 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan.
+This table keeps each finding with its severity, the fix taken into the design, and the test or run
+that covers it. A run that is not built yet is named as such, and its item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - pMOS wells tied to their own tanks. In hold, ``pc`` sits at VDD while the S2 well sits at
+       T1, so the drain junction is forward-biased by about 0.9 V and pumps T1 and the substrate.
+     - high
+     - Every pMOS well on ``vdd``, every nMOS body on ``vss``, in every block. S3 is sized with the
+       resulting body effect.
+     - ``switch_wells`` block bench at ff_hot with ``pc`` at VDD and the tanks at their lowest
+       levels (doc/blocks/switch.md), and ``cycle`` at ff_hot (energy, pfal_high).
+   * - 2
+     - Plateau budget summed line by line. Uniform 98.5% settling gives 0.0592 VDD by the
+       charge-balance recursion, over the 0.06 limit with parasitics and injection.
+     - high
+     - S2 and S4 settle to 99.9% (390 ohm at ss_cold), S3 to 98.5% (640 ohm). The model computes
+       the plateau as a whole.
+     - ``switch_ron`` block bench at ss_cold (doc/blocks/switch.md). The model tests are not built
+       yet and stand in the pending list under the model row.
+   * - 3
+     - S3 at ss_cold is subthreshold at minimum length, while a long device breaks the gate-drive
+       budget, so a length picked by rule fails one row or the other.
+     - high
+     - S3's W and L come from a sweep of on-resistance times gate capacitance at ss_cold and
+       mid-rail.
+     - ``s3_sweep`` block bench at ss_cold, cited beside the devices and in doc/blocks/switch.md.
+   * - 4
+     - Precharge time constant set by the shared ladder, (1.71 Rseg + Rswitch) CT, not by the tap
+       resistance alone. Header and footer resistance squeezes the taps to mid-rail, and the wake
+       synchroniser adds cycles before ``pre``.
+     - high
+     - Time constant at most 0.3 us at ss_cold with res and cap wcs, header and footer shift under
+       0.001 VDD, ``pre`` for 76 cycles after synchronisation.
+     - ``precharge`` block bench (doc/blocks/precharge.md); ``cycle`` prints each tank's error
+       at the end of the preset or 2 us after the ``wake`` edge, whichever is sooner, and the time
+       from ``wake`` to the end of the preset (``tank1_err_vdd`` to ``tank3_err_vdd``,
+       ``preset_end_us``). The logic bench checks the 80-cycle bound from the pin.
+   * - 5
+     - A ``.ic`` near steady state is erased by the precharge of every wake, and a 0.2% agreement
+       test of two periods stops about 1% short of steady state.
+     - high
+     - No ``.ic`` on the tanks. ``cycle`` runs 30 periods after precharge and fails when the
+       geometric estimate of the remaining error exceeds 0.05%.
+     - ``tests/test_measure.py``: a geometric sequence with a known limit, one that has not
+       converged (must fail), and the command failing on an unsettled record.
+   * - 6
+     - Energy budget stated at 10 pF. At ff_hot CL is 9.0 pF, gate capacitance and leakage are
+       higher, and the budget reaches 45% with no margin.
+     - high
+     - Budget stated at ff_hot with 2.3% margin. Chains taper near fan-out 6 with stacked
+       slow-edge devices.
+     - ``driver_dead`` block bench prints the drivers' leakage at ff_hot; ``cycle`` at ff_hot.
+       The model's budget lines are not built yet (pending under the model row).
+   * - 7
+     - S5 sized only to settle within its 125 ns leaves ``pc`` at 0.856 VDD when hold starts,
+       on the 0.85 limit of the PFAL output.
+     - medium
+     - S5 time constant at most 20 ns at ss_cold, so ``pc`` is at least 0.9 VDD at c = 4.
+     - ``cycle`` prints ``pc_hold_vdd``, the lowest ``pc`` one step after S5 closes, at every
+       corner.
+   * - 8
+     - Separate benches that each reach steady state from precharge, and faults rerun at every
+       corner, push CI past 30 minutes.
+     - medium
+     - One ``cycle`` deck per corner gives every transistor figure. Circuit faults are caught by
+       short block benches.
+     - The README records CPU time per period and CI's wall time from the last run.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - ``wake`` falls during precharge and the system holds ``clk`` at once, since ``ready`` is
+       low in precharge as in sleep. The low ``wake`` never passes the synchroniser, so ``pre``
+       stays high and the ladder draws about 62 uA through the whole power-down.
+     - medium
+     - The system keeps ``clk`` running for at least 24 cycles after ``wake`` falls before it
+       holds it (doc/blocks/sequencer.md). The sequencer returns to sleep from precharge within
+       four cycles and from cycling at the end of the period.
+     - The logic bench checks that sleep is reached within 24 cycles of ``wake`` falling from
+       every state, precharge included. Its row (``seq_bench``) is still pending.

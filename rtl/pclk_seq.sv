@@ -1,0 +1,155 @@
+// Power-clock sequencer: reset and wake synchronisers, precharge timer and the 16-step switch schedule.
+module pclk_seq (
+    input  logic clk,
+    input  logic rst_n,  // asynchronous assertion
+    input  logic wake,   // asynchronous
+    output logic en1,
+    output logic en2,
+    output logic en3,
+    output logic en4,
+    output logic en5,
+    output logic pre,
+    output logic ready,
+    output logic phase1,
+    output logic phase0
+);
+
+    localparam logic [6:0] PRECHARGE_LAST = 7'd75;  // pre high for 76 cycles
+
+    typedef enum logic [1:0] {
+        SLEEP     = 2'd0,
+        PRECHARGE = 2'd1,
+        CYCLE     = 2'd2
+    } mode_t;
+
+    // RESET SYNCHRONISER
+    logic reset_meta_n, reset_sync_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta_n <= 1'b0;
+            reset_sync_n <= 1'b0;
+        end else begin
+            reset_meta_n <= 1'b1;
+            reset_sync_n <= reset_meta_n;
+        end
+    end
+
+    // WAKE SYNCHRONISER
+    logic wake_meta, wake_sync;
+
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            wake_meta <= 1'b0;
+            wake_sync <= 1'b0;
+        end else begin
+            wake_meta <= wake;
+            wake_sync <= wake_meta;
+        end
+    end
+
+    // NEXT STATE
+    mode_t      mode, mode_next;
+    logic [3:0] count, count_next;
+    logic [6:0] timer, timer_next;
+    logic       stop, stop_next;  // latched sleep request
+
+    always_comb begin
+        mode_next  = mode;
+        count_next = count;
+        timer_next = timer;
+        stop_next  = stop;
+
+        case (mode)
+            SLEEP: begin
+                count_next = 4'd0;
+                timer_next = 7'd0;
+                stop_next  = 1'b0;
+                if (wake_sync) mode_next = PRECHARGE;
+            end
+
+            PRECHARGE: begin
+                count_next = 4'd0;
+                stop_next  = 1'b0;
+                if (!wake_sync) begin
+                    mode_next  = SLEEP;
+                    timer_next = 7'd0;
+                end else if (timer == PRECHARGE_LAST) begin
+                    mode_next  = CYCLE;
+                    timer_next = 7'd0;
+                end else begin
+                    timer_next = timer + 7'd1;
+                end
+            end
+
+            CYCLE: begin
+                timer_next = 7'd0;
+                stop_next  = stop | ~wake_sync;
+                count_next = count + 4'd1;
+                if (count == 4'd15 && stop_next) begin
+                    mode_next  = SLEEP;
+                    count_next = 4'd0;
+                    stop_next  = 1'b0;
+                end
+            end
+
+            default: begin
+                mode_next  = SLEEP;
+                count_next = 4'd0;
+                timer_next = 7'd0;
+                stop_next  = 1'b0;
+            end
+        endcase
+    end
+
+    // OUTPUT DECODE
+    // Outputs are decoded from the next state and registered, so no decoding glitch reaches the drivers.
+    logic [4:0] switch_next;  // en5..en1
+    logic       pre_next, ready_next;
+    logic [1:0] phase_next;
+
+    always_comb begin
+        switch_next = 5'b00001;
+        pre_next    = 1'b0;
+        ready_next  = 1'b0;
+        phase_next  = 2'b11;
+
+        if (mode_next == PRECHARGE) pre_next = 1'b1;
+
+        if (mode_next == CYCLE) begin
+            ready_next = 1'b1;
+            phase_next = count_next[3:2];
+            case (count_next)
+                4'd0, 4'd10:                   switch_next = 5'b00010;
+                4'd1, 4'd9:                    switch_next = 5'b00100;
+                4'd2, 4'd8:                    switch_next = 5'b01000;
+                4'd3, 4'd4, 4'd5, 4'd6, 4'd7:  switch_next = 5'b10000;
+                default:                       switch_next = 5'b00001;
+            endcase
+        end
+    end
+
+    // STATE AND OUTPUT REGISTERS
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            mode   <= SLEEP;
+            count  <= 4'd0;
+            timer  <= 7'd0;
+            stop   <= 1'b0;
+            {en5, en4, en3, en2, en1} <= 5'b00001;
+            pre    <= 1'b0;
+            ready  <= 1'b0;
+            {phase1, phase0} <= 2'b11;
+        end else begin
+            mode   <= mode_next;
+            count  <= count_next;
+            timer  <= timer_next;
+            stop   <= stop_next;
+            {en5, en4, en3, en2, en1} <= switch_next;
+            pre    <= pre_next;
+            ready  <= ready_next;
+            {phase1, phase0} <= phase_next;
+        end
+    end
+
+endmodule

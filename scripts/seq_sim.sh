@@ -1,0 +1,64 @@
+#!/usr/bin/env bash
+# Usage: scripts/seq_sim.sh bench|reset|gates   (run from the project root)
+set -euo pipefail
+
+mode=${1:-}
+out=build/seq/sim
+mkdir -p "$out"
+
+case "$mode" in
+    bench|reset)
+        sources=(rtl/pclk_seq.sv)
+        ;;
+    gates)
+        cells=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+        if [[ ! -f build/seq/pclk_seq.v ]]; then
+            echo "seq_sim: build/seq/pclk_seq.v is missing, run the synthesis first" >&2
+            exit 1
+        fi
+        sources=(build/seq/pclk_seq.v "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v")
+        ;;
+    *)
+        echo "usage: $0 bench|reset|gates" >&2
+        exit 2
+        ;;
+esac
+
+# COMPILE
+image=$out/pclk_seq_$mode.vvp
+if ! iverilog -g2012 -gspecify -o "$image" -s pclk_seq_tb bench/seq/pclk_seq_tb.sv "${sources[@]}" \
+        > "$out/compile_$mode.log" 2>&1; then
+    cat "$out/compile_$mode.log" >&2
+    echo "seq_sim: compile failed" >&2
+    exit 1
+fi
+
+# RUN
+run() {
+    local test=$1 log=$out/run_${mode}_$1.log
+    if ! vvp -n "$image" "+test=$test" > "$log" 2>&1; then
+        cat "$log" >&2
+        echo "seq_sim: simulation of $test failed" >&2
+        exit 1
+    fi
+    cat "$log" >&2
+}
+
+status=0
+report() {
+    local name=$1 test=$2 line
+    line=$(grep -E "^$name = [0-9]+$" "$out/run_${mode}_$test.log" | tail -n 1 || true)
+    if [[ -z $line ]]; then
+        echo "seq_sim: $test printed no $name" >&2
+        status=1
+    else
+        echo "$line"
+    fi
+}
+
+case "$mode" in
+    bench) run bench; report failures bench ;;
+    reset) run reset; report unknown_outputs reset ;;
+    gates) run bench; run reset; report failures bench; report unknown_outputs reset ;;
+esac
+exit $status
