@@ -98,7 +98,7 @@ Second review
        stays high and the ladder draws about 62 uA through the whole power-down.
      - medium
      - The system keeps ``clk`` running for at least 24 cycles after ``wake`` falls before it
-       holds it (doc/blocks/sequencer.md). The sequencer returns to sleep from precharge within
+       holds it (README, use in a system). The sequencer returns to sleep from precharge within
        four cycles and from cycling at the end of the period.
      - The logic bench checks that sleep is reached within 24 cycles of ``wake`` falling from
        every state, precharge included. Its row (``seq_bench``) is still pending.

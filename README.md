@@ -31,6 +31,14 @@ No figure of the whole macro has been measured yet. The `cycle` bench, its measu
 (`pclk/measure.py`) and the macro's netlists are written, and the blocks are first cuts that have
 not yet run together. Every row of the specification stands in `signoff/pending` with its reason.
 
+## Use in a system
+
+The system releases `clk` before it raises `wake`, and holds `clk` only while the macro sleeps.
+After `wake` falls, `clk` must keep running for at least 24 cycles before it is held. The
+sequencer reaches sleep within that time from every state: from precharge in at most four cycles,
+and from cycling at the end of the current period. A `clk` held sooner can leave `pre` high, and
+the precharge ladder on, through the whole power-down.
+
 ## Tools
 
 The sign-off tool `signoff` is required, with ngspice, Yosys (with `read_slang`), Icarus Verilog
