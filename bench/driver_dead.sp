@@ -146,7 +146,11 @@ meas tran charge_wait integ i(vdriver) from=330n to=380n
 let leak_hold_na = -charge_hold/50n*1e9
 let leak_wait_na = -charge_wait/50n*1e9
 
+* GATE DRIVE ENERGY OVER ONE PERIOD
+meas tran charge_period integ i(vdriver) from=0 to=380n
+let drive_energy_pj = -charge_period*supply*1e12
+
 print dead_1_s1_s2 dead_2_s2_s3 dead_3_s3_s4 dead_4_s4_s5 dead_5_s5_s4 dead_6_s4_s3 dead_7_s3_s2 dead_8_s2_s1
 print close_1_s2_ns close_2_s3_ns close_3_s4_ns close_4_s5_ns close_5_s4_ns close_6_s3_ns close_7_s2_ns close_8_s1_ns
-print dead_min_ns dead_max_ns leak_hold_na leak_wait_na
+print dead_min_ns dead_max_ns leak_hold_na leak_wait_na drive_energy_pj
 .endc

@@ -58,7 +58,8 @@ tran 1n 2.6u
 
 let tset = trise + thigh
 let toff = tset + 0.5u
-let tfit = tset - 0.5u
+let tfit0 = trise + 0.4u
+let tfit1 = trise + 0.9u
 
 * SETTLING
 meas tran v1a find v(t1a) at=$&tset
@@ -67,7 +68,8 @@ meas tran v3a find v(t3a) at=$&tset
 meas tran v1b find v(t1b) at=$&tset
 meas tran v2b find v(t2b) at=$&tset
 meas tran v3b find v(t3b) at=$&tset
-meas tran v2fit find v(t2a) at=$&tfit
+meas tran v2fit0 find v(t2a) at=$&tfit0
+meas tran v2fit1 find v(t2a) at=$&tfit1
 let err1 = abs(v1a - 0.25*vs)/vs
 let err2 = abs(v2a - 0.5*vs)/vs
 let err3 = abs(v3a - 0.75*vs)/vs
@@ -76,7 +78,6 @@ let err1_vdd = abs(v1b - 0.25*vs)/vs
 let err2_vdd = abs(v2b - 0.5*vs)/vs
 let err3_vdd = abs(v3b - 0.75*vs)/vs
 let err_max_vdd = max(max(err1_vdd, err2_vdd), err3_vdd)
-let tau_fit_ns = 0.5e3/ln(abs(v2fit - 0.5*vs)/abs(v2a - 0.5*vs))
 
 * TAP SHIFT AND LADDER
 meas tran vt1 find v(t1d) at=$&tset
@@ -94,6 +95,7 @@ let ladder_ua = -iladder*1e6
 let r_head = (vs - vtop)/(-iladder)
 let r_foot = vbottom/(-iladder)
 let r_seg = (vtap1 - vbottom)/(-iladder)
+let tau_fit_ns = 0.5e3/ln(abs(v2fit0 - vt2)/abs(v2fit1 - vt2))
 
 * TAP SWITCH RESISTANCE
 meas tran vs1 find v(xpp.tap1) at=$&tset

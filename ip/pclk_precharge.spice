@@ -1,24 +1,24 @@
 .subckt pclk_precharge pre t1 t2 t3 vdd vss
 
 * ENABLE INVERTERS
-xinv1n preb pre vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xinv1p preb pre vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xinv2n on preb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xinv2p on preb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xinv1n preb pre vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xinv1p preb pre vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv2n on preb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv2p on preb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * HEADER AND FOOTER
-xhead top preb vdd vdd sg13_lv_pmos w=240u l=0.13u ng=48 as=41.7p ad=41.7p ps=261.7u pd=261.7u
-xfoot bottom on vss vss sg13_lv_nmos w=80u l=0.13u ng=16 as=14.5p ad=14.5p ps=90.78u pd=90.78u
+xhead top preb vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10 as=18.7p ad=18.7p ps=113.7u pd=113.7u
+xfoot bottom on vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 
 * LADDER
-xr4 top tap3 vss rppd w=2u l=22.4u
+xr4 top tap3 vss rppd w=2u l=21.82u
 xr3 tap3 tap2 vss rppd w=2u l=22.4u
 xr2 tap2 tap1 vss rppd w=2u l=22.4u
-xr1 tap1 bottom vss rppd w=2u l=22.4u
+xr1 tap1 bottom vss rppd w=2u l=21.79u
 
 * TAP SWITCHES
 xs1 tap1 on t1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
-xs2n tap2 on t2 vss sg13_lv_nmos w=40u l=0.5u ng=4 as=8.5p ad=8.5p ps=51.7u pd=51.7u
+xs2n tap2 on t2 vss sg13_lv_nmos w=32u l=0.5u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u
 xs2p tap2 preb t2 vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=2.55p ad=2.55p ps=16.02u pd=16.02u
 xs3 tap3 preb t3 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.4p ad=3.4p ps=21.7u pd=21.7u
 

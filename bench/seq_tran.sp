@@ -1,0 +1,108 @@
+Sequencer gate netlist on transistors: reset, wake, precharge and four power-clock periods
+
+* SUPPLY AND INPUTS
+vlogic vlogic 0 {vlogic}
+vhalf half 0 {vlogic/2}
+vclk clk_source 0 pulse(0 {vlogic} 10n 0.5n 0.5n 12n 25n)
+rclk clk_source clk 500
+vrst rst_source 0 pwl(0 0 60n 0 60.5n {vlogic})
+rrst rst_source rst_n 1k
+* wake rises 7 ns before a clock edge
+vwake wake_source 0 pwl(0 0 203n 0 203.5n {vlogic})
+rwake wake_source wake 1k
+
+xseq clk rst_n wake en1 en2 en3 en4 en5 pre ready phase1 phase0 vlogic 0 pclk_seq
+
+* OUTPUT LOADS
+* about one driver input and its wire each
+cen1 en1 0 5f
+cen2 en2 0 5f
+cen3 en3 0 5f
+cen4 en4 0 5f
+cen5 en5 0 5f
+cpre pre 0 5f
+cready ready 0 5f
+cphase1 phase1 0 5f
+cphase0 phase0 0 5f
+
+.option method=gear reltol=1e-4
+.save v(en1) v(en2) v(en3) v(en4) v(en5) v(pre) v(ready) v(phase1) v(phase0) v(half)
+
+.control
+* CPU time is read from /proc for this ngspice process, before and after the four periods.
+stop when time > 2150n
+tran 0.5n 3770n
+shell awk -v tick=$(getconf CLK_TCK) '{print ($14 + $15) / tick}' /proc/$PPID/stat > cpu_start.txt
+resume
+shell awk -v tick=$(getconf CLK_TCK) '{print ($14 + $15) / tick}' /proc/$PPID/stat > cpu_end.txt
+rusage time
+
+* PRESET WIDTH
+let pre_rise = -1
+let pre_fall = -1
+meas tran pre_rise when v(pre)=v(half) rise=1
+meas tran pre_fall when v(pre)=v(half) fall=1
+
+* SCHEDULE
+linearize v(en1) v(en2) v(en3) v(en4) v(en5) v(pre) v(ready) v(phase1) v(phase0) v(half)
+let step = 0.5n
+let supply = 2 * v(half)[0]
+let errors = 0
+let cycle = 0
+while cycle < 64
+  let count = cycle - 16 * floor(cycle / 16)
+  let index = floor((pre_fall + 12.5n + 25n * cycle) / step + 0.5)
+  let closed = 1
+  if count < 11
+    let closed = 5
+  end
+  if count < 8
+    let closed = 5
+  end
+  if count = 0
+    let closed = 2
+  end
+  if count = 1
+    let closed = 3
+  end
+  if count = 2
+    let closed = 4
+  end
+  if count = 8
+    let closed = 4
+  end
+  if count = 9
+    let closed = 3
+  end
+  if count = 10
+    let closed = 2
+  end
+  let state = (v(en1)[index] > supply / 2) + 2 * (v(en2)[index] > supply / 2) + 4 * (v(en3)[index] > supply / 2)
+  let state = state + 8 * (v(en4)[index] > supply / 2) + 16 * (v(en5)[index] > supply / 2)
+  if state <> 2 ^ (closed - 1)
+    let errors = errors + 1
+  end
+  let phase = 2 * (v(phase1)[index] > supply / 2) + (v(phase0)[index] > supply / 2)
+  if phase <> floor(count / 4)
+    let errors = errors + 1
+  end
+  if v(ready)[index] < supply / 2
+    let errors = errors + 1
+  end
+  if v(pre)[index] > supply / 2
+    let errors = errors + 1
+  end
+  let cycle = cycle + 1
+end
+
+if pre_rise > 0
+  if pre_fall > pre_rise
+    let pre_cycles = (pre_fall - pre_rise) / 25n
+    echo "pre_cycles = $&pre_cycles"
+    echo "schedule_errors = $&errors"
+  end
+end
+shell awk 'NR == FNR {start = $1; next} {printf "cpu_s_per_period = %.3f\n", ($1 - start) / 4}' cpu_start.txt cpu_end.txt
+.endc
+
+.end
