@@ -13,16 +13,17 @@ vddp vddp 0 {vdd}
 
 * PRE DRIVE
 * A buf_1 stands in for the sequencer's flip-flop, whose output stage has the same devices.
-vpre src 0 pulse(0 {vlogic} {trise} 0.2n 0.2n {thigh-0.2n} 10u)
+* The 20 fF loads are the pre route from the sequencer, about 150 um of Metal2.
+vpre src 0 pulse(0 {vlogic} {trise} 0.2n 0.2n {thigh-0.2n} 100u)
 rsrc src srcr 1k
 xbufa pre_a srcr vlog 0 sg13g2_buf_1
 xbufb pre_b srcr vlog 0 sg13g2_buf_1
 xbufd pre_d vlog vlog 0 sg13g2_buf_1
 xbufp pre_p vlog vlog 0 sg13g2_buf_1
-cprea pre_a 0 20f
-cpre_b pre_b 0 20f
-cpred pre_d 0 20f
-cprep pre_p 0 20f
+cwa pre_a 0 20f
+cwb pre_b 0 20f
+cwd pre_d 0 20f
+cwp pre_p 0 20f
 
 * EMPTY TANKS
 xpa pre_a p1a p2a p3a vdda 0 pclk_precharge
@@ -54,12 +55,13 @@ ip3 t3p 0 2u
 .save i(vdda) i(vddb) i(vddd) i(vi1a) i(vi2a) i(vi3a) i(vi1b) i(vi2b) i(vi3b)
 
 .control
-tran 1n 2.6u
+tran 1n 22.5u
 
 let tset = trise + thigh
 let toff = tset + 0.5u
-let tfit0 = trise + 0.4u
-let tfit1 = trise + 0.9u
+let tfit0 = trise + 0.9u
+let tfit1 = trise + 1.4u
+let tsleep = tset + 20u
 
 * SETTLING
 meas tran v1a find v(t1a) at=$&tset
@@ -117,8 +119,14 @@ meas tran i3a_off find i(vi3a) at=$&toff
 meas tran i1b_off find i(vi1b) at=$&toff
 meas tran i2b_off find i(vi2b) at=$&toff
 meas tran i3b_off find i(vi3b) at=$&toff
+meas tran idda_sleep find i(vdda) at=$&tsleep
+meas tran i1a_sleep find i(vi1a) at=$&tsleep
+meas tran i2a_sleep find i(vi2a) at=$&tsleep
+meas tran i3a_sleep find i(vi3a) at=$&tsleep
 let idd_off_na = -1e9*min(idda_off, iddb_off)
 let itank_off_na = 1e9*max(abs(i1a_off) + abs(i2a_off) + abs(i3a_off), abs(i1b_off) + abs(i2b_off) + abs(i3b_off))
+let idd_sleep_na = -1e9*idda_sleep
+let itank_sleep_na = 1e9*(abs(i1a_sleep) + abs(i2a_sleep) + abs(i3a_sleep))
 
 echo "err1 = $&err1"
 echo "err2 = $&err2"
@@ -142,5 +150,7 @@ echo "r_sw2 = $&r_sw2"
 echo "r_sw3 = $&r_sw3"
 echo "idd_off_na = $&idd_off_na"
 echo "itank_off_na = $&itank_off_na"
+echo "idd_sleep_na = $&idd_sleep_na"
+echo "itank_sleep_na = $&itank_sleep_na"
 .endc
 .end

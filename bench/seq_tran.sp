@@ -5,7 +5,7 @@ vlogic vlogic 0 {vlogic}
 vhalf half 0 {vlogic/2}
 vclk clk_source 0 pulse(0 {vlogic} 10n 0.5n 0.5n 12n 25n)
 rclk clk_source clk 500
-vrst rst_source 0 pwl(0 0 60n 0 60.5n {vlogic})
+vrst rst_source 0 pwl(0 0 72n 0 72.5n {vlogic})
 rrst rst_source rst_n 1k
 * wake rises 7 ns before a clock edge
 vwake wake_source 0 pwl(0 0 203n 0 203.5n {vlogic})
@@ -29,12 +29,16 @@ cphase0 phase0 0 5f
 .save v(en1) v(en2) v(en3) v(en4) v(en5) v(pre) v(ready) v(phase1) v(phase0) v(half)
 
 .control
-* CPU time is read from /proc for this ngspice process, before and after the four periods.
-stop when time > 2150n
+* CPU TIME OF THE FOUR PERIODS
+* ngspice cannot put its own CPU time in a vector, so utime + stime of this process
+* is read from /proc before and after the periods. A sh process may sit between
+* ngspice and python, hence the walk up one parent.
+stop when time gt 2150n
 tran 0.5n 3770n
-shell awk -v tick=$(getconf CLK_TCK) '{print ($14 + $15) / tick}' /proc/$PPID/stat > cpu_start.txt
+shell python3 -c "import os; p = os.getppid(); f = open('/proc/' + str(p) + '/stat').read().split(); p = p if 'ngspice' in f[1] else int(f[3]); f = open('/proc/' + str(p) + '/stat').read().split(); open('cpu_start.txt', 'w').write(str((int(f[13]) + int(f[14])) / os.sysconf('SC_CLK_TCK')))"
+delete all
 resume
-shell awk -v tick=$(getconf CLK_TCK) '{print ($14 + $15) / tick}' /proc/$PPID/stat > cpu_end.txt
+shell python3 -c "import os; p = os.getppid(); f = open('/proc/' + str(p) + '/stat').read().split(); p = p if 'ngspice' in f[1] else int(f[3]); f = open('/proc/' + str(p) + '/stat').read().split(); open('cpu_end.txt', 'w').write(str((int(f[13]) + int(f[14])) / os.sysconf('SC_CLK_TCK')))"
 rusage time
 
 * PRESET WIDTH
@@ -48,61 +52,71 @@ linearize v(en1) v(en2) v(en3) v(en4) v(en5) v(pre) v(ready) v(phase1) v(phase0)
 let step = 0.5n
 let supply = 2 * v(half)[0]
 let errors = 0
+
+* sleep after reset, before wake
+let index = floor(150n / step + 0.5)
+let state = (v(en1)[index] gt supply / 2) + 2 * (v(en2)[index] gt supply / 2) + 4 * (v(en3)[index] gt supply / 2)
+let state = state + 8 * (v(en4)[index] gt supply / 2) + 16 * (v(en5)[index] gt supply / 2)
+let state = state + 32 * (v(pre)[index] gt supply / 2) + 64 * (v(ready)[index] gt supply / 2)
+if state ne 1
+  let errors = errors + 1
+end
+
 let cycle = 0
-while cycle < 64
+while cycle lt 64
   let count = cycle - 16 * floor(cycle / 16)
   let index = floor((pre_fall + 12.5n + 25n * cycle) / step + 0.5)
   let closed = 1
-  if count < 11
+  if count lt 11
     let closed = 5
   end
-  if count < 8
+  if count lt 8
     let closed = 5
   end
-  if count = 0
+  if count eq 0
     let closed = 2
   end
-  if count = 1
+  if count eq 1
     let closed = 3
   end
-  if count = 2
+  if count eq 2
     let closed = 4
   end
-  if count = 8
+  if count eq 8
     let closed = 4
   end
-  if count = 9
+  if count eq 9
     let closed = 3
   end
-  if count = 10
+  if count eq 10
     let closed = 2
   end
-  let state = (v(en1)[index] > supply / 2) + 2 * (v(en2)[index] > supply / 2) + 4 * (v(en3)[index] > supply / 2)
-  let state = state + 8 * (v(en4)[index] > supply / 2) + 16 * (v(en5)[index] > supply / 2)
-  if state <> 2 ^ (closed - 1)
+  let state = (v(en1)[index] gt supply / 2) + 2 * (v(en2)[index] gt supply / 2) + 4 * (v(en3)[index] gt supply / 2)
+  let state = state + 8 * (v(en4)[index] gt supply / 2) + 16 * (v(en5)[index] gt supply / 2)
+  if state ne 2 ^ (closed - 1)
     let errors = errors + 1
   end
-  let phase = 2 * (v(phase1)[index] > supply / 2) + (v(phase0)[index] > supply / 2)
-  if phase <> floor(count / 4)
+  let phase = 2 * (v(phase1)[index] gt supply / 2) + (v(phase0)[index] gt supply / 2)
+  if phase ne floor(count / 4)
     let errors = errors + 1
   end
-  if v(ready)[index] < supply / 2
+  if v(ready)[index] lt supply / 2
     let errors = errors + 1
   end
-  if v(pre)[index] > supply / 2
+  if v(pre)[index] gt supply / 2
     let errors = errors + 1
   end
   let cycle = cycle + 1
 end
 
-if pre_rise > 0
-  if pre_fall > pre_rise
+if pre_rise gt 0
+  if pre_fall gt pre_rise
     let pre_cycles = (pre_fall - pre_rise) / 25n
     echo "pre_cycles = $&pre_cycles"
     echo "schedule_errors = $&errors"
+    shell python3 -c "print('cpu_s_per_period = ' + format((float(open('cpu_end.txt').read()) - float(open('cpu_start.txt').read())) / 4, '.3f'))"
   end
 end
-shell awk 'NR == FNR {start = $1; next} {printf "cpu_s_per_period = %.3f\n", ($1 - start) / 4}' cpu_start.txt cpu_end.txt
 .endc
 
 .end

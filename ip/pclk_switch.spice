@@ -4,21 +4,21 @@
 * Junction areas follow the kit's own formula for ng fingers, with the shared drain on pc.
 
 * S1 PULL-DOWN
-xm1 pc g1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm1 pc g1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * S2 TO T1
 xm2n pc g2 t1 vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xm2p pc g2b t1 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xm2p pc g2b t1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * S3 TO T2
-xm3n pc g3 t2 vss sg13_lv_nmos w=30u l=0.35u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
-xm3p pc g3b t2 vdd sg13_lv_pmos w=10u l=0.35u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xm3n pc g3 t2 vss sg13_lv_nmos w=24u l=0.35u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
+xm3p pc g3b t2 vdd sg13_lv_pmos w=4u l=0.35u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * S4 TO T3
-xm4n pc g4 t3 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xm4n pc g4 t3 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm4p pc g4b t3 vdd sg13_lv_pmos w=64u l=0.13u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 
 * S5 PULL-UP
-xm5 pc g5b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xm5 pc g5b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .ends
