@@ -41,15 +41,16 @@ resume
 shell python3 -c "import os; p = os.getppid(); f = open('/proc/' + str(p) + '/stat').read().split(); p = p if 'ngspice' in f[1] else int(f[3]); f = open('/proc/' + str(p) + '/stat').read().split(); open('cpu_end.txt', 'w').write(str((int(f[13]) + int(f[14])) / os.sysconf('SC_CLK_TCK')))"
 rusage time
 
+* SCHEDULE
+linearize v(en1) v(en2) v(en3) v(en4) v(en5) v(pre) v(ready) v(phase1) v(phase0) v(half)
+let step = 0.5n
+
 * PRESET WIDTH
 let pre_rise = -1
 let pre_fall = -1
 meas tran pre_rise when v(pre)=v(half) rise=1
 meas tran pre_fall when v(pre)=v(half) fall=1
 
-* SCHEDULE
-linearize v(en1) v(en2) v(en3) v(en4) v(en5) v(pre) v(ready) v(phase1) v(phase0) v(half)
-let step = 0.5n
 let supply = 2 * v(half)[0]
 let errors = 0
 
@@ -114,7 +115,8 @@ if pre_rise gt 0
     let pre_cycles = (pre_fall - pre_rise) / 25n
     echo "pre_cycles = $&pre_cycles"
     echo "schedule_errors = $&errors"
-    shell python3 -c "print('cpu_s_per_period = ' + format((float(open('cpu_end.txt').read()) - float(open('cpu_start.txt').read())) / 4, '.3f'))"
+    * chr(61) stands for the equals sign, whose spaces ngspice strips from a command line
+    shell python3 -c "print('cpu_s_per_period', chr(61), format((float(open('cpu_end.txt').read()) - float(open('cpu_start.txt').read())) / 4, '.3f'))"
   end
 end
 .endc

@@ -17,3 +17,13 @@ Each failure met while building the macro, with its cause and fix.
 - **Precharge taps pulled to mid-rail.** About 80 ohm of header and footer against 2.9 kohm segments
   moved the taps by 0.0034 VDD. The end segments are shortened by the switches' typical resistance,
   leaving at most 0.00053 VDD at the three corners.
+- **S4 settled only 53% at ss_cold.** A single 24 um pMOS finger lost most of its current per
+  micron in the kit's model. Every switch finger is now 10 um or less (ng > 1).
+- **Drive energy 2.11 pJ at ff_hot against 1.33 pJ.** Long stacked devices in every driver stage
+  and oversized final stages. Only the first stage keeps a long stack, final stages taper near
+  fan-out 5, and the small switch devices were halved. The `driver_dead` bench reads 1.24 pJ.
+- **Dead time fell to 0.21 ns at ff_hot** after that resize, as the small S1 and S5 gate nets
+  closed fast. The first-stage stack is now L = 1 um and the S1 and S5 closing stacks L = 0.5 um,
+  giving 0.47 ns.
+- **The S3 pMOS barely conducts at mid-rail at ss_cold** (at least 119 kohm um). S3 relies on its
+  nMOS at L = 0.35 um, the minimum of on-resistance times gate capacitance in `s3_sweep`.

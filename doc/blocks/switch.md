@@ -1,0 +1,68 @@
+# Switch bank and gate drivers
+
+The switch bank connects `pc` to one of five nodes at a time: S1 (nMOS to vss), S2 to S4 (transmission gates to T1 to T3) and S5 (pMOS to vdd). Every pMOS well is on `vdd` and every nMOS body on `vss`, so no junction can be forward-biased when `pc` sits at VDD over an empty tank. Five driver chains turn the sequencer's registered enables into the eight gate nets, and each chain opens its switch quickly and closes it slowly, so the outgoing switch is off before the incoming one conducts.
+
+All figures below come from the schematic. Each was made by `signoff sim signoff/pclk.toml BENCH --corner CORNER` from the project root.
+
+## Sizing
+
+S2 passes the lower half of the swing, so its nMOS carries it. S4 is the mirror image, and its pMOS at ss_cold only sees about 0.78 V of gate drive with the source at T3, which is why it is four times wider than S2's nMOS. S3 works at mid-rail, where at ss_cold both devices have about 0.54 V of drive against a body-biased threshold. We swept its length in `s3_sweep` (ss_cold, one 10 um finger per device, ends at 0.5 VDD and 10 mV apart, gate charge from a full gate step):
+
+| l (um) | nMOS Ron (ohm um) | pMOS Ron (ohm um) | nMOS Cgate (fF/um) | Ron x Cgate, nMOS alone (ps) | same, wp = wn (ps) |
+|---|---|---|---|---|---|
+| 0.13 | 45400 | 249000 | 1.25 | 56.9 | 88.3 |
+| 0.18 | 16800 | 139000 | 1.34 | 22.5 | 37.6 |
+| 0.25 | 10100 | 119000 | 1.49 | 15.1 | 26.4 |
+| 0.35 | 8670 | 122000 | 1.73 | 15.0 | 26.7 |
+| 0.5 | 8970 | 140000 | 2.12 | 19.0 | 34.1 |
+| 1.0 | 12600 | 218000 | 3.51 | 44.3 | 78.6 |
+| 2.0 | 20800 | 389000 | 6.48 | 134.5 | 234.8 |
+
+The product is flat between 0.25 and 0.35 um and we took 0.35 um, where the threshold has left the steep part of its roll-off. The pMOS adds capacitance and almost no conductance at ss_cold, so S3 keeps only a 4 um pMOS for the fast corners and the upper half of the recover step.
+
+| Device | Type | w / l (um) | ng | Chosen by |
+|---|---|---|---|---|
+| xm1 (S1) | nMOS | 2 / 0.13 | 1 | `switch_ron` ss_cold: `pc` at 26 nV at the end of wait |
+| xm2n (S2) | nMOS | 16 / 0.13 | 2 | `switch_ron` ss_cold: 211 ohm |
+| xm2p (S2) | pMOS | 4 / 0.13 | 1 | kept small, carries the top of the S2 step |
+| xm3n (S3) | nMOS | 24 / 0.35 | 3 | `s3_sweep` ss_cold, then `switch_ron` ss_cold: 580 ohm |
+| xm3p (S3) | pMOS | 4 / 0.35 | 1 | `s3_sweep` ss_cold (little use at mid-rail) |
+| xm4n (S4) | nMOS | 4 / 0.13 | 1 | kept small, carries the bottom of the S4 step |
+| xm4p (S4) | pMOS | 64 / 0.13 | 8 | `switch_ron` ss_cold: 291 ohm (378 ohm at 48 um) |
+| xm5 (S5) | pMOS | 4 / 0.13 | 1 | `switch_ron` ss_cold: time constant 8.6 ns |
+
+Fingers are 10 um or narrower. In a single-device operating-point run outside the benches (ss_cold, Vsg 0.77 V, Vsd 0.27 V) the kit's sg13_lv_pmos gave 13.6 uA/um at 10 um per finger and 3.0 uA/um at 24 um per finger. Junction areas follow the kit's own formula for ng fingers, with the shared drains on `pc`.
+
+## Drivers
+
+Each chain has a first stage that every output shares, then one stage to an nMOS gate or two stages to a pMOS gate. In every stage the device that moves the output toward "open" is a single device, and the one that moves it toward "closed" is a stack of two narrow devices. The first stage's stack is 0.3/1 um and sets most of the dead time. Final stages are sized for a fan-out near 5 on the fast edge, from the gate charge of each net at ff_hot. Every gate net carries 6 fF of estimated wiring (40 um of Metal2 at about 0.15 fF/um).
+
+## Results
+
+`switch_ron` drives the bank from sources through 100 ohm with 0.2 ns edges and 0.3 ns of dead time, over one period with the tanks started at 0.28, 0.5 and 0.72 of VDD and 10 pF of cap_cmim plus 0.3 pF on `pc`. The mean on-resistance is the integral of |v(pc) - v(tank)| over the integral of |i(tank)|, from the gate edge to the end of the step. The settling fraction is the part of the step's starting difference that is gone at its end. Each figure is the worse of the evaluate and recover steps.
+
+| Figure | tt | ss_cold | ff_hot | Target at ss_cold |
+|---|---|---|---|---|
+| `ron_s2` (ohm) | 123 | 211 | 97 | 390 |
+| `ron_s3` (ohm) | 271 | 580 | 200 | 640 |
+| `ron_s4` (ohm) | 126 | 291 | 83 | 390 |
+| `settle_s2` | 0.99999998 | 0.999999996 | 0.9999988 | 0.999 |
+| `settle_s3` | 0.9999998 | 0.99822 | 0.9999983 | 0.985 |
+| `settle_s4` | 0.99999999 | 0.9999983 | 0.9999997 | 0.999 |
+| `tau_s5_ns` | 5.66 | 8.60 | 3.83 | 20 |
+| `pc_hold_vdd` | 0.995 | 0.980 | 0.999 | 0.9 |
+
+`driver_dead` drives the enables from sg13g2_inv_1 cells (the output stage of sg13g2_dfrbp_1) through 15 fF of wiring, with the drivers loading the real bank, tanks and load capacitor. A gate counts as on once it is 0.3 V past its rail. The dead time runs from the last outgoing gate leaving that level to the first incoming gate reaching it. Leakage is the mean driver supply current over 50 ns with every enable static, in hold and in wait. The drive energy is the driver supply's energy over one period.
+
+| Figure | tt | ss_cold | ff_hot | Target |
+|---|---|---|---|---|
+| `dead_min_ns` | 0.514 | 0.669 | 0.471 | at least 0.3 at ff_hot |
+| `dead_max_ns` | 0.862 | 1.101 | 0.838 | at most 2 at ss_cold |
+| slowest full close (ns from the enable edge) | 2.40 | 2.90 | 2.22 | |
+| `leak_hold_na` | 3.2 | 1.9 | 33.1 | |
+| `leak_wait_na` | 3.6 | 2.4 | 28.5 | |
+| `drive_energy_pj` | 0.91 | 0.68 | 1.24 | 1.33 at ff_hot |
+
+The smallest dead time at ff_hot is at the S3 to S4 transition. No mismatch run has been made yet.
+
+`switch_wells` (ff_hot) holds `pc` at VDD through S5 with T1 at 0 V, T2 at 0.25 VDD and T3 at 0.5 VDD, and reads each device's body current from the model (the `ibe` output of the PSP instance). The largest well current is 0.25 nA (S4), and every nMOS body current is below 4 pA. The bank's supply current in this state is 197 nA, which is channel leakage from `pc` through the open gates into the low tanks.
