@@ -87,4 +87,11 @@ We checked that the testbench catches a 75-cycle preset, a swapped step in the s
 
 `bench/seq_tran.sp` simulates the gate netlist on transistors in ngspice with `clk` at 40 MHz through 500 ohm with 0.5 ns edges, `rst_n` and `wake` through 1 kohm, and 5 fF on every output. It runs reset, wake, the preset and four power-clock periods (`tran 0.5n 3770n`, `method=gear`, `reltol=1e-4`). It prints the preset width in cycles, the count of wrong outputs sampled mid-cycle over the 64 cycles after the preset plus the sleep state before wake (`schedule_errors`), and the CPU seconds per 400 ns period. The CPU time is the ngspice process's user plus system time from `/proc`, read before and after the four periods, because ngspice's own `rusage` only prints it.
 
-RESULTS_TABLE
+Schematic, `signoff sim signoff/pclk.toml seq_tran --corner CORNER`:
+
+| Corner | pre_cycles | schedule_errors | cpu_s_per_period |
+|---|---|---|---|
+| tt | 76 | 0 | 84.9 |
+| ss_cold | 76 | 0 | 89.3 |
+
+`pre` rose at 260.7 ns, three clock edges after `wake` at 203 ns, at both corners. The CPU figure gates nothing, but it is far over the 15 s per period that the whole `cycle` bench may spend. The cost is the 1332 PSP transistors, which are evaluated at every time point although most of them only switch at clock edges. We also ran the first 800 ns of this deck at tt outside signoff. With ngspice's default trapezoidal method and `reltol` it cost 37 s per 400 ns, and 24 s with the time step allowed to grow to 2.5 ns between edges. Neither meets the budget, so the fallback in which the flip-flops run in `d_cosim` under Icarus is needed for the `cycle` bench.
