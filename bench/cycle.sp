@@ -1,5 +1,6 @@
 power-clock macro, whole cycle: start-up, pattern, power-down and wake
 
+.include ip/pclk_core.spice
 .include ip/pclk_macro.spice
 .option method=gear
 

@@ -1,5 +1,3 @@
-.include ip/pclk_core.spice
-
 .subckt pclk_macro vdd vlogic vss clk rst_n wake pc ready phase1 phase0
 
 * SEQUENCER
