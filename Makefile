@@ -16,7 +16,12 @@ build/seq/pclk_seq.v: rtl/pclk_seq.sv scripts/seq_synth.ys build/seq/stdcell_typ
 build/seq/pclk_seq.spice: build/seq/pclk_seq.v scripts/seq_netlist.py
 	$(PYTHON) scripts/seq_netlist.py build/seq/pclk_seq.v $@
 
-seq: build/seq/pclk_seq.spice
+# The RTL compiled for d_cosim: the whole-macro benches' stand-in for the gate netlist.
+build/seq/pclk_seq_cosim.vvp: rtl/pclk_seq.sv bench/seq/pclk_seq_cosim.sv
+	mkdir -p build/seq
+	iverilog -g2012 -s pclk_seq_cosim -o $@ bench/seq/pclk_seq_cosim.sv rtl/pclk_seq.sv
+
+seq: build/seq/pclk_seq.spice build/seq/pclk_seq_cosim.vvp
 
 # TESTS AND RUNS
 test: seq

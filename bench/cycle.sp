@@ -1,7 +1,8 @@
 power-clock macro, whole cycle: start-up, pattern, power-down and wake
 
 .include ip/pclk_core.spice
-.include ip/pclk_macro.spice
+.include ip/pclk_power.spice
+.include bench/pclk_seq_cosim.spice
 .option method=gear
 
 * SUPPLIES
@@ -25,7 +26,12 @@ vwake wakesrc 0 pwl(0 0 512n 0 513n {vlogic} 14187n {vlogic} 14188n 0 116512n 0 
 rwake wakesrc wake 1k
 
 * MACRO
-xmac vdd vlogic 0 clk rst_n wake pc ready phase1 phase0 pclk_macro
+* The macro of the product with its sequencer's d_cosim stand-in in place of the gate netlist,
+* whose transistors would cost over 80 s of CPU a period (README, "Sequencer in the benches").
+* The delay, 0.2 ns, is the dfrbp_1's clock to its inner Q node (estimate), before its output stage.
+.model seqvlog d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/seq/pclk_seq_cosim.vvp"] delay = 0.2n
+xseq clk rst_n wake en1 en2 en3 en4 en5 pre ready phase1 phase0 vlogic 0 pclk_seq_cosim
+xpower pc t1 t2 t3 en1 en2 en3 en4 en5 pre vdd 0 pclk_power
 cready ready 0 5f
 cphase1 phase1 0 5f
 cphase0 phase0 0 5f
@@ -65,24 +71,14 @@ vcl ncl 0 pwl(0 0 100n {vdd})
 xcl1 ncl 0 cap_cmim w=57.68u l=57.68u
 xcl2 ncl 0 cap_cmim w=57.68u l=57.68u
 
-.save v(vdd) i(vsup) v(pc) v(xmac.t1) v(xmac.t2) v(xmac.t3) v(xmac.en1) v(xmac.en2)
-+ v(xmac.en3) v(xmac.en4) v(xmac.en5) v(xmac.pre) v(wake) v(a) v(ab) v(b) v(bb) v(y) v(yb)
+.save v(vdd) i(vsup) v(pc) v(t1) v(t2) v(t3) v(en1) v(en2)
++ v(en3) v(en4) v(en5) v(pre) v(wake) v(a) v(ab) v(b) v(bb) v(y) v(yb)
 + v(ncl) i(vcl)
 
 .control
 set filetype=binary
-tran 0.1n 118925n
-let vdd = v(vdd)
+tran 1n 118925n
 let ivdd = i(vsup)
-let t1 = v(xmac.t1)
-let t2 = v(xmac.t2)
-let t3 = v(xmac.t3)
-let en1 = v(xmac.en1)
-let en2 = v(xmac.en2)
-let en3 = v(xmac.en3)
-let en4 = v(xmac.en4)
-let en5 = v(xmac.en5)
-let pre = v(xmac.pre)
 let icl = i(vcl)
 write cycle.raw vdd ivdd pc t1 t2 t3 en1 en2 en3 en4 en5 pre wake a ab b bb y yb ncl icl
 rusage totcputime
