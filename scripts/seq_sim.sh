@@ -3,7 +3,7 @@
 set -euo pipefail
 
 mode=${1:-}
-out=build/seq/sim
+out=${SIGNOFF_DIR:-build/seq/sim}   # signoff gives each run its own folder
 mkdir -p "$out"
 
 case "$mode" in
