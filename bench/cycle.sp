@@ -28,8 +28,9 @@ rwake wakesrc wake 1k
 * MACRO
 * The macro of the product with its sequencer's d_cosim stand-in in place of the gate netlist,
 * whose transistors would cost over 80 s of CPU a period (README, "Sequencer in the benches").
-* The delay, 0.2 ns, is the dfrbp_1's clock to its inner Q node (estimate), before its output stage.
-.model seqvlog d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/seq/pclk_seq_cosim.vvp"] delay = 0.2n
+* The delay, 1 ns, stands for the next-state logic after a clock edge (estimate); it only has to
+* fall inside the cycle, since the output flip-flops on transistors set the outputs' timing.
+.model seqvlog d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/seq/pclk_seq_cosim.vvp"] delay = 1n
 xseq clk rst_n wake en1 en2 en3 en4 en5 pre ready phase1 phase0 vlogic 0 pclk_seq_cosim
 xpower pc t1 t2 t3 en1 en2 en3 en4 en5 pre vdd 0 pclk_power
 cready ready 0 5f
@@ -38,21 +39,21 @@ cphase0 phase0 0 5f
 
 * PFAL INPUTS
 * A preceding PFAL stage leads by a quarter period: its output ramps up in this gate's wait phase,
-* holds through evaluate and ramps down in hold. Period n starts at 2475 ns + (n-1)*400 ns.
+* holds through evaluate and ramps down in hold. Period n starts at 2500 ns + (n-1)*400 ns, one gap cycle after the preset.
 * The select levels below choose the rail that rises for each vector: a*b is 1 in periods 1 to 12,
 * then 11 00 01 10 00 11 10 01 11 01 00 10 10 11 11 11 in periods 13 to 28, and 11 again after.
 * Both rails stay low during the power-down.
-vtrap trap 0 pulse(0 {vdd} 2375n 100n 100n 100n 400n)
-vsa sa 0 pwl(0 0 2325n 0 2326n 1 7525n 1 7526n 0 8325n 0 8326n 1 8725n 1 8726n 0 9125n 0 9126n 1
-+ 9925n 1 9926n 0 10325n 0 10326n 1 10725n 1 10726n 0 11525n 0 11526n 1 14325n 1 14326n 0
-+ 118325n 0 118326n 1)
-vsab sab 0 pwl(0 0 7525n 0 7526n 1 8325n 1 8326n 0 8725n 0 8726n 1 9125n 1 9126n 0 9925n 0
-+ 9926n 1 10325n 1 10326n 0 10725n 0 10726n 1 11525n 1 11526n 0)
-vsb sb 0 pwl(0 0 2325n 0 2326n 1 7525n 1 7526n 0 7925n 0 7926n 1 8325n 1 8326n 0 9125n 0 9126n 1
-+ 9525n 1 9526n 0 9925n 0 9926n 1 11125n 1 11126n 0 12325n 0 12326n 1 14325n 1 14326n 0
-+ 118325n 0 118326n 1)
-vsbb sbb 0 pwl(0 0 7525n 0 7526n 1 7925n 1 7926n 0 8325n 0 8326n 1 9125n 1 9126n 0 9525n 0
-+ 9526n 1 9925n 1 9926n 0 11125n 0 11126n 1 12325n 1 12326n 0)
+vtrap trap 0 pulse(0 {vdd} 2400n 100n 100n 100n 400n)
+vsa sa 0 pwl(0 0 2350n 0 2351n 1 7550n 1 7551n 0 8350n 0 8351n 1 8750n 1 8751n 0 9150n 0 9151n 1
++ 9950n 1 9951n 0 10350n 0 10351n 1 10750n 1 10751n 0 11550n 0 11551n 1 14350n 1 14351n 0
++ 118350n 0 118351n 1)
+vsab sab 0 pwl(0 0 7550n 0 7551n 1 8350n 1 8351n 0 8750n 0 8751n 1 9150n 1 9151n 0 9950n 0
++ 9951n 1 10350n 1 10351n 0 10750n 0 10751n 1 11550n 1 11551n 0)
+vsb sb 0 pwl(0 0 2350n 0 2351n 1 7550n 1 7551n 0 7950n 0 7951n 1 8350n 1 8351n 0 9150n 0 9151n 1
++ 9550n 1 9551n 0 9950n 0 9951n 1 11150n 1 11151n 0 12350n 0 12351n 1 14350n 1 14351n 0
++ 118350n 0 118351n 1)
+vsbb sbb 0 pwl(0 0 7550n 0 7551n 1 7950n 1 7951n 0 8350n 0 8351n 1 9150n 1 9151n 0 9550n 0
++ 9551n 1 9950n 1 9951n 0 11150n 0 11151n 1 12350n 1 12351n 0)
 ba asrc 0 v = v(trap) * v(sa)
 bab absrc 0 v = v(trap) * v(sab)
 bb bsrc 0 v = v(trap) * v(sb)
@@ -77,7 +78,7 @@ xcl2 ncl 0 cap_cmim w=57.68u l=57.68u
 
 .control
 set filetype=binary
-tran 1n 118925n
+tran 1n 118950n
 let ivdd = i(vsup)
 let icl = i(vcl)
 write cycle.raw vdd ivdd pc t1 t2 t3 en1 en2 en3 en4 en5 pre wake a ab b bb y yb ncl icl

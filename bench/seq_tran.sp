@@ -33,8 +33,8 @@ cphase0 phase0 0 5f
 * ngspice cannot put its own CPU time in a vector, so utime + stime of this process
 * is read from /proc before and after the periods. A sh process may sit between
 * ngspice and python, hence the walk up one parent.
-stop when time gt 2150n
-tran 0.5n 3770n
+stop when time gt 2175n
+tran 0.5n 3800n
 shell python3 -c "import os; p = os.getppid(); f = open('/proc/' + str(p) + '/stat').read().split(); p = p if 'ngspice' in f[1] else int(f[3]); f = open('/proc/' + str(p) + '/stat').read().split(); open('cpu_start.txt', 'w').write(str((int(f[13]) + int(f[14])) / os.sysconf('SC_CLK_TCK')))"
 delete all
 resume
@@ -63,10 +63,20 @@ if state ne 1
   let errors = errors + 1
 end
 
+* gap cycle after the preset: S1 alone, pre and ready low
+let index = floor((pre_fall + 12.5n) / step + 0.5)
+let state = (v(en1)[index] gt supply / 2) + 2 * (v(en2)[index] gt supply / 2) + 4 * (v(en3)[index] gt supply / 2)
+let state = state + 8 * (v(en4)[index] gt supply / 2) + 16 * (v(en5)[index] gt supply / 2)
+let state = state + 32 * (v(pre)[index] gt supply / 2) + 64 * (v(ready)[index] gt supply / 2)
+if state ne 1
+  let errors = errors + 1
+end
+
+* four periods from c = 0
 let cycle = 0
 while cycle lt 64
   let count = cycle - 16 * floor(cycle / 16)
-  let index = floor((pre_fall + 12.5n + 25n * cycle) / step + 0.5)
+  let index = floor((pre_fall + 37.5n + 25n * cycle) / step + 0.5)
   let closed = 1
   if count lt 11
     let closed = 5

@@ -14,7 +14,8 @@ module pclk_seq (
     output logic phase0
 );
 
-    localparam logic [6:0] PRECHARGE_LAST = 7'd75;  // pre high for 76 cycles
+    localparam logic [6:0] PRECHARGE_LAST = 7'd75;  // pre high for 76 cycles (timer 0 to 75)
+    localparam logic [6:0] GAP_LAST       = 7'd76;  // then one cycle with pre low before c = 0
 
     typedef enum logic [1:0] {
         SLEEP     = 2'd0,
@@ -74,7 +75,7 @@ module pclk_seq (
                 if (!wake_sync) begin
                     mode_next  = SLEEP;
                     timer_next = 7'd0;
-                end else if (timer == PRECHARGE_LAST) begin
+                end else if (timer == GAP_LAST) begin
                     mode_next  = CYCLE;
                     timer_next = 7'd0;
                 end else begin
@@ -114,7 +115,9 @@ module pclk_seq (
         ready_next  = 1'b0;
         phase_next  = 2'b11;
 
-        if (mode_next == PRECHARGE) pre_next = 1'b1;
+        // The ladder is switched off one cycle before the first step, so its taps are open
+        // before S2 joins a tank to pc, and its turn-off charge is not drawn in the first period.
+        if (mode_next == PRECHARGE && timer_next <= PRECHARGE_LAST) pre_next = 1'b1;
 
         if (mode_next == CYCLE) begin
             ready_next = 1'b1;

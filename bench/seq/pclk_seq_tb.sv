@@ -76,7 +76,7 @@ module pclk_seq_tb;
                     end
                 PRECHARGE:
                     if (!synced) model_state = SLEEP;
-                    else if (model_timer == PRECHARGE_CYCLES - 1) begin
+                    else if (model_timer == PRECHARGE_CYCLES) begin  // one gap cycle with pre low
                         model_state = CYCLE;
                         model_count = 0;
                         model_stop  = 0;
@@ -98,7 +98,7 @@ module pclk_seq_tb;
             value[2] = 1'b1;
             value[1:0] = 2'(model_count / 4);
         end else begin
-            value = {5'b10000, model_state == PRECHARGE, 1'b0, 2'b11};
+            value = {5'b10000, model_state == PRECHARGE && model_timer < PRECHARGE_CYCLES, 1'b0, 2'b11};
         end
         return value;
     endfunction
@@ -174,6 +174,10 @@ module pclk_seq_tb;
         check(pre_fall_time - wake_time <= WAKE_TO_PRESET_END * PERIOD,
               $sformatf("preset ended %.1f ns after the wake pin", pre_fall_time - wake_time));
 
+        // one gap cycle with pre low and S1 still closed, then the schedule from c = 0
+        check(en1 === 1'b1 && ready === 1'b0 && pre === 1'b0, "gap cycle after the preset");
+        @(negedge clk);
+
         // schedule from c = 0, read back one cycle at a time
         for (int period = 0; period < periods; period++)
             for (int count = 0; count < 16; count++) begin
@@ -204,7 +208,8 @@ module pclk_seq_tb;
         edges = 0;
         last_switch = closed_switch();
         last_phase = {phase1, phase0};
-        while (!asleep() && edges < 60) begin
+        // The gap cycle after the preset shows the same outputs as sleep, so the model's state decides.
+        while (!(model_state == SLEEP && asleep()) && edges < 60) begin
             last_switch = closed_switch();
             last_phase = {phase1, phase0};
             @(negedge clk);
@@ -239,8 +244,8 @@ module pclk_seq_tb;
             drop_wake_and_sleep(1);
         end
 
-        // wake falling in every precharge cycle
-        for (int cycle = 0; cycle < PRECHARGE_CYCLES; cycle++) begin
+        // wake falling in every precharge cycle and in the gap cycle after it
+        for (int cycle = 0; cycle <= PRECHARGE_CYCLES; cycle++) begin  // the gap cycle too
             int guard = 0;
             off_edge();
             wake = 1'b1;
@@ -248,7 +253,7 @@ module pclk_seq_tb;
                 @(negedge clk);
                 guard++;
             end
-            check(pre === 1'b1, $sformatf("in precharge cycle %0d", cycle));
+            check(pre === (cycle < PRECHARGE_CYCLES), $sformatf("pre in precharge cycle %0d", cycle));
             #($urandom_range(200, 1050) / 100.0);
             drop_wake_and_sleep(0);
         end

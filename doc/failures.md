@@ -27,3 +27,24 @@ Each failure met while building the macro, with its cause and fix.
   giving 0.47 ns.
 - **The S3 pMOS barely conducts at mid-rail at ss_cold** (at least 119 kohm um). S3 relies on its
   nMOS at L = 0.35 um, the minimum of on-resistance times gate capacitance in `s3_sweep`.
+- **The measurement tests passed on files that were never committed.** `*.raw` was ignored, so the
+  reader's ASCII and garbled cases were missing on a clean clone; the garbled cases passed only
+  because a missing file also fails to read, and the ASCII case failed CI. Raw files under
+  `tests/cases/` are no longer ignored, and the cases are committed.
+- **The measurement read no signal of the first whole-macro run.** ngspice writes saved nodes as
+  `v(node)` and currents as `i(name)`. The reader now takes the bare name, with a test case of
+  wrapped names.
+- **d_cosim stopped on "time reversal in Icarus Shim VPI".** A `#` delay in the Verilog wrapper let
+  Icarus run ahead of an analog time point that ngspice then rejected. The wrapper has no delay;
+  the d_cosim model's `delay` parameter carries it.
+- **First period after a wake 15.6% off steady state, over 10%.** `pre` fell at the same clock edge
+  as the first step, so the charge that turns the 100u/0.5u header off (0.53 pJ, about 0.45 pF of
+  gate at 1.2 V) was drawn in the first period. The sequencer now holds one gap cycle with `pre`
+  low and S1 closed before c = 0, which also opens the ladder taps before S2 joins T1 to `pc`.
+  The first period after wake then read 5.9% (`cycle` at tt, buffer stand-in below).
+- **Energy of one period scattered by up to 0.18%, so the remaining-error estimate read 0.11% and
+  0.19%, over 0.05%.** In the first d_cosim stand-in the outputs left the model through bridges:
+  an output moved at the analog time point where the model first saw the clock above threshold,
+  which scattered the enables by 200 ps against a dead time of 0.47 to 1.1 ns. The nine output
+  flip-flops are now the kit's dfrbp_1 on transistors, clocked by the analog `clk`, with D and reset
+  from the model.
