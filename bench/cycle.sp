@@ -82,6 +82,11 @@ tran 1n 118950n
 let ivdd = i(vsup)
 let icl = i(vcl)
 write cycle.raw vdd ivdd pc t1 t2 t3 en1 en2 en3 en4 en5 pre wake a ab b bb y yb ncl icl
-rusage totcputime
+* CPU TIME
+* ngspice cannot put its own CPU time in a vector, so utime + stime of this process is read from
+* /proc (a sh process may sit between ngspice and python, hence the walk up one parent). The clock
+* runs for 14.818 us before the power-down and 2.532 us after it, 43.4 power-clock periods in all;
+* the sleep between costs little, so cpu_s_per_period divides the whole run's CPU time by 43.4.
+shell python3 -c "import os; p = os.getppid(); f = open('/proc/' + str(p) + '/stat').read().split(); p = p if 'ngspice' in f[1] else int(f[3]); f = open('/proc/' + str(p) + '/stat').read().split(); c = (int(f[13]) + int(f[14])) / os.sysconf('SC_CLK_TCK'); print('cpu_s', chr(61), format(c, '.1f')); print('cpu_s_per_period', chr(61), format(c / 43.4, '.2f'))"
 .endc
 .end

@@ -56,7 +56,8 @@ that covers it. A run that is not built yet is named as such, and its item stand
      - No ``.ic`` on the tanks. ``cycle`` runs 30 periods after precharge and fails when the
        geometric estimate of the remaining error exceeds 0.05%.
      - ``tests/test_measure.py``: a geometric sequence with a known limit, one that has not
-       converged (must fail), and the command failing on an unsettled record.
+       converged (must fail), and the command failing on an unsettled record. ``cycle`` prints
+       ``steady_rem_pct`` at every corner (README, results).
    * - 6
      - Energy budget stated at 10 pF. At ff_hot CL is 9.0 pF, gate capacitance and leakage are
        higher, and the budget reaches 45% with no margin.
@@ -99,6 +100,8 @@ Second review
      - medium
      - The system keeps ``clk`` running for at least 24 cycles after ``wake`` falls before it
        holds it (README, use in a system). The sequencer returns to sleep from precharge within
-       four cycles and from cycling at the end of the period.
-     - The logic bench checks that sleep is reached within 24 cycles of ``wake`` falling from
-       every state, precharge included. Its row (``seq_bench``) is still pending.
+       four cycles (or at the end of one period, when ``wake`` falls in the last two preset cycles or
+       the gap cycle) and from cycling at the end of the period.
+     - The logic bench (``seq_bench`` row, met) checks that sleep is reached within 24 cycles of
+       ``wake`` falling in every count of a period, in every precharge cycle and in the gap cycle
+       after the preset.

@@ -35,7 +35,8 @@ not yet run together. Every row of the specification stands in `signoff/pending`
 
 The system releases `clk` before it raises `wake`, and holds `clk` only while the macro sleeps.
 After `wake` falls, `clk` must keep running for at least 24 cycles before it is held. The
-sequencer reaches sleep within that time from every state: from precharge in at most four cycles,
+sequencer reaches sleep within that time from every state: from precharge in at most four cycles (or, when `wake` falls in the last two cycles of the
+preset or in the gap cycle after it, at the end of the one period that then starts),
 and from cycling at the end of the current period. A `clk` held sooner can leave `pre` high, and
 the precharge ladder on, through the whole power-down.
 

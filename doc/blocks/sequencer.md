@@ -19,7 +19,7 @@ The sequencer (`rtl/pclk_seq.sv`) closes the switches S1 to S5 in order and back
 
 After reset the sequencer sleeps with only `en1` high, so S1 grounds `pc` and the tanks float. `pre` and `ready` are low and the phase reads 11.
 
-When the synchronised `wake` is high in sleep, `pre` is asserted for exactly 76 cycles while `en1` stays high. Cycling then starts at c = 0 on the same edge that ends the preset. `pre` rises on the third clock edge after the `wake` pin, so the preset ends at most 79 cycles plus one clock-to-output delay after the pin, inside the 80 cycles (2 us) that the precharge needs.
+When the synchronised `wake` is high in sleep, `pre` is asserted for exactly 76 cycles while `en1` stays high. One gap cycle follows with `pre` low and `en1` still high, and cycling starts at c = 0 on the edge after it. The gap opens the ladder's taps before S2 joins T1 to `pc`, and keeps the charge that turns the ladder's header off out of the first period: without it, the first period after a wake drew 0.53 pJ more and read 15.6% off steady state, against a limit of 10% (doc/failures.md). `pre` rises on the third clock edge after the `wake` pin, so the preset ends at most 79 cycles plus one clock-to-output delay after the pin, inside the 80 cycles (2 us) that the precharge needs.
 
 While cycling, the 4-bit count c steps once a cycle:
 
@@ -29,7 +29,7 @@ While cycling, the 4-bit count c steps once a cycle:
 
 The phase is c[3:2], so c = 0 to 3 is evaluate, 4 to 7 hold, 8 to 11 recover and 12 to 15 wait.
 
-A falling synchronised `wake` while cycling sets a stop request, and the sequencer sleeps on the edge after c = 15, so every started period is finished. The request is latched: a `wake` that rises again before the end of the period is ignored, and the sequencer passes through one sleep cycle before it presets again. A `wake` that falls during precharge returns the sequencer to sleep on the next edge, with `pre` low at once.
+A falling synchronised `wake` while cycling sets a stop request, and the sequencer sleeps on the edge after c = 15, so every started period is finished. The request is latched: a `wake` that rises again before the end of the period is ignored, and the sequencer passes through one sleep cycle before it presets again. A `wake` that falls during precharge or the gap cycle returns the sequencer to sleep on the next edge after the synchroniser, with `pre` low at once. One that falls in the last two preset cycles or in the gap reaches the synchroniser's output only after cycling has begun, and the sequencer sleeps at the end of that period.
 
 The system must keep `clk` running for at least 24 cycles after `wake` falls before it holds the clock. Sleep is then reached from every state (the worst case is about 18 cycles, from c = 0 with a late synchroniser sample), and `pre` cannot stay high through a power-down.
 
@@ -41,7 +41,7 @@ The system must keep `clk` running for at least 24 cycles after `wake` falls bef
 | `wake_meta`, `wake_sync` | 2 | 0 | wake synchroniser |
 | `mode` | 2 | sleep | sleep, precharge or cycling |
 | `count` | 4 | 0 | step c within the period |
-| `timer` | 7 | 0 | precharge cycles, 0 to 75 |
+| `timer` | 7 | 0 | precharge cycles 0 to 75, then 76 for the gap cycle |
 | `stop` | 1 | 0 | latched sleep request |
 | outputs | 9 | `en1` and phase 11 high | decoded from the next state |
 
@@ -58,7 +58,7 @@ yosys -q -s scripts/seq_synth.ys
 python3 scripts/seq_netlist.py build/seq/pclk_seq.v build/seq/pclk_seq.spice
 ```
 
-The flip-flop without Q_N (`sg13g2_dfrbpq_1`) is excluded, so that `en1` and the phase, which reset high, come from the Q_N pin of `sg13g2_dfrbp_1` instead of an inverter after Q. The result is 97 cells (28 `sg13g2_dfrbp_1`, one tie cell, the rest gates) and 1332 transistors.
+The flip-flop without Q_N (`sg13g2_dfrbpq_1`) is excluded, so that `en1` and the phase, which reset high, come from the Q_N pin of `sg13g2_dfrbp_1` instead of an inverter after Q. The result is 96 cells (28 `sg13g2_dfrbp_1`, one tie cell, the rest gates) and 1328 transistors.
 
 `scripts/seq_netlist.py` writes one X line per cell, in the port order of the kit's cell file, with VDD on `vlogic` and VSS on `vss`. It stops with an error on an unknown cell, a pin it cannot place, a constant, a bus bit outside its declaration, an assign that joins two ports, or a line it cannot parse. Every net with two or more pins gets a wire capacitance to `vss` of 1 fF plus 0.5 fF per pin. This estimate assumes Metal1/Metal2 at about 0.1 fF/um in a block of about 2000 um2, with about 5 um of wire per extra pin, so a two-pin net gets 2 fF and `clk` 15.5 fF. `tests/test_seq_netlist.py` checks the script against hand-written cases in `tests/cases/seq_netlist/`.
 
@@ -69,7 +69,8 @@ The logic testbench `bench/seq/pclk_seq_tb.sv` runs under Icarus Verilog. It car
 - the one-hot schedule, phase and `ready` over several periods
 - `pre` lasting exactly 76 cycles and ending within 80 cycles of the `wake` pin
 - sleep entered from the wait phase, within 24 cycles of `wake` falling at every count
-- sleep within 24 cycles of `wake` falling in every one of the 76 precharge cycles
+- sleep within 24 cycles of `wake` falling in every one of the 76 precharge cycles and in the gap cycle
+- the gap cycle itself: `pre` and `ready` low and `en1` high between the preset and c = 0
 - a `wake` that falls and rises again within a period being ignored until the period ends
 - `rst_n` asserted mid-period (in hold and in precharge), reaching the outputs before the next clock edge
 
@@ -77,15 +78,15 @@ The reset test releases `rst_n`, waits for the synchroniser cycles, and then cou
 
 | Command | Result |
 |---|---|
-| `scripts/seq_sim.sh bench` | failures = 0 (9532 checks) |
+| `scripts/seq_sim.sh bench` | failures = 0 (9662 checks) |
 | `scripts/seq_sim.sh reset` | unknown_outputs = 0 |
 | `scripts/seq_sim.sh gates` | failures = 0, unknown_outputs = 0 |
 
-We checked that the testbench catches a 75-cycle preset, a swapped step in the schedule, a stop request that is not latched, a precharge that ignores a falling `wake`, a phase one cycle late, and an X on `ready`.
+When the bench was first written, edited copies of the RTL showed that it catches a 75-cycle preset, a swapped step in the schedule, a stop request that is not latched, a precharge that ignores a falling `wake`, a phase one cycle late, and an X on `ready`. Those copies are not kept as planted faults, and they were not run again after the gap cycle was added; the planted logic fault of the specification is still pending.
 
 ## Transistor-level run
 
-`bench/seq_tran.sp` simulates the gate netlist on transistors in ngspice with `clk` at 40 MHz through 500 ohm with 0.5 ns edges, `rst_n` and `wake` through 1 kohm, and 5 fF on every output. It runs reset, wake, the preset and four power-clock periods (`tran 0.5n 3770n`, `method=gear`, `reltol=1e-4`). It prints the preset width in cycles, the count of wrong outputs sampled mid-cycle over the 64 cycles after the preset plus the sleep state before wake (`schedule_errors`), and the CPU seconds per 400 ns period. The CPU time is the ngspice process's user plus system time from `/proc`, read before and after the four periods, because ngspice's own `rusage` only prints it.
+`bench/seq_tran.sp` simulates the gate netlist on transistors in ngspice with `clk` at 40 MHz through 500 ohm with 0.5 ns edges, `rst_n` and `wake` through 1 kohm, and 5 fF on every output. It runs reset, wake, the preset, the gap cycle and four power-clock periods (`tran 0.5n 3800n`, `method=gear`, `reltol=1e-4`). It prints the preset width in cycles, the count of wrong outputs sampled mid-cycle over the 64 cycles after the preset plus the sleep state before wake (`schedule_errors`), and the CPU seconds per 400 ns period. The CPU time is the ngspice process's user plus system time from `/proc`, read before and after the four periods, because ngspice's own `rusage` only prints it.
 
 Schematic, `signoff sim signoff/pclk.toml seq_tran --corner CORNER`:
 
