@@ -1,4 +1,5 @@
-PYTHON ?= python3
+# The system Python, which .ci/run gives NumPy and pytest.
+PYTHON ?= /usr/bin/python3
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 .PHONY: all seq test cycle signoff check clean

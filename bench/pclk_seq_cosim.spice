@@ -1,6 +1,9 @@
 * Sequencer stand-in for the whole-macro benches. The RTL's synchronisers, state and decode run in
-* d_cosim under Icarus; its nine output flip-flops are the kit's sg13g2_dfrbp_1 on transistors,
-* clocked by the analog clk as in the gate netlist, with their D inputs and reset from the model.
+* d_cosim under Icarus. The six output flip-flops that drive the core (en1 to en5, pre) are the
+* kit's sg13g2_dfrbp_1 on transistors, clocked by the analog clk as in the gate netlist, with their
+* D inputs and reset from the model, so the enables' timing does not hang on the analog time step at
+* which the model sees a clock edge. ready and the phase, which the core does not use, leave the
+* model through the kit's sg13g2_buf_1 (the dfrbp_1's own output stage), to save CPU time.
 * The deck defines the d_cosim model seqvlog, since it names the compiled file under the project's root.
 .subckt pclk_seq_cosim clk rst_n wake en1 en2 en3 en4 en5 pre ready phase1 phase0 vlogic vss
 
@@ -11,16 +14,16 @@ brst rstn vss v = v(rst_n, vss) / max(v(vlogic, vss), 0.1)
 bwake waken vss v = v(wake, vss) / max(v(vlogic, vss), 0.1)
 aread [clkn rstn waken] [dclk drst dwake] seqread
 .model seqread adc_bridge(in_low = 0.5 in_high = 0.5 rise_delay = 1p fall_delay = 1p)
-* Input loads: the 19 flip-flops inside the model at about 1.6 fF of clock pin each, the
-* reset and wake pins, and wiring. The nine output flip-flops below load clk themselves.
-cclk clk vss 35f
+* Input loads: the 22 flip-flops inside the model at about 1.6 fF of clock pin each, the
+* reset and wake pins, and wiring. The six output flip-flops below load clk themselves.
+cclk clk vss 40f
 crst rst_n vss 5f
 cwake wake vss 5f
 
 * LOGIC
 alogic [dclk drst dwake] [d1 d2 d3 d4 d5 dpre drdy dph1 dph0 dres] seqvlog
 
-* MODEL OUTPUTS TO THE FLIP-FLOPS
+* MODEL OUTPUTS
 * Each bridge drives 0 to 1 V; a source scales it to vlogic. The D inputs settle within about a
 * nanosecond of the clock edge and are held for the rest of the 25 ns cycle.
 awrite [d1 d2 d3 d4 d5 dpre drdy dph1 dph0 dres] [u1 u2 u3 u4 u5 upre urdy uph1 uph0 ures] seqwrite
@@ -32,19 +35,22 @@ b4 q4 vss v = v(u4) * v(vlogic, vss)
 b5 q5 vss v = v(u5) * v(vlogic, vss)
 bpre qpre vss v = v(upre) * v(vlogic, vss)
 brdy qrdy vss v = v(urdy) * v(vlogic, vss)
-bph1 qph1 vss v = (1 - v(uph1)) * v(vlogic, vss)
-bph0 qph0 vss v = (1 - v(uph0)) * v(vlogic, vss)
+bph1 qph1 vss v = v(uph1) * v(vlogic, vss)
+bph0 qph0 vss v = v(uph0) * v(vlogic, vss)
 bres qres vss v = v(ures) * v(vlogic, vss)
 
 * OUTPUT FLIP-FLOPS (as in the gate netlist)
-* en1 and phase reset high, so, as in the gate netlist, they come from Q_N with D inverted above.
+* en1 resets high, so, as in the gate netlist, it comes from Q_N with D inverted above.
 xo1 nq1 en1 clk q1 qres vlogic vss sg13g2_dfrbp_1
 xo2 en2 nq2 clk q2 qres vlogic vss sg13g2_dfrbp_1
 xo3 en3 nq3 clk q3 qres vlogic vss sg13g2_dfrbp_1
 xo4 en4 nq4 clk q4 qres vlogic vss sg13g2_dfrbp_1
 xo5 en5 nq5 clk q5 qres vlogic vss sg13g2_dfrbp_1
 xopre pre nqpre clk qpre qres vlogic vss sg13g2_dfrbp_1
-xordy ready nqrdy clk qrdy qres vlogic vss sg13g2_dfrbp_1
-xoph1 nqph1 phase1 clk qph1 qres vlogic vss sg13g2_dfrbp_1
-xoph0 nqph0 phase0 clk qph0 qres vlogic vss sg13g2_dfrbp_1
+
+* OUTPUT BUFFERS
+* These three are the RTL's own registered outputs; the buffers' inputs move about 1 ns after the edge.
+xordy ready qrdy vlogic vss sg13g2_buf_1
+xoph1 phase1 qph1 vlogic vss sg13g2_buf_1
+xoph0 phase0 qph0 vlogic vss sg13g2_buf_1
 .ends

@@ -54,7 +54,7 @@ that covers it. A run that is not built yet is named as such, and its item stand
        test of two periods stops about 1% short of steady state.
      - high
      - No ``.ic`` on the tanks. ``cycle`` runs 30 periods after precharge and fails when the
-       geometric estimate of the remaining error exceeds 0.05%.
+       geometric estimate of the remaining error, fitted over the last 21 periods, exceeds 0.05%.
      - ``tests/test_measure.py``: a geometric sequence with a known limit, one that has not
        converged (must fail), and the command failing on an unsettled record. ``cycle`` prints
        ``steady_rem_pct`` at every corner (README, results).

@@ -22,6 +22,14 @@ class MeasureError(Exception):
 
 # RAW FILE
 
+def plain_name(name):
+    """ngspice writes a saved node as v(node) and a current as i(name); the figures use the bare name."""
+    name = name.lower()
+    if len(name) > 3 and name[0] in "vi" and name[1] == "(" and name[-1] == ")":
+        return name[2:-1]
+    return name
+
+
 def read_raw(path):
     """Read an ngspice raw file, binary or ASCII, of one real transient plot."""
     try:
@@ -47,7 +55,7 @@ def read_raw(path):
                 position = end + 1
                 if len(fields) < 3:
                     raise MeasureError(f"{path}: garbled variable line {fields}")
-                names.append(fields[1].lower())
+                names.append(plain_name(fields[1]))
             continue
         if line.startswith("Binary:") or line.startswith("Values:"):
             kind = line[:-1]
@@ -128,20 +136,48 @@ def integral(time, value, start, stop):
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)))
 
 
+FIT_PERIODS = 21            # the remaining error is fitted over the last 21 periods
+
+
+def geometric_fit(values, ratio):
+    """Least-squares limit and amplitude of values[k] = limit + amplitude * ratio**k, and the misfit."""
+    powers = ratio ** np.arange(len(values))
+    basis = np.column_stack((np.ones(len(values)), powers))
+    (limit, amplitude), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    misfit = float(np.sum((basis @ np.array([limit, amplitude]) - values) ** 2))
+    return float(limit), float(amplitude), misfit
+
+
 def remaining_error(energies):
-    """Geometric estimate of how far the last value is from the sequence's limit."""
-    if len(energies) < 3:
-        raise MeasureError("three periods are needed to estimate the remaining error")
-    first, second, third = energies[-3:]
-    previous, last = second - first, third - second
-    if previous == 0.0:
-        return abs(last)
-    ratio = last / previous
-    if ratio >= CONVERGED_RATIO:
+    """How far the last value is from its limit, by a geometric sequence fitted to the last values.
+
+    The figure is the fitted decaying part at the last value; scatter about the fit is not part of it.
+
+    A fit over many periods, rather than the last three, keeps the estimate steady when the
+    period-to-period scatter of the simulation is as large as the last differences. The ratio is
+    searched over -0.999 to 0.999 and then refined; a ratio of CONVERGED_RATIO or more in size
+    means the sequence has not converged.
+    """
+    values = np.asarray(energies[-FIT_PERIODS:], dtype=float)
+    if len(values) < 5:
+        raise MeasureError("five periods are needed to estimate the remaining error")
+    scale = max(float(np.max(np.abs(values))), 1e-300)
+    values = values / scale
+    grid = np.linspace(-0.999, 0.999, 1999)
+    misfits = [geometric_fit(values, ratio)[2] for ratio in grid]
+    best = int(np.argmin(misfits))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    for _ in range(60):
+        first, second = low + (high - low) / 3, high - (high - low) / 3
+        if geometric_fit(values, first)[2] <= geometric_fit(values, second)[2]:
+            high = second
+        else:
+            low = first
+    ratio = 0.5 * (low + high)
+    if abs(ratio) >= CONVERGED_RATIO:
         raise MeasureError(f"energy has not converged (ratio {ratio:.3f} a period)")
-    if ratio <= 0.0:
-        return max(abs(previous), abs(last))
-    return abs(last) * ratio / (1.0 - ratio)
+    _, amplitude, _ = geometric_fit(values, ratio)
+    return abs(amplitude * ratio ** (len(values) - 1)) * scale
 
 
 # PERIODS

@@ -25,6 +25,12 @@ def test_ascii_record_reads_back():
     assert vectors["ivdd"][2] == pytest.approx(-3e-3)
 
 
+def test_wrapped_names_are_bare():
+    vectors = measure.read_raw(os.path.join(CASES, "wrapped_names.raw"))
+    assert list(vectors) == ["time", "pc", "ivdd"]
+    assert vectors["pc"].tolist() == [0.0, 0.6, 1.2]
+
+
 @pytest.mark.parametrize("name", ["garbled_value.raw", "short_table.raw", "garbled_header.raw",
                                   "no_such_file.raw"])
 def test_bad_record_fails(name):
@@ -77,8 +83,27 @@ def test_sequence_not_converged_fails():
         measure.remaining_error(sequence)
 
 
-def test_alternating_sequence_takes_the_larger_step():
-    assert measure.remaining_error([1.0, 1.2, 1.1]) == pytest.approx(0.2)
+def test_undamped_alternation_fails():
+    with pytest.raises(measure.MeasureError, match="converged"):
+        measure.remaining_error([1.0, 1.2, 1.0, 1.2, 1.0, 1.2, 1.0])
+
+
+def test_scatter_at_the_end_does_not_read_as_divergence():
+    # converged at 0.82 a period with 1e-4 of scatter, whose last step is the largest
+    scatter = ([1e-4, -1e-4, 0.5e-4, -0.5e-4] * 7)[:26] + [-1e-4, 1e-4, -0.2e-4, 1e-4]
+    sequence = [5.0 + 0.3 * 0.82 ** n + scatter[n - 6] for n in range(6, 36)]
+    left = measure.remaining_error(sequence)
+    assert left == pytest.approx(0.3 * 0.82 ** 35, abs=5e-5)
+
+
+def test_too_few_periods_fail():
+    with pytest.raises(measure.MeasureError, match="five periods"):
+        measure.remaining_error([1.0, 1.1, 1.15, 1.17])
+
+
+def test_geometric_sequence_with_a_negative_ratio():
+    sequence = [2.0 + 0.5 * (-0.6) ** n for n in range(12)]
+    assert measure.remaining_error(sequence) == pytest.approx(0.5 * 0.6 ** 11, rel=1e-5)
 
 
 # FIGURES ON A KNOWN RECORD

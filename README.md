@@ -21,24 +21,74 @@ a 40 MHz clock, one step per clock cycle, with a 10 pF load at 1.2 V.
 | Tanks | `ip/pclk_tanks.spice` |
 | Drivers | `ip/pclk_driver.spice` |
 | Precharge | `ip/pclk_precharge.spice` |
-| Core and macro | `ip/pclk_core.spice`, `ip/pclk_macro.spice` |
+| Core, power half and macro | `ip/pclk_core.spice`, `ip/pclk_power.spice`, `ip/pclk_macro.spice` |
 | Sequencer | `rtl/pclk_seq.sv`, mapped by Yosys onto sg13g2_stdcell |
 | Bench load | `bench/pclk_load.spice` |
 
+Block notes: `doc/blocks/`. The design review's findings and what covers each:
+`doc/design_review.rst`. Design failures met on the way: `doc/failures.md`.
+
 ## Results
 
-No figure of the whole macro has been measured yet. The `cycle` bench, its measurement module
-(`pclk/measure.py`) and the macro's netlists are written, and the blocks are first cuts that have
-not yet run together. Every row of the specification stands in `signoff/pending` with its reason.
+First cut, every block on the schematic (no layout yet). Each figure comes from the `cycle` bench
+(`bench/cycle.sp` with `pclk/measure.py`), run on 2026-12-22 as
+`signoff sim signoff/pclk.toml cycle --corner CORNER --samples 0` (ss_cold and ff_hot through a
+working configuration that only includes `signoff/pclk.toml`, so that the three ran at once), with
+the sequencer's d_cosim stand-in described below. The figures were then read from those runs'
+records by the committed `pclk/measure.py`, whose remaining-error estimate was changed after the
+runs (doc/failures.md). `signoff run` in CI runs the same bench again at every corner.
+
+A short mismatch run (`--samples 5` at tt, same day, same records read the same way) gave a worst
+plateau end of 0.05625 VDD and energies of 36.96% to 36.99%.
+
+| Row of the specification | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| function_typ, energy | supply energy per period, % of CL·VDD² | at most 45 | 36.98 | 36.17 | 38.90 |
+| energy_stretch (gates nothing) | same | at most 35 | 36.98 | 36.17 | 38.90 |
+| power | supply power, uW | at most 30, tt only | 13.31 | (11.60) | (15.26) |
+| plateau | worst plateau end, / VDD | at most 0.06 | 0.0562 | 0.0573 | 0.0579 |
+| startup | fifth period off steady state, % | at most 5 | 3.73 | 3.40 | 3.44 |
+| wake | first period after 100 us sleep, off steady state, % | at most 10 | 5.80 | 5.47 | 5.30 |
+| pattern_typ, pfal_pattern | wrong PFAL outputs in the 16 vectors | 0 | 0 | 0 | 0 |
+| pfal_high | lowest high PFAL output in hold, / VDD | at least 0.85 | 0.9963 | 0.9826 | 0.9996 |
+
+The same runs print, for the design review: the estimated remaining steady-state error
+(`steady_rem_pct`, the bench fails above 0.05%) (0.037%, 0.022% and 0.035% at tt, ss_cold and ff_hot); each tank's error 2 us after a `wake` edge
+or at the end of the preset, at most 0.00052 VDD; the preset's end at 1.963 us after the `wake`
+pin; and `pc` one step after S5 closes, at least 0.981 VDD. CL read from the load replica:
+10.00, 11.00 and 9.00 pF at tt, ss_cold and ff_hot.
+
+Not yet met or not yet built, each listed in `signoff/pending`: the extracted-core rows (energy,
+plateau and plateau_mismatch need the layout), the mismatch run, the charger model, the
+sequencer's OpenROAD flow rows, the layout, the planted faults, the crossing corners and the
+datasheet.
+
+## Sequencer in the benches
+
+The sequencer's gate netlist (96 cells, 1328 transistors) on transistors costs 68.3 s of CPU a
+power-clock period at tt, 68.7 s at ss_cold and 66.7 s at ff_hot (`seq_tran` bench, four periods,
+run on 2026-12-22), against a budget of 15 s at the slowest corner. The whole-macro benches
+therefore use the d_cosim fallback: the RTL's synchronisers, state and decode run in Icarus
+Verilog through ngspice's d_cosim (`bench/seq/pclk_seq_cosim.sv`), and only the output cells stay
+transistors (`bench/pclk_seq_cosim.spice`). The six output flip-flops that drive the core (`en1`
+to `en5`, `pre`) are the kit's sg13g2_dfrbp_1, clocked by the analog `clk` with D and reset from
+the model; `ready` and the phase leave through sg13g2_buf_1. The gate netlist itself is checked by
+`seq_tran` on transistors and by `scripts/seq_sim.sh gates` in Icarus.
+
+Even so, the `cycle` bench costs 20.4, 20.2 and 21.3 (tt, ss_cold, ff_hot) s of CPU a period (its whole run divided by the 43.4
+clocked periods; `cpu_s_per_period` of the runs above), over the 15 s budget; this stands in
+`signoff/pending`. Output flip-flops behind bridges alone cost about 6.7 s a period, but scattered
+the enables by 200 ps at the analog time step and the period energy by up to 0.18% (doc/failures.md).
 
 ## Use in a system
 
 The system releases `clk` before it raises `wake`, and holds `clk` only while the macro sleeps.
 After `wake` falls, `clk` must keep running for at least 24 cycles before it is held. The
-sequencer reaches sleep within that time from every state: from precharge in at most four cycles (or, when `wake` falls in the last two cycles of the
-preset or in the gap cycle after it, at the end of the one period that then starts),
-and from cycling at the end of the current period. A `clk` held sooner can leave `pre` high, and
-the precharge ladder on, through the whole power-down.
+sequencer reaches sleep within that time from every state: from precharge in at most four
+cycles (or, when `wake` falls in the last two cycles of the preset or in the gap cycle after
+it, at the end of the one period that then starts), and from cycling at the end of the current
+period. A `clk` held sooner can leave `pre` high, and the precharge ladder on, through the whole
+power-down.
 
 ## Tools
 
@@ -48,5 +98,10 @@ signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pe
 
 ## Commands
 
-    make cycle      # the whole-macro bench at typical, printing its figures
-    make check      # the tests and the whole sign-off run; CI calls this through .ci/run
+From the project's root, with the tools above on PATH and `$PDK_ROOT` set:
+
+    make cycle      # builds the sequencer, runs the whole-macro bench at typical and prints its figures
+    make test       # builds the sequencer and runs the tests (Python 3 with NumPy and pytest)
+
+`make check` runs the tests, then `signoff run signoff/pclk.toml`, then prints `signoff/pending`;
+it is the test command that CI calls through `.ci/run`, which first installs what it needs.

@@ -46,5 +46,13 @@ Each failure met while building the macro, with its cause and fix.
   0.19%, over 0.05%.** In the first d_cosim stand-in the outputs left the model through bridges:
   an output moved at the analog time point where the model first saw the clock above threshold,
   which scattered the enables by 200 ps against a dead time of 0.47 to 1.1 ns. The nine output
-  flip-flops are now the kit's dfrbp_1 on transistors, clocked by the analog `clk`, with D and reset
-  from the model.
+  flip-flops that drive the core (en1 to en5, pre) are now the kit's dfrbp_1 on transistors,
+  clocked by the analog `clk`, with D and reset from the model; the remaining error then read
+  0.011% at tt.
+- **The remaining-error estimate failed on converged records.** It took the ratio of the last two
+  period-to-period differences, which at 30 periods are as small as the simulation's scatter
+  (about 0.01% of a period's energy): ss_cold read a ratio of 3.7 and one mismatch sample 2.3,
+  both "not converged", and tt read 0.055% from a last period that sat low. The estimate is now a
+  least-squares geometric fit over the last 21 periods, and the figure is the fitted decaying part
+  at period 30: 0.037%, 0.022% and 0.035% at tt, ss_cold and ff_hot (the review's recursion
+  predicts 0.04%), with tests of scatter at the end, an undamped alternation and a negative ratio.
