@@ -58,10 +58,13 @@ or at the end of the preset, at most 0.00052 VDD; the preset's end at 1.963 us a
 pin; and `pc` one step after S5 closes, at least 0.981 VDD. CL read from the load replica:
 10.00, 11.00 and 9.00 pF at tt, ss_cold and ff_hot.
 
-Not yet met or not yet built, each listed in `signoff/pending`: the extracted-core rows (energy,
-plateau and plateau_mismatch need the layout), the mismatch run, the charger model, the
-sequencer's OpenROAD flow rows, the layout, the planted faults, the crossing corners and the
-datasheet.
+Not yet met or not yet built, each listed in `signoff/pending`: the layout (until it exists,
+`signoff` judges energy, plateau and plateau_mismatch, which the specification sets on the
+extracted core, on the schematic), the charger model, the sequencer's OpenROAD flow rows, the
+planted faults, the crossing corners, the datasheet and the `cycle` bench's CPU budget. The block
+benches (`switch_ron`, `switch_wells`, `s3_sweep`, `driver_dead`, `precharge`, `load_gate`,
+`seq_tran`) feed no row, so `signoff run` does not run them; their figures in `doc/blocks/` come
+from `signoff sim` runs named there.
 
 ## Sequencer in the benches
 
