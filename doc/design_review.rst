@@ -79,7 +79,8 @@ that covers it. A run that is not built yet is named as such, and its item stand
      - medium
      - One ``cycle`` deck per corner gives every transistor figure. Circuit faults are caught by
        short block benches.
-     - The README records CPU time per period and CI's wall time from the last run.
+     - The README records CPU time per period (about 20 s, over the 15 s budget; listed in
+       ``signoff/pending``) and CI's wall time from the last run (979 s).
 
 Second review
 -------------
