@@ -36,7 +36,8 @@ First cut, every block on the schematic (no layout yet). Each figure comes from 
 working configuration that only includes `signoff/pclk.toml`, so that the three ran at once), with
 the sequencer's d_cosim stand-in described below. The figures were then read from those runs'
 records by the committed `pclk/measure.py`, whose remaining-error estimate was changed after the
-runs (doc/failures.md). `signoff run` in CI runs the same bench again at every corner.
+runs (doc/failures.md). `signoff run` in CI runs the same bench again at every corner; the last
+clean-clone run (see Commands) printed the same figures.
 
 A short mismatch run (`--samples 5` at tt, same day, same records read the same way) gave a worst
 plateau end of 0.05625 VDD and energies of 36.96% to 36.99%.
@@ -53,8 +54,8 @@ plateau end of 0.05625 VDD and energies of 36.96% to 36.99%.
 | pfal_high | lowest high PFAL output in hold, / VDD | at least 0.85 | 0.9963 | 0.9826 | 0.9996 |
 
 The same runs print, for the design review: the estimated remaining steady-state error
-(`steady_rem_pct`, the bench fails above 0.05%) (0.037%, 0.022% and 0.035% at tt, ss_cold and ff_hot); each tank's error 2 us after a `wake` edge
-or at the end of the preset, at most 0.00052 VDD; the preset's end at 1.963 us after the `wake`
+(`steady_rem_pct`, above 0.05% of which the bench fails), 0.037%, 0.022% and 0.035% at tt,
+ss_cold and ff_hot; each tank's error 2 us after a `wake` edge or at the end of the preset, at most 0.00052 VDD; the preset's end at 1.963 us after the `wake`
 pin; and `pc` one step after S5 closes, at least 0.981 VDD. CL read from the load replica:
 10.00, 11.00 and 9.00 pF at tt, ss_cold and ff_hot.
 
