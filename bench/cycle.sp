@@ -27,7 +27,7 @@ rwake wakesrc wake 1k
 
 * MACRO
 * The macro of the product with its sequencer's d_cosim stand-in in place of the gate netlist,
-* whose transistors would cost over 80 s of CPU a period (README, "Sequencer in the benches").
+* whose transistors cost about 67 s of CPU a period (README, "Sequencer in the benches").
 * The delay, 1 ns, stands for the next-state logic after a clock edge (estimate); it only has to
 * fall inside the cycle, since the output flip-flops on transistors set the outputs' timing.
 .model seqvlog d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/seq/pclk_seq_cosim.vvp"] delay = 1n
@@ -83,10 +83,8 @@ let ivdd = i(vsup)
 let icl = i(vcl)
 write cycle.raw vdd ivdd pc t1 t2 t3 en1 en2 en3 en4 en5 pre wake a ab b bb y yb ncl icl
 * CPU TIME
-* ngspice cannot put its own CPU time in a vector, so utime + stime of this process is read from
-* /proc (a sh process may sit between ngspice and python, hence the walk up one parent). The clock
-* runs for 14.818 us before the power-down and 2.532 us after it, 43.4 power-clock periods in all;
-* the sleep between costs little, so cpu_s_per_period divides the whole run's CPU time by 43.4.
-shell python3 -c "import os; p = os.getppid(); f = open('/proc/' + str(p) + '/stat').read().split(); p = p if 'ngspice' in f[1] else int(f[3]); f = open('/proc/' + str(p) + '/stat').read().split(); c = (int(f[13]) + int(f[14])) / os.sysconf('SC_CLK_TCK'); print('cpu_s', chr(61), format(c, '.1f')); print('cpu_s_per_period', chr(61), format(c / 43.4, '.2f'))"
+* The clock runs for 14.818 us before the power-down and 2.532 us after it, 43.4 power-clock
+* periods in all; the sleep between costs little, so the whole run's CPU time is divided by 43.4.
+shell python3 $ROOT/scripts/ngspice_cpu.py report 43.4
 .endc
 .end

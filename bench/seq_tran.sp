@@ -30,16 +30,12 @@ cphase0 phase0 0 5f
 
 .control
 * CPU TIME OF THE FOUR PERIODS
-* ngspice cannot put its own CPU time in a vector, so utime + stime of this process
-* is read from /proc before and after the periods. A sh process may sit between
-* ngspice and python, hence the walk up one parent.
 stop when time gt 2175n
 tran 0.5n 3800n
-shell python3 -c "import os; p = os.getppid(); f = open('/proc/' + str(p) + '/stat').read().split(); p = p if 'ngspice' in f[1] else int(f[3]); f = open('/proc/' + str(p) + '/stat').read().split(); open('cpu_start.txt', 'w').write(str((int(f[13]) + int(f[14])) / os.sysconf('SC_CLK_TCK')))"
+shell python3 $ROOT/scripts/ngspice_cpu.py save cpu_start.txt
 delete all
 resume
-shell python3 -c "import os; p = os.getppid(); f = open('/proc/' + str(p) + '/stat').read().split(); p = p if 'ngspice' in f[1] else int(f[3]); f = open('/proc/' + str(p) + '/stat').read().split(); open('cpu_end.txt', 'w').write(str((int(f[13]) + int(f[14])) / os.sysconf('SC_CLK_TCK')))"
-rusage time
+shell python3 $ROOT/scripts/ngspice_cpu.py report 4 cpu_start.txt
 
 * SCHEDULE
 linearize v(en1) v(en2) v(en3) v(en4) v(en5) v(pre) v(ready) v(phase1) v(phase0) v(half)
@@ -125,8 +121,6 @@ if pre_rise gt 0
     let pre_cycles = (pre_fall - pre_rise) / 25n
     echo "pre_cycles = $&pre_cycles"
     echo "schedule_errors = $&errors"
-    * chr(61) stands for the equals sign, whose spaces ngspice strips from a command line
-    shell python3 -c "print('cpu_s_per_period', chr(61), format((float(open('cpu_end.txt').read()) - float(open('cpu_start.txt').read())) / 4, '.3f'))"
   end
 end
 .endc

@@ -151,12 +151,10 @@ def geometric_fit(values, ratio):
 def remaining_error(energies):
     """How far the last value is from its limit, by a geometric sequence fitted to the last values.
 
-    The figure is the fitted decaying part at the last value; scatter about the fit is not part of it.
-
-    A fit over many periods, rather than the last three, keeps the estimate steady when the
-    period-to-period scatter of the simulation is as large as the last differences. The ratio is
-    searched over -0.999 to 0.999 and then refined; a ratio of CONVERGED_RATIO or more in size
-    means the sequence has not converged.
+    The figure is the fitted decaying part at the last value, so the simulation's scatter from
+    period to period, as large as the last differences after 30 periods, does not decide it. The
+    ratio is searched over -0.999 to 0.999 and then refined; a ratio of CONVERGED_RATIO or more in
+    size means the sequence has not converged.
     """
     values = np.asarray(energies[-FIT_PERIODS:], dtype=float)
     if len(values) < 5:

@@ -8,7 +8,43 @@ import pytest
 from pclk import measure
 from synthetic import LOAD, VDD, Record, write_raw
 
-CASES = os.path.join(os.path.dirname(__file__), "cases", "measure")
+# A three-point ASCII record as ngspice writes one, and damaged copies of it. They are written
+# to a temporary folder by the tests, so that no record is committed.
+SMALL_ASCII = """Title: small ASCII record written for the reader test
+Date: Tue Dec 22 00:00:00 2026
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 3
+Variables:
+\t0\ttime\ttime
+\t1\tpc\tvoltage
+\t2\tivdd\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t0.000000000000000e+00
+\t0.000000000000000e+00
+ 1\t1.000000000000000e-09
+\t6.000000000000000e-01
+\t-1.000000000000000e-03
+ 2\t2.000000000000000e-09
+\t1.200000000000000e+00
+\t-3.000000000000000e-03
+"""
+RECORDS = {
+    "small_ascii.raw": SMALL_ASCII,
+    "wrapped_names.raw": SMALL_ASCII.replace("\tpc\t", "\tv(pc)\t").replace("\tivdd\t", "\ti(ivdd)\t"),
+    "garbled_value.raw": SMALL_ASCII.replace("6.000000000000000e-01", "6.0x0000000000000e-01"),
+    "short_table.raw": "\n".join(SMALL_ASCII.splitlines()[:17]) + "\n",
+    "garbled_header.raw": SMALL_ASCII.replace("Flags: real", "Flags real"),
+}
+
+
+@pytest.fixture
+def cases(tmp_path):
+    for name, text in RECORDS.items():
+        (tmp_path / name).write_text(text)
+    return tmp_path
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
@@ -18,24 +54,27 @@ def figures(record):
 
 # RAW FILE READER
 
-def test_ascii_record_reads_back():
-    vectors = measure.read_raw(os.path.join(CASES, "small_ascii.raw"))
+def test_ascii_record_reads_back(cases):
+    vectors = measure.read_raw(cases / "small_ascii.raw")
     assert list(vectors) == ["time", "pc", "ivdd"]
     assert vectors["pc"].tolist() == [0.0, 0.6, 1.2]
     assert vectors["ivdd"][2] == pytest.approx(-3e-3)
 
 
-def test_wrapped_names_are_bare():
-    vectors = measure.read_raw(os.path.join(CASES, "wrapped_names.raw"))
+def test_wrapped_names_are_bare(cases):
+    vectors = measure.read_raw(cases / "wrapped_names.raw")
     assert list(vectors) == ["time", "pc", "ivdd"]
     assert vectors["pc"].tolist() == [0.0, 0.6, 1.2]
 
 
-@pytest.mark.parametrize("name", ["garbled_value.raw", "short_table.raw", "garbled_header.raw",
-                                  "no_such_file.raw"])
-def test_bad_record_fails(name):
-    with pytest.raises(measure.MeasureError):
-        measure.read_raw(os.path.join(CASES, name))
+@pytest.mark.parametrize("name, reason", [("garbled_value.raw", "garbled or short value table"),
+                                          ("short_table.raw", "garbled or short value table at point 2"),
+                                          ("garbled_header.raw", "garbled header line"),
+                                          ("no_such_file.raw", "cannot read")])
+def test_bad_record_fails(cases, name, reason):
+    # each damaged copy must fail for its own fault, not for a missing file
+    with pytest.raises(measure.MeasureError, match=reason):
+        measure.read_raw(cases / name)
 
 
 def test_truncated_binary_fails(tmp_path):

@@ -4,8 +4,8 @@
 // dfrbp_1 on transistors in the stand-in, clocked by the analog clk, so the enables' timing does not
 // hang on the analog time step at which this model sees a clock edge. This wrapper hands them their
 // D inputs, which are the RTL's own next-state outputs, and the synchronised reset. ready and the
-// phase, which the core does not use, are the RTL's own registered outputs. One input vector and one output vector,
-// in the order of the stand-in's bridges.
+// phase, which the core does not use, are the RTL's own registered outputs. One input vector and
+// one output vector, in the order of the stand-in's bridges.
 `timescale 1ns / 1ps
 module pclk_seq_cosim (
     input  wire clk,

@@ -29,8 +29,9 @@ Each failure met while building the macro, with its cause and fix.
   nMOS at L = 0.35 um, the minimum of on-resistance times gate capacitance in `s3_sweep`.
 - **The measurement tests passed on files that were never committed.** `*.raw` was ignored, so the
   reader's ASCII and garbled cases were missing on a clean clone; the garbled cases passed only
-  because a missing file also fails to read, and the ASCII case failed CI. Raw files under
-  `tests/cases/` are no longer ignored, and the cases are committed.
+  because a missing file also fails to read, and the ASCII case failed CI. The tests now write the
+  record and its damaged copies to a temporary folder, and each damaged copy must fail with the
+  message of its own fault.
 - **The measurement read no signal of the first whole-macro run.** ngspice writes saved nodes as
   `v(node)` and currents as `i(name)`. The reader now takes the bare name, with a test case of
   wrapped names.
