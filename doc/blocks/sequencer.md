@@ -96,6 +96,7 @@ Schematic, `signoff sim signoff/pclk.toml seq_tran --corner CORNER`:
 | ss_cold | 76 | 0 | 68.7 |
 | ff_hot | 76.0 | 0 | 66.7 |
 
-These runs are of 2026-12-22, after the gap cycle was added (before it, tt and ss_cold read 84.9
+A rerun at tt on the same day, after the CPU time moved into `scripts/ngspice_cpu.py`, read the
+same schedule and 74.5 s a period. These runs are of 2026-12-22, after the gap cycle was added (before it, tt and ss_cold read 84.9
 and 89.3 s a period). `pre` rose at 260.7 ns, three clock edges
 after `wake` at 203 ns, at every corner. The CPU figure gates nothing, but it is far over the 15 s per period that the whole `cycle` bench may spend. The cost is the 1332 PSP transistors, which are evaluated at every time point although most of them only switch at clock edges. We also ran the first 800 ns of this deck at tt outside signoff. With ngspice's default trapezoidal method and `reltol` it cost 37 s per 400 ns, and 24 s with the time step allowed to grow to 2.5 ns between edges. Neither meets the budget, so the `cycle` bench uses the fallback in which the flip-flops run in `d_cosim` under Icarus and only the output cells stay transistors (README, "Sequencer in the benches").
