@@ -80,7 +80,7 @@ that covers it. A run that is not built yet is named as such, and its item stand
      - One ``cycle`` deck per corner gives every transistor figure. Circuit faults are caught by
        short block benches.
      - The README records CPU time per period (about 20 s, over the 15 s budget; listed in
-       ``signoff/pending``) and CI's wall time from the last run (979 s).
+       ``signoff/pending``) and CI's wall time from the last run (1074 s).
 
 Second review
 -------------

@@ -109,6 +109,6 @@ From the project's root, with the tools above on PATH and `$PDK_ROOT` set:
 
 `make check` runs the tests, then `signoff run signoff/pclk.toml`, then prints `signoff/pending`;
 it is the test command that CI calls through `.ci/run`, which first installs what it needs.
-The last `.ci/run` on a clean clone with an empty HOME (2026-12-22, 8 cores) took 979 s of wall
+The last `.ci/run` on a clean clone with an empty HOME (2026-12-22, 8 cores) took 1074 s of wall
 time and ended SIGNOFF OPEN; its `cycle` runs (three corners and five mismatch samples at once)
-read 18.4 to 19.6 s of CPU a period.
+read 22.6 to 23.6 s of CPU a period.
