@@ -36,6 +36,18 @@ xcl1 pc 0 cap_cmim w=57.68u l=57.68u
 xcl2 pc 0 cap_cmim w=57.68u l=57.68u
 cpc pc 0 300f
 
+* GATE WIRING
+* Estimate for the core's schematic, which holds no wire loads: 40 um of Metal2 from the
+* driver row to the bank at about 0.15 fF/um.
+cwg1 g1 0 6f
+cwg2 g2 0 6f
+cwg2b g2b 0 6f
+cwg3 g3 0 6f
+cwg3b g3b 0 6f
+cwg4 g4 0 6f
+cwg4b g4b 0 6f
+cwg5b g5b 0 6f
+
 .ic v(t1)={0.28*vdd} v(t2)={0.5*vdd} v(t3)={0.72*vdd} v(pc)=0
 
 .option method=gear reltol=1e-4

@@ -1,3 +1,7 @@
+.include pclk_switch.spice
+.include pclk_driver.spice
+.include pclk_precharge.spice
+
 .subckt pclk_core pc t1 t2 t3 en1 en2 en3 en4 en5 pre vdd vss
 
 * DRIVERS
@@ -9,6 +13,4 @@ xswitch pc t1 t2 t3 g1 g2 g2b g3 g3b g4 g4b g5b vdd vss pclk_switch
 * TANK PRECHARGE
 xprecharge pre t1 t2 t3 vdd vss pclk_precharge
 
-* Wire estimate: 200 um of Metal3 for pc from the bank to the macro pin.
-cwpc pc vss 40f
 .ends

@@ -65,15 +65,4 @@ xb5p2 b5s en5b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 xc5p g5b en5d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xc5n1 g5b en5d c5s vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xc5n2 c5s en5d vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* GATE WIRING
-* Estimate: 40 um of Metal2 from the driver row to the bank at about 0.15 fF/um.
-cwg1 g1 vss 6f
-cwg2 g2 vss 6f
-cwg2b g2b vss 6f
-cwg3 g3 vss 6f
-cwg3b g3b vss 6f
-cwg4 g4 vss 6f
-cwg4b g4b vss 6f
-cwg5b g5b vss 6f
 .ends

@@ -29,17 +29,4 @@ xs1 tap1 on t1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.02u pd
 xs2n tap2 on t2 vss sg13_lv_nmos w=32u l=0.5u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u
 xs2p tap2 preb t2 vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=2.55p ad=2.55p ps=16.02u pd=16.02u
 xs3 tap3 preb t3 vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.4p ad=3.4p ps=21.7u pd=21.7u
-
-* WIRE LOADS
-* Estimated at 0.15 fF/um of Metal1 and Metal2 over the block's routes.
-cwpreb preb vss 30f
-cwon on vss 20f
-cwtop top vss 5f
-cwbottom bottom vss 5f
-cwtap1 tap1 vss 5f
-cwtap2 tap2 vss 5f
-cwtap3 tap3 vss 5f
-cwt1 t1 vss 15f
-cwt2 t2 vss 15f
-cwt3 t3 vss 15f
 .ends
