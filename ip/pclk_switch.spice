@@ -14,8 +14,9 @@ xm2p pc g2b t1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 
 * S3 TO T2
 * s3_sweep at ss_cold: ron*cgate is lowest at l=0.35u with the nMOS alone (15.0 ps)
-* switch_ron at ss_cold: mean on-resistance 580 ohm (recover), limit 640
-xm3n pc g3 t2 vss sg13_lv_nmos w=24u l=0.35u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
+* In recover the nMOS source is T2, near 0.53 VDD, so its gate drive stays near threshold for the
+* whole step. switch_ron at ss_cold settles the recover step to 97.1% at w=24u, 99.2% at 32u, 99.9% at 40u.
+xm3n pc g3 t2 vss sg13_lv_nmos w=32u l=0.35u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 * Small pMOS for the upper half of the recover step at fast corners; it carries almost nothing at ss_cold.
 xm3p pc g3b t2 vdd sg13_lv_pmos w=4u l=0.35u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
