@@ -1,5 +1,3 @@
-"""Drawing primitives for the core layout: the kit's PCells, rectangles, vias and labels, in um."""
-
 import pya
 
 LAYERS = {

@@ -1,0 +1,15 @@
+import os
+
+import pya
+
+WIDTH = 1200
+HEIGHT = 900
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.save_image(png, WIDTH, HEIGHT)
