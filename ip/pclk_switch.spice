@@ -4,11 +4,11 @@
 * Junction areas follow the kit's own formula for ng fingers, with the shared drain on pc.
 
 * S1 PULL-DOWN
-* switch_ron at ss_cold: pc is 26 nV above vss at the end of wait
+* switch_ron at ss_cold: pc is 33 nV above vss at the end of wait
 xm1 pc g1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * S2 TO T1
-* switch_ron at ss_cold: mean on-resistance 211 ohm (recover), limit 390
+* switch_ron at ss_cold: settles to 99.998% in steady state (99.9% needed)
 xm2n pc g2 t1 vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 xm2p pc g2b t1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -21,12 +21,12 @@ xm3n pc g3 t2 vss sg13_lv_nmos w=32u l=0.35u ng=4 as=8.48p ad=6.08p ps=50.12u pd
 xm3p pc g3b t2 vdd sg13_lv_pmos w=4u l=0.35u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * S4 TO T3
-* switch_ron at ss_cold: mean on-resistance 291 ohm (evaluate), 378 ohm at w=48u, limit 390
+* switch_ron at ss_cold: settles to 99.999% in steady state (99.9% needed)
 xm4n pc g4 t3 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm4p pc g4b t3 vdd sg13_lv_pmos w=64u l=0.13u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 
 * S5 PULL-UP
-* switch_ron at ss_cold: time constant 8.6 ns, pc at 0.980 VDD when hold starts
+* switch_ron at ss_cold: time constant 8.9 ns, pc at 0.981 VDD when hold starts
 xm5 pc g5b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .ends

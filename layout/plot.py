@@ -2,8 +2,8 @@ import os
 
 import pya
 
-WIDTH = 1200
-HEIGHT = 900
+WIDTH = 640
+HEIGHT = 1000
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)

@@ -22,7 +22,7 @@ The precharge presets the three tanks to k·VDD/4 while `pre` is high. It contai
 
 The tap device follows the tap voltage. At VDD/4 an nMOS has 0.81 V of gate drive at ss_cold, and at 3VDD/4 a pMOS has the same. The middle tap is the hard one. At ss_cold both halves of a minimum-length transmission gate see only 0.54 V of drive against a body-biased threshold, and a single-device sweep (not kept in the project) gave about 100 kohm·um at L=0.13u against 13 kohm·um at L=0.5u. The long nMOS therefore carries the middle tap and the short pMOS only helps at tt and ff_hot.
 
-Every pMOS well is on `vdd` and every nMOS body on `vss`. Junction areas for ng>1 assume shared inner diffusions. Wire loads are estimated at 0.15 fF/um of Metal1 and Metal2 over the block's routes (5 fF per ladder node, 15 fF per tank output, 20 to 30 fF on the gate nets).
+Every pMOS well is on `vdd` and every nMOS body on `vss`. Junction areas for ng>1 assume shared inner diffusions. The schematic carries no wire loads, because every bench that uses the core simulates the drawn core's extraction (doc/blocks/layout.md). The figures below were made with the earlier estimates of 0.15 fF/um over the block's routes (5 fF per ladder node, 15 fF per tank output, 20 to 30 fF on the gate nets), which the 33 pF tanks make negligible.
 
 ## Time constant
 

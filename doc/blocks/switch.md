@@ -20,49 +20,53 @@ S2 passes the lower half of the swing, so its nMOS carries it. S4 is the mirror 
 
 The product is flat between 0.25 and 0.35 um and we took 0.35 um, where the threshold has left the steep part of its roll-off. The pMOS adds capacitance and almost no conductance at ss_cold, so S3 keeps only a 4 um pMOS for the fast corners and the upper half of the recover step.
 
+S3's width was then set by its recover step in steady state. There the nMOS source is T2, near 0.53 VDD, so its gate drive stays near threshold for the whole step, while in evaluate the source is `pc` and starts 0.23 VDD lower. With the first width of 24 um the whole-macro bench settled the recover step to only 97.4% at ss_cold, and `switch_ron` in its present form reads 97.1%. We widened the nMOS to 32 um (four 8 um fingers), which settles it to 99.2%, above the 98.5% of the plateau budget. 40 um would reach 99.9% for 25% more gate charge on `g3`.
+
 | Device | Type | w / l (um) | ng | Chosen by |
 |---|---|---|---|---|
 | xm1 (S1) | nMOS | 2 / 0.13 | 1 | `switch_ron` ss_cold: `pc` at 26 nV at the end of wait |
-| xm2n (S2) | nMOS | 16 / 0.13 | 2 | `switch_ron` ss_cold: 211 ohm |
+| xm2n (S2) | nMOS | 16 / 0.13 | 2 | `switch_ron` ss_cold: 358 ohm, settles 99.998% |
 | xm2p (S2) | pMOS | 4 / 0.13 | 1 | kept small, carries the top of the S2 step |
-| xm3n (S3) | nMOS | 24 / 0.35 | 3 | `s3_sweep` ss_cold, then `switch_ron` ss_cold: 580 ohm |
+| xm3n (S3) | nMOS | 32 / 0.35 | 4 | `s3_sweep` ss_cold, then `switch_ron` ss_cold: recover step settles 99.2% |
 | xm3p (S3) | pMOS | 4 / 0.35 | 1 | `s3_sweep` ss_cold (little use at mid-rail) |
 | xm4n (S4) | nMOS | 4 / 0.13 | 1 | kept small, carries the bottom of the S4 step |
-| xm4p (S4) | pMOS | 64 / 0.13 | 8 | `switch_ron` ss_cold: 291 ohm (378 ohm at 48 um) |
-| xm5 (S5) | pMOS | 4 / 0.13 | 1 | `switch_ron` ss_cold: time constant 8.6 ns |
+| xm4p (S4) | pMOS | 64 / 0.13 | 8 | `switch_ron` ss_cold: 386 ohm, settles 99.999% |
+| xm5 (S5) | pMOS | 4 / 0.13 | 1 | `switch_ron` ss_cold: time constant 8.9 ns |
 
 Fingers are 10 um or narrower. In a single-device operating-point run outside the benches (ss_cold, Vsg 0.77 V, Vsd 0.27 V) the kit's sg13_lv_pmos gave 13.6 uA/um at 10 um per finger and 3.0 uA/um at 24 um per finger. Junction areas follow the kit's own formula for ng fingers, with the shared drains on `pc`.
 
 ## Drivers
 
-Each chain has a first stage that every output shares, then one stage to an nMOS gate or two stages to a pMOS gate. In every stage the device that moves the output toward "open" is a single device, and the one that moves it toward "closed" is a stack of two narrow devices. The first stage's stack is 0.3/1 um and sets most of the dead time. Final stages are sized for a fan-out near 5 on the fast edge, from the gate charge of each net at ff_hot. Every gate net carries 6 fF of estimated wiring (40 um of Metal2 at about 0.15 fF/um).
+Each chain has a first stage that every output shares, then one stage to an nMOS gate or two stages to a pMOS gate. In every stage the device that moves the output toward "open" is a single device, and the one that moves it toward "closed" is a stack of two narrow devices. The first stage's stack is 0.3/1 um and sets most of the dead time. Final stages are sized for a fan-out near 5 on the fast edge, from the gate charge of each net at ff_hot. The core's schematic carries no wire loads, because the drawn core replaces it in every bench that uses the core. The block benches add 6 fF of estimated wiring on every gate net (40 um of Metal2 at about 0.15 fF/um); the drawn drivers put 1.5 to 2.5 fF on each output inside the block, before the channel to the bank.
 
 ## Results
 
-`switch_ron` drives the bank from sources through 100 ohm with 0.2 ns edges and 0.3 ns of dead time, over one period with the tanks started at 0.28, 0.5 and 0.72 of VDD and 10 pF of cap_cmim plus 0.3 pF on `pc`. The mean on-resistance is the integral of |v(pc) - v(tank)| over the integral of |i(tank)|, from the gate edge to the end of the step. The settling fraction is the part of the step's starting difference that is gone at its end. Each figure is the worse of the evaluate and recover steps.
+`switch_ron` runs the bank on its drivers in steady state. The enables come from sg13g2_inv_1 cells fed through 1 kohm with 0.1 ns edges (S2 to S4 through an sg13g2_nor2_1 that joins their two pulses a period). The tanks start at the steady levels of ideal switches (0.3028, 0.5352 and 0.7676 VDD), the load is 10 pF of cap_cmim with 0.3 pF for the PFAL inputs and `pc` wiring, and the second period is measured, so every step starts from the level that the real switches leave. The mean on-resistance is the integral of |v(pc) - v(tank)| over the integral of |i(tank)|, from the gate reaching 0.3 V to the enable's falling edge. The settling fraction is the part of the step's starting difference that is gone when the enable falls. Each figure is the worse of the evaluate and recover steps. The earlier form of the bench drove the gates from ideal sources with the tanks at 0.28, 0.5 and 0.72 VDD and read S3 settled to 99.8% at ss_cold, which missed the recover step's low gate drive.
 
 | Figure | tt | ss_cold | ff_hot | Target at ss_cold |
 |---|---|---|---|---|
-| `ron_s2` (ohm) | 123 | 211 | 97 | 390 |
-| `ron_s3` (ohm) | 271 | 580 | 200 | 640 |
-| `ron_s4` (ohm) | 126 | 291 | 83 | 390 |
-| `settle_s2` | 0.99999998 | 0.999999996 | 0.9999988 | 0.999 |
-| `settle_s3` | 0.9999998 | 0.99822 | 0.9999983 | 0.985 |
-| `settle_s4` | 0.99999999 | 0.9999983 | 0.9999997 | 0.999 |
-| `tau_s5_ns` | 5.66 | 8.60 | 3.83 | 20 |
-| `pc_hold_vdd` | 0.995 | 0.980 | 0.999 | 0.9 |
+| `ron_s2` (ohm) | 208 | 358 | 154 | |
+| `ron_s3` (ohm) | 376 | 803 | 272 | |
+| `ron_s4` (ohm) | 237 | 386 | 186 | |
+| `settle_s2` | 0.99998 | 0.99998 | 0.99999 | 0.999 |
+| `settle_s3` | 0.99997 | 0.99162 | 0.99997 | 0.985 |
+| `settle_s4` | 0.99999 | 0.99999 | 0.99999 | 0.999 |
+| `tau_s5_ns` | 5.83 | 8.92 | 3.94 | 20 |
+| `pc_hold_vdd` | 0.996 | 0.981 | 0.999 | 0.9 |
+
+At ss_cold the S3 recover step starts 0.3027 VDD from T2 and ends 0.0025 VDD from it, with T2 at 0.5357 VDD. The mean on-resistances run above the 390 and 640 ohm of the first budget because they now include the tail of each step at the real tank levels; the settling fractions are what the plateau depends on. Commands: `signoff sim signoff/pclk.toml switch_ron --corner CORNER`.
 
 `driver_dead` drives the enables from sg13g2_inv_1 cells (the output stage of sg13g2_dfrbp_1) through 15 fF of wiring, with the drivers loading the real bank, tanks and load capacitor. A gate counts as on once it is 0.3 V past its rail. The dead time runs from the last outgoing gate leaving that level to the first incoming gate reaching it. Leakage is the mean driver supply current over 50 ns with every enable static, in hold and in wait. The drive energy is the driver supply's energy over one period.
 
 | Figure | tt | ss_cold | ff_hot | Target |
 |---|---|---|---|---|
-| `dead_min_ns` | 0.514 | 0.669 | 0.471 | at least 0.3 at ff_hot |
-| `dead_max_ns` | 0.862 | 1.101 | 0.838 | at most 2 at ss_cold |
-| slowest full close (ns from the enable edge) | 2.40 | 2.90 | 2.22 | |
+| `dead_min_ns` | 0.516 | 0.673 | 0.471 | at least 0.3 at ff_hot |
+| `dead_max_ns` | 0.910 | 1.171 | 0.869 | at most 2 at ss_cold |
+| slowest full close (ns from the enable edge) | 2.40 | 3.04 | 2.22 | |
 | `leak_hold_na` | 3.2 | 1.9 | 33.1 | |
 | `leak_wait_na` | 3.6 | 2.4 | 28.5 | |
-| `drive_energy_pj` | 0.91 | 0.68 | 1.24 | 1.33 at ff_hot |
+| `drive_energy_pj` | 0.95 | 0.71 | 1.30 | 1.33 at ff_hot |
 
-The smallest dead time at ff_hot is at the S3 to S4 transition. No mismatch run has been made yet.
+These figures are for the 32 um S3 nMOS and were made by `signoff sim signoff/pclk.toml driver_dead --corner CORNER`. The smallest dead time at ff_hot is at the S3 to S4 transition. The mismatch run is in doc/crossings.md.
 
 `switch_wells` (ff_hot) holds `pc` at VDD through S5 with T1 at 0 V, T2 at 0.25 VDD and T3 at 0.5 VDD, and reads each device's body current from the model (the `ibe` output of the PSP instance). The largest well current is 0.25 nA (S4), and every nMOS body current is below 4 pA. The bank's supply current in this state is 197 nA, which is channel leakage from `pc` through the open gates into the low tanks.
