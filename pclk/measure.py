@@ -12,6 +12,14 @@ STARTUP_PERIOD = 5
 REMAINING_LIMIT_PCT = 0.05  # the bench fails above this estimated remaining error
 CONVERGED_RATIO = 0.95
 
+# Sleep current window
+# It opens 10 us after the end of the last period, once the gate nets and pc have settled and the
+# clock has stopped, and closes 1 us before the second wake edge, ahead of the wake synchroniser
+# and the precharge. In cycle.sp that is 24.5 us to 115.5 us.
+SLEEP_SETTLE = 10e-6
+SLEEP_GUARD = 1e-6
+SLEEP_LEAST = 50e-6         # shortest window read as a power-down
+
 SIGNALS = ["time", "vdd", "ivdd", "pc", "t1", "t2", "t3", "en1", "en2", "en3", "en4", "en5",
            "pre", "wake", "a", "ab", "b", "bb", "y", "yb", "ncl", "icl"]
 
@@ -203,6 +211,21 @@ def edges_in(time, value, level, rising, start, stop):
     return found[(found >= start) & (found < stop)]
 
 
+def sleep_current(vectors, vdd, last_start, length):
+    """Mean current from vdd during the power-down that follows the period starting at last_start."""
+    time = vectors["time"]
+    wakes = crossings(time, vectors["wake"], 0.5 * vdd, rising=True)
+    later = wakes[wakes > last_start]
+    if len(later) == 0:
+        raise MeasureError("no wake edge after the power-down")
+    start = last_start + length + SLEEP_SETTLE
+    stop = later[0] - SLEEP_GUARD
+    if stop - start < SLEEP_LEAST:
+        raise MeasureError(f"power-down of {(later[0] - last_start) * 1e6:.2f} us is too short "
+                           "to read the sleep current")
+    return -integral(time, vectors["ivdd"], start, stop) / (stop - start)
+
+
 # FIGURES
 
 def cycle_figures(vectors, vdd):
@@ -235,6 +258,7 @@ def cycle_figures(vectors, vdd):
     figures["steady_rem_pct"] = remaining
     figures["load_pf"] = load * 1e12
     figures["energy_pj"] = steady * 1e12
+    figures["sleep_na"] = 1e9 * sleep_current(vectors, vdd, starts[STEADY_PERIOD - 1], length)
 
     # Plateau ends in the steady period: the pc level as each tank's switch opens
     start = starts[STEADY_PERIOD - 1]
@@ -312,11 +336,58 @@ def cycle_figures(vectors, vdd):
     return figures
 
 
+# CORE BENCH
+
+CORE_PERIODS = 20           # periods the core bench runs
+CORE_SETTLING = 8           # first periods left out of the fit, while a faster mode decays
+
+
+def core_figures(vectors, vdd):
+    missing = [name for name in ("time", "vdd", "ivdd", "pc", "en1", "en2", "en3", "en4")
+               if name not in vectors]
+    if missing:
+        raise MeasureError(f"record lacks {', '.join(missing)}")
+    time = vectors["time"]
+    half = 0.5 * vdd
+    starts = crossings(time, vectors["en1"], half, rising=False)
+    if len(starts) != CORE_PERIODS:
+        raise MeasureError(f"{len(starts)} periods found, {CORE_PERIODS} expected")
+    length = float(np.median(np.diff(starts)))
+
+    # Each plateau end, period by period: pc as each tank's switch opens
+    ends = []
+    for start in starts:
+        levels = []
+        for step in (1, 2, 3):
+            opens = edges_in(time, vectors[f"en{step + 1}"], half, False, start, start + length)
+            if len(opens) != 2:
+                raise MeasureError(f"S{step + 1} opens {len(opens)} times in a period")
+            levels += [value_at(time, vectors["pc"], instant) / vdd - step / 4 for instant in opens]
+        ends.append(levels)
+    ends = np.array(ends)
+    figures = {"plateau_err_vdd": float(np.max(np.abs(ends[-1])))}
+
+    # An end that has not converged reads as its whole span over the fit, so its row fails
+    # rather than the bench.
+    remaining = []
+    for column in ends[CORE_SETTLING:].T:
+        try:
+            remaining.append(remaining_error(column))
+        except MeasureError:
+            remaining.append(float(np.ptp(column)))
+    figures["plateau_rem_vdd"] = max(remaining)
+
+    supply_power = -vectors["vdd"] * vectors["ivdd"]
+    figures["energy_pj"] = 1e12 * integral(time, supply_power, starts[-2], starts[-1])
+    return figures
+
+
 # COMMAND LINE
 
 def main(argv):
-    if len(argv) != 2 or argv[1] != "cycle":
-        print("usage: python3 -m pclk.measure cycle", file=sys.stderr)
+    benches = {"cycle": (cycle_figures, "cycle.raw"), "core": (core_figures, "core.raw")}
+    if len(argv) != 2 or argv[1] not in benches:
+        print("usage: python3 -m pclk.measure cycle|core", file=sys.stderr)
         return 2
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -324,19 +395,19 @@ def main(argv):
     except (KeyError, ValueError):
         print("error: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
         return 1
+    compute, record = benches[argv[1]]
     try:
-        figures = cycle_figures(read_raw(os.path.join(folder, "cycle.raw")), vdd)
+        figures = compute(read_raw(os.path.join(folder, record)), vdd)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if figures["steady_rem_pct"] > REMAINING_LIMIT_PCT:
+    if argv[1] == "cycle" and figures["steady_rem_pct"] > REMAINING_LIMIT_PCT:
         print(f"error: estimated remaining error {figures['steady_rem_pct']:.3g}% is over "
               f"{REMAINING_LIMIT_PCT}%", file=sys.stderr)
         return 1
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))
