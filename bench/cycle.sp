@@ -3,18 +3,18 @@ power-clock macro, whole cycle: start-up, pattern, power-down and wake
 .include ip/pclk_core.spice
 .include ip/pclk_power.spice
 .include bench/pclk_seq_cosim.spice
-.option method=gear
+.option method=gear klu
 
 * SUPPLIES
 vsup vdd 0 {vdd}
 vlog vlogic 0 {vlogic}
 
 * CLOCK
-* The raw 40 MHz clock is masked during power-down. The mask changes only while the clock is low,
-* 14.8 us to 116.4 us, so the macro sees whole pulses and a clock held low.
-vraw clkraw 0 pulse(0 {vlogic} 0 0.5n 0.5n 12n 25n)
-vmask mask 0 pwl(0 1 14818n 1 14819n 0 116418n 0 116419n 1)
-bclk clksrc 0 v = v(clkraw) * v(mask)
+* The 40 MHz clock runs in two bursts, 593 whole pulses from 0 and again from 116.425 us, and is
+* held low between them. Each burst is a pulse source with a pulse count, because a source that
+* kept running would set breakpoints, and with them short time steps, through the power-down.
+vclk1 clkfirst 0 pulse(0 {vlogic} 0 0.5n 0.5n 12n 25n 593)
+vclk2 clksrc clkfirst pulse(0 {vlogic} 116425n 0.5n 0.5n 12n 25n)
 rclk clksrc clk 100
 
 * RESET AND WAKE
@@ -43,7 +43,9 @@ cphase0 phase0 0 5f
 * The select levels below choose the rail that rises for each vector: a*b is 1 in periods 1 to 12,
 * then 11 00 01 10 00 11 10 01 11 01 00 10 10 11 11 11 in periods 13 to 28, and 11 again after.
 * Both rails stay low during the power-down.
-vtrap trap 0 pulse(0 {vdd} 2400n 100n 100n 100n 400n)
+* The trapezoid also stops for the power-down, after the 30th period, for the same reason.
+vtrap1 trapfirst 0 pulse(0 {vdd} 2400n 100n 100n 100n 400n 30)
+vtrap2 trap trapfirst pulse(0 {vdd} 118400n 100n 100n 100n 400n)
 vsa sa 0 pwl(0 0 2350n 0 2351n 1 7550n 1 7551n 0 8350n 0 8351n 1 8750n 1 8751n 0 9150n 0 9151n 1
 + 9950n 1 9951n 0 10350n 0 10351n 1 10750n 1 10751n 0 11550n 0 11551n 1 14350n 1 14351n 0
 + 118350n 0 118351n 1)

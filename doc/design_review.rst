@@ -106,3 +106,86 @@ Second review
      - The logic bench (``seq_bench`` row, met) checks that sleep is reached within 24 cycles of
        ``wake`` falling in every count of a period, in every precharge cycle and in the gap cycle
        after the preset.
+
+Review of the first cut and of the layout plan
+----------------------------------------------
+
+The first cut was read with its clean-clone records at three corners and with ``cycle`` runs of
+copies of the design, and the plan for drawing the core was reviewed by a reviewer who had no part
+in it. Each case was checked against the records before the work below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - ``vlogic`` at 1.08 V with ``vdd`` at 1.32 V (ff_hot): the drivers' first-stage pMOS keeps
+       0.24 V of gate drive, so the drivers draw 1.24 uA with two enables high against 0.038 uA,
+       ``cycle`` reads 40.95% against 38.90%, and sleep current rises from 69 nA to 669 nA.
+     - medium
+     - ``vlogic`` and ``vdd`` are one rail: ``vlogic`` connects to the supply of ``vdd``, at most
+       50 mV apart (README, ports and use in a system). The drivers keep their input stage.
+     - ``cycle`` and ``driver_dead`` at ff_hot with ``vlogic`` at 1.27 V, the worst pair allowed
+       (crossing X5 in doc/crossings.md, energy and sleep current recorded).
+   * - 11
+     - S3's recover step at ss_cold settles only 97.4% in the whole circuit, because its nMOS source
+       is T2 at 0.53 VDD, while the first ``switch_ron`` (ideal gate sources, tanks at 0.28, 0.5
+       and 0.72 VDD) read 99.8%.
+     - medium
+     - ``switch_ron`` now drives the bank through the real drivers from kit-cell enables, starts
+       the tanks at their steady levels and measures the second period: it reads 97.1% with the
+       24 um nMOS, in agreement with the whole circuit. The nMOS is widened to 32 um (ng=4), which
+       settles the step to 99.2%.
+     - ``switch_ron`` at ss_cold (doc/blocks/switch.md); ``cycle`` at ss_cold.
+   * - 12
+     - Plateau margin of 0.0021 VDD at ff_hot, where each 0.1 pF on ``pc`` costs about
+       0.0005 VDD, so extraction can break the row.
+     - high
+     - The five switches' ``pc`` diffusions share one short Metal2 strip, and the junction area on
+       ``pc`` stays as simulated. The ``pc_cap`` bench reads 92.6 fF inside the drawn core against
+       75.8 fF on the schematic at tt.
+     - ``core_plateau`` and the ``cycle`` plateau rows on the extracted core; ``pc_cap``
+       (doc/blocks/layout.md).
+   * - 13
+     - ``cycle`` costs 23 to 25 s of CPU a period, 139 CPU-minutes for CI; on 2 cores the next
+       runs would take CI past 120 minutes.
+     - high
+     - @@CPU_FIX@@
+     - The clean-clone ``.ci/run`` CPU and wall time in the README.
+   * - 14
+     - A circuit fault changed in the schematic alone cannot move ``core_plateau``, which simulates
+       the extraction of the unchanged layout; only LVS would catch it.
+     - high
+     - The fault's patch changes ``ip/pclk_switch.spice`` and ``layout/switch.py`` together and
+       rebuilds the layout, so LVS stays matched.
+     - ``[[fault]]`` ``s3_min_length`` in ``signoff/pclk_core.toml``, caught by
+       ``spec:core_plateau`` (0.0749 VDD at ss_cold).
+   * - 15
+     - A core bench that exits non-zero while the plateau still moves turns the faulted case into
+       an error, which the faults check does not count.
+     - high
+     - The core bench always prints ``plateau_err_vdd``; the fitted remaining drift
+       ``plateau_rem_vdd`` has its own row (at most 0.0002 VDD), and a sequence that has not
+       converged reads as its whole span. The tanks start at the ideal-switch levels.
+     - ``core_plateau`` and ``core_plateau_rem`` at three corners in ``signoff/pclk_core.toml``.
+   * - 16
+     - Listing only leaf cells drops the blocks that the block benches need, a core schematic that
+       names its blocks without including them fails LVS, and listing the tanks or load in the
+       analog configuration fails the row for want of a layout.
+     - high
+     - The three blocks stay listed in ``signoff/pclk.toml``, ``ip/pclk_core.spice`` includes
+       them, and ``signoff/pclk_core.toml`` lists the core alone while its deck includes the
+       power half, tanks and load.
+     - ``signoff run`` on both configurations (LVS matched, rows simulated on the extraction).
+   * - 17
+     - The 40 fF ``pc`` wire estimate sits inside the drawn core, where LVS refuses an ideal
+       element.
+     - medium
+     - The estimate moves to ``ip/pclk_power.spice``, and the core bench is built on the power
+       half.
+     - The plateau rows of both configurations.

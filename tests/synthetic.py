@@ -24,7 +24,7 @@ def pulses(time, windows, level=VDD):
 
 class Record:
     def __init__(self, energy=None, plateau=None, presets=None, bits=None, outputs_high=0.95,
-                 wrong_period=None):
+                 wrong_period=None, sleep_current=0.0, sleep_periods=SLEEP_PERIODS):
         self.energy = energy or (lambda n: 5e-12 * (1.0 + 0.2 * 0.8 ** n))
         self.plateau = plateau or [0.0] * 6
         self.presets = presets or [0.0, 0.0, 0.0]
@@ -32,11 +32,12 @@ class Record:
         self.bits = bits or pattern
         self.outputs_high = outputs_high
         self.wrong_period = wrong_period
+        self.sleep_current = sleep_current
         first = FIRST_WAKE + LATENCY
         self.starts = [first + n * LENGTH for n in range(30)]
-        self.starts.append(first + SLEEP_PERIODS * LENGTH)
+        self.starts.append(first + sleep_periods * LENGTH)
         self.starts.append(self.starts[-1] + LENGTH)
-        self.wakes = [FIRST_WAKE, FIRST_WAKE + SLEEP_PERIODS * LENGTH]
+        self.wakes = [FIRST_WAKE, FIRST_WAKE + sleep_periods * LENGTH]
 
     def grid(self):
         pieces = [np.arange(0.0, FIRST_WAKE + LATENCY - LENGTH, 5e-9)]
@@ -75,6 +76,7 @@ class Record:
             number = n + 1
             current = self.energy(number) / (VDD * (STEP - EDGE))
             ivdd -= pulses(time, [(start + 3 * STEP, start + 4 * STEP)], current)
+        ivdd -= pulses(time, [(self.starts[29] + LENGTH, self.wakes[1])], self.sleep_current)
         vectors["ivdd"] = ivdd
 
         wake_windows = [(self.wakes[0], self.starts[29] + 2 * STEP),

@@ -164,6 +164,20 @@ def test_wake_period_uses_the_period_after_power_down():
     assert figures(Record(energy=energy))["wake_err_pct"] == pytest.approx(20.0, rel=1e-3)
 
 
+def test_sleep_current_has_a_known_answer():
+    result = figures(Record(sleep_current=25e-9))
+    assert result["sleep_na"] == pytest.approx(25.0, rel=1e-3)
+    assert figures(Record())["sleep_na"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_sleep_current_without_power_down_fails():
+    record = Record(sleep_periods=60)
+    with pytest.raises(measure.MeasureError, match="too short"):
+        measure.sleep_current(record.vectors(), VDD, record.starts[29], 400e-9)
+    with pytest.raises(measure.MeasureError, match="power-down"):
+        measure.cycle_figures(record.vectors(), VDD)
+
+
 def test_supply_current_of_wrong_sign_fails():
     vectors = Record().vectors()
     vectors["ivdd"] = -vectors["ivdd"]
@@ -225,7 +239,8 @@ def test_command_prints_every_figure(tmp_path):
     assert done.returncode == 0, done.stderr
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
     for name in ("energy_pct", "plateau_err_vdd", "power_uw", "startup_err_pct",
-                 "wake_err_pct", "errors", "high_min_vdd", "steady_rem_pct", "pc_hold_vdd"):
+                 "wake_err_pct", "errors", "high_min_vdd", "steady_rem_pct", "pc_hold_vdd",
+                 "sleep_na"):
         assert name in names
 
 

@@ -24,9 +24,31 @@ a 40 MHz clock, one step per clock cycle, with a 10 pF load at 1.2 V.
 | Core, power half and macro | `ip/pclk_core.spice`, `ip/pclk_power.spice`, `ip/pclk_macro.spice` |
 | Sequencer | `rtl/pclk_seq.sv`, mapped by Yosys onto sg13g2_stdcell |
 | Bench load | `bench/pclk_load.spice` |
+| Core layout | `layout/pclk_core.py`, drawing `layout/switch.py`, `layout/driver.py`, `layout/precharge.py` |
 
-Block notes: `doc/blocks/`. The design review's findings and what covers each:
-`doc/design_review.rst`. Design failures met on the way: `doc/failures.md`.
+Block notes: `doc/blocks/`, with the drawn core in `doc/blocks/layout.md`. The design review's
+findings and what covers each: `doc/design_review.rst`. Runs at the crossing corners and the
+mismatch runs: `doc/crossings.md`. Design failures met on the way: `doc/failures.md`.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd` | supply | 1.08 to 1.32 V, switch bank, drivers and precharge |
+| `vlogic` | supply | sequencer; the same supply as `vdd`, at most 50 mV apart |
+| `vss` | supply | ground and substrate |
+| `clk` | in | 40 MHz clock, held low while the macro sleeps |
+| `rst_n` | in | reset, asserted asynchronously and released synchronously |
+| `wake` | in | asynchronous request to run |
+| `pc` | out | power-clock, 2.5 MHz, to a 10 pF PFAL load |
+| `ready` | out | high while cycling |
+| `phase1`, `phase0` | out | 00 evaluate, 01 hold, 10 recover, 11 wait |
+
+`vlogic` is a pin of its own so that the sequencer's current can be kept out of the energy figures
+and routed apart, but it must come from the supply of `vdd`. Every enable reaches the drivers at
+the `vlogic` level, and the drivers' first stages leak when `vlogic` sits well below `vdd`: with
+`vlogic` at 1.08 V and `vdd` at 1.32 V the drivers drew 1.24 uA with two enables high, against
+0.038 uA with one supply. The 50 mV allowed covers the IR drop between the two pins.
 
 ## Results
 
@@ -86,7 +108,8 @@ the enables by 200 ps at the analog time step and the period energy by up to 0.1
 
 ## Use in a system
 
-The system releases `clk` before it raises `wake`, and holds `clk` only while the macro sleeps.
+`vlogic` and `vdd` are one rail, at most 50 mV apart at the macro's pins. The system releases
+`clk` before it raises `wake`, and holds `clk` only while the macro sleeps.
 After `wake` falls, `clk` must keep running for at least 24 cycles before it is held. The
 sequencer reaches sleep within that time from every state: from precharge in at most four
 cycles (or, when `wake` falls in the last two cycles of the preset or in the gap cycle after
@@ -96,8 +119,8 @@ power-down.
 
 ## Tools
 
-The sign-off tool `signoff` is required, with ngspice, Yosys (with `read_slang`), Icarus Verilog
-and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
+The sign-off tool `signoff` is required, with ngspice, Yosys (with `read_slang`), Icarus Verilog,
+KLayout, Magic, Netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending`.
 
 ## Commands

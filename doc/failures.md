@@ -46,7 +46,7 @@ Each failure met while building the macro, with its cause and fix.
 - **Energy of one period scattered by up to 0.18%, so the remaining-error estimate read 0.11% and
   0.19%, over 0.05%.** In the first d_cosim stand-in the outputs left the model through bridges:
   an output moved at the analog time point where the model first saw the clock above threshold,
-  which scattered the enables by 200 ps against a dead time of 0.47 to 1.1 ns. The nine output
+  which scattered the enables by 200 ps against a dead time of 0.47 to 1.1 ns. The six output
   flip-flops that drive the core (en1 to en5, pre) are now the kit's dfrbp_1 on transistors,
   clocked by the analog `clk`, with D and reset from the model; the remaining error then read
   0.011% at tt.
@@ -57,3 +57,21 @@ Each failure met while building the macro, with its cause and fix.
   least-squares geometric fit over the last 21 periods, and the figure is the fitted decaying part
   at period 30: 0.037%, 0.022% and 0.035% at tt, ss_cold and ff_hot (the review's recursion
   predicts 0.04%), with tests of scatter at the end, an undamped alternation and a negative ratio.
+- **S3 recover step settled 97.1% at ss_cold.** The first `switch_ron` drove the gates from ideal
+  sources with the tanks at 0.28, 0.5 and 0.72 VDD and read 99.8%, while the whole circuit settled
+  the step only 97.4%. In steady state the nMOS source in recover is T2 at 0.53 VDD, so its gate
+  drive stays near threshold for the whole step. The bench now runs the bank on its drivers with the
+  tanks at their steady levels and measures the second period, and S3's nMOS is 32 um (ng=4), which
+  settles the step to 99.2%.
+- **The core bench's remaining-drift fit read "not converged" at tt.** Two plateau ends first moved
+  away and then back (a fast mode over the first six periods on top of the slow one), so one
+  geometric sequence fitted from period 3 found a ratio of 0.999. The fit now starts at period 9,
+  and reads at most 3.2e-5 VDD at the three corners.
+- **Driver layout failed NBL.b.** The kit's ntap draws a buried layer, and the pieces of adjacent
+  chains came too close. Each chain's ntap now starts 1 um in from the chain's ends.
+- **The drawn core lost vdd on the switch bank after a resize.** The Metal5 supply strap stood
+  exactly at the bank's left edge, and the test for landing a via on a rail compared equal
+  floating-point edges, so a narrower bank got no via and its well floated. The straps now stand
+  0.5 um inside the bank and the test is strict.
+- **Gate channel too narrow.** Eight Metal4 tracks at 0.8 um pitch did not fit the first 7 um
+  channel between the drivers and the bank; it is 8 um.
