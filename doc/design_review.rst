@@ -155,7 +155,9 @@ in it. Each case was checked against the records before the work below.
      - ``cycle`` costs 23 to 25 s of CPU a period, 139 CPU-minutes for CI; on 2 cores the next
        runs would take CI past 120 minutes.
      - high
-     - @@CPU_FIX@@
+     - The clock and the PFAL trapezoid are counted pulse sources, so no breakpoints fall in the
+       power-down, and the deck uses KLU. ``cycle`` still costs about 32 s a period at tt; the
+       three attempts are recorded in doc/cpu.md and the item stands in ``signoff/pending``.
      - The clean-clone ``.ci/run`` CPU and wall time in the README.
    * - 14
      - A circuit fault changed in the schematic alone cannot move ``core_plateau``, which simulates

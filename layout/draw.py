@@ -1,3 +1,5 @@
+import os
+
 import pya
 
 LAYERS = {
@@ -63,3 +65,18 @@ def bounds(cell, name):
     """Bounding box, in um, of one layer of a cell and everything below it."""
     box = cell.dbbox_per_layer(layer(cell.layout(), name))
     return box.left, box.bottom, box.right, box.top
+
+
+def write_alone(draw_block, name):
+    """Draw one block on its own, label its ports in its cell and write build/layout/NAME.gds."""
+    layout = new_layout()
+    cell, ports = draw_block(layout)
+    for net, shapes in ports.items():
+        metal, x1, y1, x2, y2 = shapes[0]
+        label(cell, net, metal, (x1 + x2) / 2, (y1 + y2) / 2)
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    path = os.path.join(root, "build", "layout", f"{name}.gds")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    layout.write(path)
+    box = cell.dbbox()
+    print(f"{name}: {box.width():.2f} x {box.height():.2f} um, {path}")

@@ -259,16 +259,7 @@ def load_kit():
 
 def main():
     load_kit()
-    layout = primitives.new_layout()
-    cell, ports = draw(layout)
-    for net, shapes in ports.items():
-        metal, x1, y1, x2, y2 = shapes[0]
-        primitives.label(cell, net, metal, (x1 + x2) / 2, (y1 + y2) / 2)
-    path = os.path.join(os.path.dirname(LAYOUT_DIR), "build", "layout", "pclk_driver.gds")
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    layout.write(path)
-    box = cell.dbbox()
-    print(f"pclk_driver: {box.width():.2f} x {box.height():.2f} um, {path}")
+    primitives.write_alone(draw, "pclk_driver")
 
 
 if __name__ == "__main__":

@@ -258,14 +258,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    layout = drawing.new_layout()
-    cell, ports = draw(layout)
-    for net, rects in ports.items():
-        metal, x1, y1, x2, y2 = rects[0]
-        drawing.label(cell, net, metal, (x1 + x2) / 2, (y1 + y2) / 2)
-    os.makedirs(os.path.join(root, "build", "layout"), exist_ok=True)
-    path = os.path.join(root, "build", "layout", "pclk_precharge.gds")
-    layout.write(path)
-    box = cell.dbbox()
-    print(f"pclk_precharge {box.width():.2f} x {box.height():.2f} um, written to {path}")
+    drawing.write_alone(draw, "pclk_precharge")
