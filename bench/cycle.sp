@@ -3,7 +3,7 @@ power-clock macro, whole cycle: start-up, pattern, power-down and wake
 .include ip/pclk_core.spice
 .include ip/pclk_power.spice
 .include bench/pclk_seq_cosim.spice
-.option method=gear klu
+.option method=gear
 
 * SUPPLIES
 vsup vdd 0 {vdd}
