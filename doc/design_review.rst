@@ -79,8 +79,8 @@ that covers it. A run that is not built yet is named as such, and its item stand
      - medium
      - One ``cycle`` deck per corner gives every transistor figure. Circuit faults are caught by
        short block benches.
-     - The README records CPU time per period (about 20 s, over the 15 s budget; listed in
-       ``signoff/pending``) and CI's wall time from the last run (1074 s).
+     - The README records CPU time per period (36 to 39 s in the last clean-clone run, over the
+       15 s budget; doc/cpu.md and ``signoff/pending``) and CI's wall and CPU time.
 
 Second review
 -------------
@@ -156,8 +156,8 @@ in it. Each case was checked against the records before the work below.
        runs would take CI past 120 minutes.
      - high
      - The clock and the PFAL trapezoid are counted pulse sources, so no breakpoints fall in the
-       power-down, and the deck uses KLU. ``cycle`` still costs about 32 s a period at tt; the
-       three attempts are recorded in doc/cpu.md and the item stands in ``signoff/pending``.
+       power-down. ``cycle`` still costs 36 to 39 s a period and CI 227 CPU-minutes; the attempts
+       are recorded in doc/cpu.md, and both budgets stand in ``signoff/pending``.
      - The clean-clone ``.ci/run`` CPU and wall time in the README.
    * - 14
      - A circuit fault changed in the schematic alone cannot move ``core_plateau``, which simulates

@@ -52,42 +52,49 @@ the `vlogic` level, and the drivers' first stages leak when `vlogic` sits well b
 
 ## Results
 
-First cut, every block on the schematic (no layout yet). Each figure comes from the `cycle` bench
-(`bench/cycle.sp` with `pclk/measure.py`), run on 2026-12-22 as
-`signoff sim signoff/pclk.toml cycle --corner CORNER --samples 0` (ss_cold and ff_hot through a
-working configuration that only includes `signoff/pclk.toml`, so that the three ran at once), with
-the sequencer's d_cosim stand-in described below. The figures were then read from those runs'
-records by the committed `pclk/measure.py`, whose remaining-error estimate was changed after the
-runs (doc/failures.md). `signoff run` in CI runs the same bench again at every corner; the last
-clean-clone run (see Commands) printed the same figures.
-
-A short mismatch run (`--samples 5` at tt, same day, same records read the same way) gave a worst
-plateau end of 0.05625 VDD and energies of 36.96% to 36.99%.
+The switch bank, drivers and precharge are drawn (doc/blocks/layout.md), and every figure below
+simulates the extracted core, with the tanks, the load, the PFAL gates and the sequencer's output
+cells as schematics. Each comes from the `cycle` bench (`bench/cycle.sp` with `pclk/measure.py`)
+in the clean-clone `.ci/run` of 2026-12-23 (see Commands), which ran `signoff run
+signoff/pclk.toml` at the three corners and five mismatch samples at tt.
 
 | Row of the specification | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function_typ, energy | supply energy per period, % of CL·VDD² | at most 45 | 36.98 | 36.17 | 38.90 |
-| energy_stretch (gates nothing) | same | at most 35 | 36.98 | 36.17 | 38.90 |
-| power | supply power, uW | at most 30, tt only | 13.31 | (11.60) | (15.26) |
-| plateau | worst plateau end, / VDD | at most 0.06 | 0.0562 | 0.0573 | 0.0579 |
-| startup | fifth period off steady state, % | at most 5 | 3.73 | 3.40 | 3.44 |
-| wake | first period after 100 us sleep, off steady state, % | at most 10 | 5.80 | 5.47 | 5.30 |
+| function_typ, energy | supply energy per period, % of CL·VDD² | at most 45 | 36.36 | 35.57 | 38.13 |
+| energy_stretch (gates nothing) | same | at most 35 | 36.36 | 35.57 | 38.13 |
+| power | supply power, uW | at most 30, tt only | 13.09 | (11.40) | (14.95) |
+| plateau | worst plateau end, / VDD | at most 0.06 | 0.05593 | 0.05595 | 0.05801 |
+| startup | fifth period off steady state, % | at most 5 | 3.87 | 3.79 | 3.53 |
+| wake | first period after 100 us sleep, off steady state, % | at most 10 | 6.03 | 5.98 | 5.49 |
 | pattern_typ, pfal_pattern | wrong PFAL outputs in the 16 vectors | 0 | 0 | 0 | 0 |
-| pfal_high | lowest high PFAL output in hold, / VDD | at least 0.85 | 0.9963 | 0.9826 | 0.9996 |
+| pfal_high | lowest high PFAL output in hold, / VDD | at least 0.85 | 0.9964 | 0.9829 | 0.9996 |
 
-The same runs print, for the design review: the estimated remaining steady-state error
-(`steady_rem_pct`, above 0.05% of which the bench fails), 0.037%, 0.022% and 0.035% at tt,
-ss_cold and ff_hot; each tank's error 2 us after a `wake` edge or at the end of the preset, at most 0.00052 VDD; the preset's end at 1.963 us after the `wake`
-pin; and `pc` one step after S5 closes, at least 0.981 VDD. CL read from the load replica:
-10.00, 11.00 and 9.00 pF at tt, ss_cold and ff_hot.
+The five mismatch samples (plateau_mismatch) read worst plateau ends of 0.05591 to 0.05594 VDD
+and energies of 36.34% to 36.36%. The same runs print, for the design review: the estimated
+remaining steady-state error (`steady_rem_pct`, above 0.05% of which the bench fails), 0.041%,
+0.033% and 0.036% at tt, ss_cold and ff_hot; each tank's error 2 us after a `wake` edge or at the
+end of the preset, at most 0.0013 VDD (tt sample 2); the preset's end at 1.963 us after the
+`wake` pin; `pc` one step after S5 closes, at least 0.981 VDD; and the supply current in the
+100 us power-down (`sleep_na`), 1.44, 0.18 and 68.1 nA. CL read from the load replica: 10.00,
+11.00 and 9.00 pF. At ss_cold ngspice found the operating point only through its transient
+fallback; the run starts from reset with empty tanks, and its figures lie within 0.1% of energy
+and 0.0002 VDD of plateau of the schematic run at that corner (doc/cpu.md, attempt 1).
 
-Not yet met or not yet built, each listed in `signoff/pending`: the layout (until it exists,
-`signoff` judges energy, plateau and plateau_mismatch, which the specification sets on the
-extracted core, on the schematic), the charger model, the sequencer's OpenROAD flow rows, the
-planted faults, the crossing corners, the datasheet and the `cycle` bench's CPU budget. The block
-benches (`switch_ron`, `switch_wells`, `s3_sweep`, `driver_dead`, `precharge`, `load_gate`,
-`seq_tran`) feed no row, so `signoff run` does not run them; their figures in `doc/blocks/` come
-from `signoff sim` runs named there.
+`signoff run signoff/pclk_core.toml` signs the drawn core on its own: zero DRC errors, LVS
+matched, and the `core` bench on the extraction (bench enables, schematic tanks and load, the tanks
+started at the ideal-switch levels, 20 periods) reads worst plateau ends of 0.05579, 0.05581 and
+0.05782 VDD at tt, ss_cold and ff_hot, with a fitted remaining drift of at most 3.2e-5 VDD. Both
+planted faults are caught (S3's nMOS at minimum length by `core_plateau`, 0.0749 VDD at ss_cold;
+S2's pMOS well on T1 by LVS). The `pc_cap` bench reads 92.6 fF on `pc` inside the drawn core at
+tt, against 75.8 fF on the schematic.
+
+The crossing corners and the driver mismatch run are in doc/crossings.md. Not yet met or not yet
+built, each listed in `signoff/pending`: the charger model, the sequencer's OpenROAD flow rows,
+two of the four planted faults, the datasheet, the `cycle` bench's and CI's CPU budgets, the
+precharge tap shift and the switches' mean on-resistance at some crossings, and the stretch
+goal. The block benches (`switch_ron`, `switch_wells`, `s3_sweep`, `driver_dead`, `precharge`,
+`load_gate`, `seq_tran`, `pc_cap`) feed no row, so `signoff run` does not run them; their figures
+in `doc/` come from `signoff sim` runs named there.
 
 ## Sequencer in the benches
 
@@ -101,10 +108,10 @@ to `en5`, `pre`) are the kit's sg13g2_dfrbp_1, clocked by the analog `clk` with 
 the model; `ready` and the phase leave through sg13g2_buf_1. The gate netlist itself is checked by
 `seq_tran` on transistors and by `scripts/seq_sim.sh gates` in Icarus.
 
-Even so, the `cycle` bench costs 20.4, 20.2 and 21.3 (tt, ss_cold, ff_hot) s of CPU a period (its whole run divided by the 43.4
-clocked periods; `cpu_s_per_period` of the runs above), over the 15 s budget; this stands in
-`signoff/pending`. Output flip-flops behind bridges alone cost about 6.7 s a period, but scattered
-the enables by 200 ps at the analog time step and the period energy by up to 0.18% (doc/failures.md).
+Even so, the `cycle` bench costs 36.5, 37.1 and 38.7 s of CPU a period at tt, ss_cold and ff_hot
+in the CI run above (its whole run divided by the 43.4 clocked periods, eight runs at once), over
+the 15 s budget; doc/cpu.md has where the time goes and the attempts, and the item stands in
+`signoff/pending`.
 
 ## Use in a system
 
@@ -120,8 +127,8 @@ power-down.
 ## Tools
 
 The sign-off tool `signoff` is required, with ngspice, Yosys (with `read_slang`), Icarus Verilog,
-KLayout, Magic, Netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
-signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending`.
+KLayout, Magic, Netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS
+from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending`.
 
 ## Commands
 
@@ -129,9 +136,12 @@ From the project's root, with the tools above on PATH and `$PDK_ROOT` set:
 
     make cycle      # builds the sequencer, runs the whole-macro bench at typical and prints its figures
     make test       # builds the sequencer and runs the tests (Python 3 with NumPy and pytest)
+    make layout     # draws the core into build/layout/pclk_core.gds, in seconds
+    make layout-plot  # redraws doc/pclk_core_layout.png from that GDS
 
-`make check` runs the tests, then `signoff run signoff/pclk.toml`, then prints `signoff/pending`;
-it is the test command that CI calls through `.ci/run`, which first installs what it needs.
-The last `.ci/run` on a clean clone with an empty HOME (2026-12-22, 8 cores) took 1074 s of wall
-time and ended SIGNOFF OPEN; its `cycle` runs (three corners and five mismatch samples at once)
-read 22.6 to 23.6 s of CPU a period.
+`make check` runs the tests, then `signoff run signoff/pclk_core.toml` and `signoff run
+signoff/pclk.toml`, then prints `signoff/pending`; it is the test command that CI calls through
+`.ci/run`, which first installs what it needs. The last `.ci/run` on a clean clone with an empty
+HOME (2026-12-23, 8 cores) took 32.7 minutes of wall time and 227 CPU-minutes (user and system),
+ended SIGNOFF PASS for `pclk_core` and SIGNOFF OPEN for `pclk`. Its eight `cycle` runs take most
+of it; `make cycle` alone runs for 20 to 25 minutes with no output.

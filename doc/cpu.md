@@ -16,7 +16,8 @@ We ran shortened copies of the deck (the first 6.5 us at tt) with parts removed 
 |---|---|---|---|
 | Reference | the deck as it was, on the widened S3 | 42.2 (tt) | energy 36.403%, plateau 0.05630 VDD |
 | 1 | clock and PFAL trapezoid as counted pulses, KLU, `xtrtol=7` | 25.6 / 24.1 / 26.5 (tt / ss_cold / ff_hot) | figures as the reference, but "timestep too small" at X2 (4.34 us) and X5 (8.51 us), so rejected |
-| 2 | counted pulses and KLU | 32.6 (tt), 31.5 to 33.7 at X2, X4 and X5 | energy 36.407%, plateau 0.05630 VDD at tt; kept |
+| 2 | counted pulses and KLU | 32.6 (tt), 31.5 to 33.7 at X2, X4 and X5 on the schematic; 34.4 (tt) and 35.3 (ff_hot) on the extracted core | energy 36.407%, plateau 0.05630 VDD at tt; rejected because at ss_cold on the extracted core KLU found the operating point singular at `g1` and the transient operating point had not finished after 50 minutes |
 | 3 | a 5 ns step limit on top of 1 or 2 | about 8.6 on the short run | energy 0.8 to 0.95% low, all of it in the S5 step; rejected |
+| 4 | counted pulses alone | 36.5 / 37.1 / 38.7 (tt / ss_cold / ff_hot) on the extracted core, eight runs at once in CI | kept |
 
-Every full run above was on the schematic core, with `signoff sim signoff/pclk.toml cycle --corner CORNER --samples 0 --schematic` (the reference through a working configuration with the deck as it was). Attempt 2 is the committed deck. The remaining lever is the 1 ns step through the power-down: integrating the supply charge inside the simulator would let the step grow there without losing the S5 step's energy, and a trtol between 1 and 7 may pass at X2. Neither was tried. The item stands in `signoff/pending` as `cycle_cpu_budget`.
+The reference and attempts 1 and 2 on the schematic core were run with `signoff sim signoff/pclk.toml cycle --corner CORNER --samples 0 --schematic` (the reference through a working configuration with the deck as it was). The extracted-core figures of attempts 2 and 4 come from clean-clone `.ci/run` runs. Attempt 4 is the committed deck. The remaining lever is the 1 ns step through the power-down: integrating the supply charge inside the simulator would let the step grow there without losing the S5 step's energy, and a trtol between 1 and 7 may pass at X2. Neither was tried. The item stands in `signoff/pending` as `cycle_cpu_budget`.

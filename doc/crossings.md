@@ -121,7 +121,7 @@ plateau of 0.0561 VDD against the 0.06 limit.
 `cycle` ran at X2, X5 and X4. X4 was chosen over X3 before `switch_ron` had run, because the
 other block benches at X3 read as at ss_cold apart from the precharge tap shift, while X4 joins
 ff_hot's leakage (the wake row) with the largest load and tanks. `switch_ron` then showed S3 and S4
-slightly slower at X3 than at ss_cold, so `cycle` at X3 is still worth a run and was not made. The bench is `bench/cycle.sp` with its pulse-counted clock and KLU, and
+slightly slower at X3 than at ss_cold, so `cycle` at X3 is still worth a run and was not made. The bench was `bench/cycle.sp` with its pulse-counted clock and KLU, which the committed deck has since dropped (doc/cpu.md), and
 `sleep_na` is the mean `vdd` current between 10 us after period 30 and 1 us before the second wake.
 
 | Crossing | `energy_pct` | `plateau_err_vdd` | `startup_err_pct` | `wake_err_pct` | `errors` | `high_min_vdd` | `steady_rem_pct` | `sleep_na` | CPU, s a period |
