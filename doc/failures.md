@@ -75,3 +75,8 @@ Each failure met while building the macro, with its cause and fix.
   0.5 um inside the bank and the test is strict.
 - **Gate channel too narrow.** Eight Metal4 tracks at 0.8 um pitch did not fit the first 7 um
   channel between the drivers and the bank; it is 8 um.
+- **The first clean-clone CI run on the drawn core timed out at ss_cold.** With KLU as the linear
+  solver, the `cycle` deck's operating point at ss_cold came out singular at the S1 gate net `g1`,
+  and the transient fallback had not finished after 50 minutes, while the other seven runs ended in
+  about 25. The sparse solver finds the same operating point through the same fallback within a
+  second, and KLU had saved only about 5% of the CPU, so the deck no longer uses it.
