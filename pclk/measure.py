@@ -226,6 +226,18 @@ def sleep_current(vectors, vdd, last_start, length):
     return -integral(time, vectors["ivdd"], start, stop) / (stop - start)
 
 
+def plateau_ends(vectors, vdd, start, length):
+    """Signed plateau errors, / VDD, of one period: pc as S2, S3 and S4 each open, twice."""
+    time = vectors["time"]
+    ends = []
+    for step in (1, 2, 3):
+        opens = edges_in(time, vectors[f"en{step + 1}"], 0.5 * vdd, False, start, start + length)
+        if len(opens) != 2:
+            raise MeasureError(f"S{step + 1} opens {len(opens)} times in a period")
+        ends += [value_at(time, vectors["pc"], instant) / vdd - step / 4 for instant in opens]
+    return ends
+
+
 # FIGURES
 
 def cycle_figures(vectors, vdd):
@@ -260,17 +272,9 @@ def cycle_figures(vectors, vdd):
     figures["energy_pj"] = steady * 1e12
     figures["sleep_na"] = 1e9 * sleep_current(vectors, vdd, starts[STEADY_PERIOD - 1], length)
 
-    # Plateau ends in the steady period: the pc level as each tank's switch opens
-    start = starts[STEADY_PERIOD - 1]
-    worst = 0.0
-    for step in (1, 2, 3):
-        opens = edges_in(time, vectors[f"en{step + 1}"], half, False, start, start + length)
-        if len(opens) != 2:
-            raise MeasureError(f"S{step + 1} opens {len(opens)} times in the steady period")
-        for instant in opens:
-            level = value_at(time, vectors["pc"], instant)
-            worst = max(worst, abs(level - step * vdd / 4) / vdd)
-    figures["plateau_err_vdd"] = worst
+    # Plateau ends in the steady period
+    ends = plateau_ends(vectors, vdd, starts[STEADY_PERIOD - 1], length)
+    figures["plateau_err_vdd"] = float(np.max(np.abs(ends)))
 
     # Tank presets, at 2 us after each wake edge or at the end of pre if sooner
     wakes = crossings(time, vectors["wake"], half, rising=True)
@@ -354,17 +358,7 @@ def core_figures(vectors, vdd):
         raise MeasureError(f"{len(starts)} periods found, {CORE_PERIODS} expected")
     length = float(np.median(np.diff(starts)))
 
-    # Each plateau end, period by period: pc as each tank's switch opens
-    ends = []
-    for start in starts:
-        levels = []
-        for step in (1, 2, 3):
-            opens = edges_in(time, vectors[f"en{step + 1}"], half, False, start, start + length)
-            if len(opens) != 2:
-                raise MeasureError(f"S{step + 1} opens {len(opens)} times in a period")
-            levels += [value_at(time, vectors["pc"], instant) / vdd - step / 4 for instant in opens]
-        ends.append(levels)
-    ends = np.array(ends)
+    ends = np.array([plateau_ends(vectors, vdd, start, length) for start in starts])
     figures = {"plateau_err_vdd": float(np.max(np.abs(ends[-1])))}
 
     # An end that has not converged reads as its whole span over the fit, so its row fails
