@@ -79,7 +79,7 @@ that covers it. A run that is not built yet is named as such, and its item stand
      - medium
      - One ``cycle`` deck per corner gives every transistor figure. Circuit faults are caught by
        short block benches.
-     - The README records CPU time per period (36 to 39 s in the last clean-clone run, over the
+     - The README records CPU time per period (36 to 43 s in the last clean-clone runs, over the
        15 s budget; doc/cpu.md and ``signoff/pending``) and CI's wall and CPU time.
 
 Second review
@@ -156,7 +156,7 @@ in it. Each case was checked against the records before the work below.
        runs would take CI past 120 minutes.
      - high
      - The clock and the PFAL trapezoid are counted pulse sources, so no breakpoints fall in the
-       power-down. ``cycle`` still costs 36 to 39 s a period and CI 227 CPU-minutes; the attempts
+       power-down. ``cycle`` still costs 36 to 43 s a period and CI 227 to 253 CPU-minutes; the attempts
        are recorded in doc/cpu.md, and both budgets stand in ``signoff/pending``.
      - The clean-clone ``.ci/run`` CPU and wall time in the README.
    * - 14

@@ -109,7 +109,7 @@ the model; `ready` and the phase leave through sg13g2_buf_1. The gate netlist it
 `seq_tran` on transistors and by `scripts/seq_sim.sh gates` in Icarus.
 
 Even so, the `cycle` bench costs 36.5, 37.1 and 38.7 s of CPU a period at tt, ss_cold and ff_hot
-in the CI run above (its whole run divided by the 43.4 clocked periods, eight runs at once), over
+in the CI run above (41.4, 41.3 and 42.9 s in the last one, with the same figures) (its whole run divided by the 43.4 clocked periods, eight runs at once), over
 the 15 s budget; doc/cpu.md has where the time goes and the attempts, and the item stands in
 `signoff/pending`.
 
@@ -142,6 +142,6 @@ From the project's root, with the tools above on PATH and `$PDK_ROOT` set:
 `make check` runs the tests, then `signoff run signoff/pclk_core.toml` and `signoff run
 signoff/pclk.toml`, then prints `signoff/pending`; it is the test command that CI calls through
 `.ci/run`, which first installs what it needs. The last `.ci/run` on a clean clone with an empty
-HOME (2026-12-23, 8 cores) took 32.7 minutes of wall time and 227 CPU-minutes (user and system),
-ended SIGNOFF PASS for `pclk_core` and SIGNOFF OPEN for `pclk`. Its eight `cycle` runs take most
+HOME (2026-12-23, 8 cores) took 34.9 minutes of wall time and 253 CPU-minutes (user and system;
+227 in the run before it on the same circuit), ended SIGNOFF PASS for `pclk_core` and SIGNOFF OPEN for `pclk`. Its eight `cycle` runs take most
 of it; `make cycle` alone runs for 20 to 25 minutes with no output.
