@@ -191,3 +191,56 @@ in it. Each case was checked against the records before the work below.
      - The estimate moves to ``ip/pclk_power.spice``, and the core bench is built on the power
        half.
      - The plateau rows of both configurations.
+
+Review of the model and flow plan
+---------------------------------
+
+The plan for the charger model, the sequencer's flow and the datasheet was reviewed in the same
+way, with the specification and the landed design, by working its cases through the
+charge-balance recursion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The ``model`` row cannot catch a fault that moves the model, because its block simulations
+       and its transistor run read the same patched netlists. With S3 too weak both sides move
+       together and ``error_pct`` stays, while only the model's plateau moves.
+     - high
+     - A short ``model_blocks`` bench runs the block simulations and the model alone, and the
+       project's own row ``model_plateau`` (at most 0.06 VDD) holds the model's worst plateau.
+       The circuit fault is aimed at that row.
+     - ``[[fault]]`` ``s3_finger_width`` in ``signoff/pclk.toml`` (S3's nMOS at 8 um in the
+       schematic and the layout script), caught by ``spec:model_plateau``. On a patched copy
+       ``model_blocks`` read 0.0840 VDD at ss_cold (``signoff sim``, scratch run).
+   * - 19
+     - A short transistor run started from the model's own tank levels reads the model back. A
+       model 11.7% low would show only 6 to 9% in the first two periods.
+     - high
+     - The transistor side of ``model`` is the limit of a geometric fit over periods 3 to 12 of
+       the extracted core with bench enables. The distance of the last period from that limit is
+       printed as ``fit_rem_pct`` and held by the project's own row ``model_fit_rem`` (at most
+       1%). Neither bench exits non-zero for a slow convergence.
+     - ``model`` at tt, ss_cold and ff_hot (``error_pct`` and ``fit_rem_pct``).
+   * - 20
+     - On 2 cores, 30-period transistor runs in the model bench and its fault push CI past 120
+       minutes of wall time.
+     - high
+     - The transistor side runs the core with bench enables (no sequencer flip-flops) for 12
+       periods, and the fault reruns only ``model_blocks``. A ``model`` run costs about 1.4
+       CPU-minutes and a ``model_blocks`` run about 0.4.
+     - The clean-clone ``.ci/run`` CPU and wall time in the README.
+   * - 21
+     - The model's parameters leave out the capacitor corners. On 10 and 33 pF it is 8.8% high at
+       ff_hot and 7.8% low at ss_cold before any other error.
+     - medium
+     - The ``model_blocks`` block simulation charges replicas of the load capacitor and of the
+       tanks at the corner and gives their values to the model.
+     - ``model`` at ss_cold and ff_hot, which print ``cl_pf`` and ``tank_min_pf`` (11.00 and
+       36.34 pF at ss_cold, 9.01 and 29.76 pF at ff_hot).

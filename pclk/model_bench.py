@@ -15,7 +15,7 @@ import sys
 import numpy as np
 
 from pclk import model
-from pclk.measure import MeasureError, crossings, integral, read_raw, value_at
+from pclk.measure import MeasureError, crossings, read_raw, value_at
 
 STEP = 25e-9                # one count of the 40 MHz clock
 PERIOD = 16 * STEP
@@ -36,6 +36,13 @@ class BenchError(Exception):
 
 
 # DECKS
+
+def integrator(name, source, sign):
+    """A current integrated into 1 F by the simulator's own method, held at zero for the
+    operating point; v(name) is then the charge in coulombs."""
+    return (f"f{name} 0 {name} {source} {sign}\nc{name} {name} 0 1\nr{name} {name} 0 1e15\n"
+            f".ic v({name})=0\n")
+
 
 def circuit(root, header, netlist):
     """Core, tanks and load as in the core bench, with pc's load current sensed."""
@@ -59,7 +66,9 @@ rb high b 1k
 rab 0 ab 1k
 rbb 0 bb 1k
 xload pcl a ab b bb y yb 0 pclk_load
-"""
+
+* CHARGE FROM THE SUPPLY AND INTO THE LOAD
+{integrator("qvdd", "vsup", -1)}{integrator("qload", "vload", 1)}"""
 
 
 def steps_deck(root, header, netlist):
@@ -80,28 +89,22 @@ vct1 nt1 0 pwl(0 0 100n {{vdd}})
 vct2 nt2 0 pwl(0 0 100n {{vdd}})
 vct3 nt3 0 pwl(0 0 100n {{vdd}})
 xtanks_replica nt1 nt2 nt3 0 pclk_tanks
-
+{integrator("qcl", "vcl", -1)}{integrator("qt1", "vct1", -1)}{integrator("qt2", "vct2", -1)}{integrator("qt3", "vct3", -1)}
 .ic v(t1)={{0.3028*vdd}} v(t2)={{0.5352*vdd}} v(t3)={{0.7676*vdd}} v(pc)=0
 
-.save v(vdd) i(vsup) i(vload) v(pc) v(t1) v(t2) v(t3) v(en1) v(en2) v(en3) v(en4) v(en5)
+.save v(vdd) v(qvdd) v(qload) v(pc) v(t1) v(t2) v(t3) v(en1) v(en2) v(en3) v(en4) v(en5)
 + v(xpower.xcore.g1) v(xpower.xcore.g2) v(xpower.xcore.g3) v(xpower.xcore.g4b)
-+ v(xpower.xcore.g5b) i(vcl) i(vct1) i(vct2) i(vct3)
++ v(xpower.xcore.g5b) v(qcl) v(qt1) v(qt2) v(qt3)
 
 .control
 set filetype=binary
 tran 1n {stop * 1e9:.0f}n
-let ivdd = i(vsup)
-let iload = i(vload)
 let g1 = v(xpower.xcore.g1)
 let g2 = v(xpower.xcore.g2)
 let g3 = v(xpower.xcore.g3)
 let g4b = v(xpower.xcore.g4b)
 let g5b = v(xpower.xcore.g5b)
-let icl = i(vcl)
-let ict1 = i(vct1)
-let ict2 = i(vct2)
-let ict3 = i(vct3)
-write steps.raw vdd ivdd iload pc t1 t2 t3 en1 en2 en3 en4 en5 g1 g2 g3 g4b g5b icl ict1 ict2 ict3
+write steps.raw vdd qvdd qload pc t1 t2 t3 en1 en2 en3 en4 en5 g1 g2 g3 g4b g5b qcl qt1 qt2 qt3
 .endc
 .end
 """
@@ -125,13 +128,12 @@ vpre presrc 0 pwl(0 0 100n 0 100.1n {{vlogic}} {(100e-9 + PRESET_TIME) * 1e9:.1f
 rpre presrc pre 1k
 .ic v(t1)=0 v(t2)=0 v(t3)=0 v(pc)=0
 
-.save v(vdd) i(vsup) v(pre) v(t1) v(t2) v(t3)
+.save v(vdd) v(qvdd) v(pre) v(t1) v(t2) v(t3)
 
 .control
 set filetype=binary
 tran 2n 5000n
-let ivdd = i(vsup)
-write preset.raw vdd ivdd pre t1 t2 t3
+write preset.raw vdd qvdd pre t1 t2 t3
 .endc
 .end
 """
@@ -186,13 +188,12 @@ rpre presrc pre 1k
 
 .ic v(t1)={tanks[0]:.6g} v(t2)={tanks[1]:.6g} v(t3)={tanks[2]:.6g} v(pc)=0
 
-.save v(vdd) i(vsup) v(pc) v(t1) v(t2) v(t3) v(en1) v(en2) v(en3) v(en4) v(en5)
+.save v(vdd) v(qvdd) v(pc) v(t1) v(t2) v(t3) v(en1) v(en2) v(en3) v(en4) v(en5)
 
 .control
 set filetype=binary
 tran 1n {stop * 1e9:.0f}n
-let ivdd = i(vsup)
-write check.raw vdd ivdd pc t1 t2 t3 en1 en2 en3 en4 en5
+write check.raw vdd qvdd pc t1 t2 t3 en1 en2 en3 en4 en5
 .endc
 .end
 """
@@ -236,10 +237,17 @@ def echoed(output, name):
 
 # PARAMETERS FROM THE BLOCK RUNS
 
-def replica_capacitance(vectors, current, node_level, until):
+def charge(vectors, name, start, stop):
+    """Charge of an integrator vector from start to stop."""
+    if name not in vectors:
+        raise MeasureError(f"record lacks {name}")
+    time = vectors["time"]
+    return value_at(time, vectors[name], stop) - value_at(time, vectors[name], start)
+
+
+def replica_capacitance(vectors, name, node_level, until):
     """Charge that a replica's ramp source delivered by `until`, over its final voltage."""
-    charge = -integral(vectors["time"], vectors[current], vectors["time"][0], until)
-    return charge / node_level
+    return charge(vectors, name, vectors["time"][0], until) / node_level
 
 
 def period_starts(vectors, vdd, count):
@@ -345,9 +353,8 @@ def block_parameters(folder, root, header, netlist, vdd):
     output = run_deck(folder, "capacitance", capacitance_deck(root, header, netlist))
 
     # capacitors at the corner
-    time = steps["time"]
-    cl = replica_capacitance(steps, "icl", vdd, 100e-9 + 20e-9)
-    tanks = [replica_capacitance(steps, f"ict{k}", vdd, 100e-9 + 20e-9) for k in (1, 2, 3)]
+    cl = replica_capacitance(steps, "qcl", vdd, 100e-9 + 20e-9)
+    tanks = [replica_capacitance(steps, f"qt{k}", vdd, 100e-9 + 20e-9) for k in (1, 2, 3)]
     pc_total = echoed(output, "pc_total_f")
     pc_load = echoed(output, "pc_load_f")
     cpc = pc_total - pc_load
@@ -370,12 +377,13 @@ def block_parameters(folder, root, header, netlist, vdd):
     # less the leakage, both measured separately
     starts = period_starts(steps, vdd, STEP_PERIODS)
     start = starts[-1]
-    supply = -integral(time, vdd * steps["ivdd"], start, start + PERIOD)
+    supply = vdd * charge(steps, "qvdd", start, start + PERIOD)
+    time = steps["time"]
     s4_falls = crossings(time, steps["en4"], 0.5 * vdd, rising=False)
     s4_falls = s4_falls[(s4_falls > start) & (s4_falls < start + PERIOD)]
     s4_rises = crossings(time, steps["en4"], 0.5 * vdd, rising=True)
     s4_rises = s4_rises[(s4_rises > s4_falls[0]) & (s4_rises < start + PERIOD)]
-    top_charge = integral(time, steps["iload"], s4_falls[0], s4_rises[0])
+    top_charge = charge(steps, "qload", s4_falls[0], s4_rises[0])
 
     preset_time = preset["time"]
     pre_end = crossings(preset_time, preset["pre"], 0.5 * vdd, rising=False)
@@ -384,7 +392,7 @@ def block_parameters(folder, root, header, netlist, vdd):
     levels = [value_at(preset_time, preset[f"t{k}"], pre_end[0] + STEP) for k in (1, 2, 3)]
     leak_start = pre_end[0] + 1e-6
     leak_stop = preset_time[-1]
-    leakage = -integral(preset_time, preset["ivdd"], leak_start, leak_stop) / (leak_stop - leak_start)
+    leakage = charge(preset, "qvdd", leak_start, leak_stop) / (leak_stop - leak_start)
     drive = supply - vdd * top_charge - vdd * leakage * PERIOD
     if drive <= 0.0:
         raise MeasureError(f"drive energy reads {drive * 1e12:.3f} pJ")
@@ -426,9 +434,8 @@ def fitted_limit(energies):
 
 
 def transistor_energy(vectors, vdd):
-    time = vectors["time"]
     starts = period_starts(vectors, vdd, CHECK_PERIODS)
-    return [-integral(time, vdd * vectors["ivdd"], start, start + PERIOD) for start in starts]
+    return [vdd * charge(vectors, "qvdd", start, start + PERIOD) for start in starts]
 
 
 # COMMAND LINE
