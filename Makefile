@@ -1,21 +1,22 @@
 # The system Python, which .ci/run gives NumPy and pytest.
 PYTHON ?= /usr/bin/python3
-LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all seq layout layout-plot test cycle signoff check clean
+.PHONY: all seq layout layout-plot test cycle sweep signoff check clean
 
 all: seq layout
 
 # SEQUENCER NETLIST
-build/seq/stdcell_typ.lib: $(LIBERTY)
-	mkdir -p build/seq
-	cp $< $@
+# The kit's OpenROAD flow runs in build/seq/flow and leaves its final netlist in build/seq/pclk_seq.v.
+# The stamp holds the hashes of the flow's inputs, which the seq_flow bench compares.
+SEQ_RESULTS := build/seq/flow/results/ihp-sg13g2/pclk_seq/base
+# OpenROAD writes the ports in alphabetical order, and the decks use the order of the RTL.
+SEQ_PORTS := clk rst_n wake en1 en2 en3 en4 en5 pre ready phase1 phase0
 
-build/seq/pclk_seq.v: rtl/pclk_seq.sv scripts/seq_synth.ys build/seq/stdcell_typ.lib
-	yosys -q -s scripts/seq_synth.ys
+build/seq/flow/inputs.sha256: rtl/pclk_seq.sv $(wildcard flow/pclk_seq/*) scripts/seq_flow.sh
+	scripts/seq_flow.sh run
 
-build/seq/pclk_seq.spice: build/seq/pclk_seq.v scripts/seq_netlist.py
-	$(PYTHON) scripts/seq_netlist.py build/seq/pclk_seq.v $@
+build/seq/pclk_seq.spice: build/seq/flow/inputs.sha256 scripts/seq_netlist.py
+	$(PYTHON) scripts/seq_netlist.py --spef $(SEQ_RESULTS)/6_final.spef --ports "$(SEQ_PORTS)" build/seq/pclk_seq.v $@
 
 # The RTL compiled for d_cosim: the whole-macro benches' stand-in for the gate netlist.
 build/seq/pclk_seq_cosim.vvp: rtl/pclk_seq.sv bench/seq/pclk_seq_cosim.sv
@@ -45,6 +46,17 @@ test: seq
 
 cycle: seq
 	signoff sim signoff/pclk.toml cycle --corner tt --samples 0
+
+# MODEL SWEEP
+# The model's parameters come from the block simulations of model_blocks at each corner, on the
+# extracted core; the table and plot in doc/ are generated here.
+SWEEP_CORNERS := tt ss_cold ff_hot
+
+sweep: seq layout
+	for corner in $(SWEEP_CORNERS); do \
+	    signoff sim signoff/pclk.toml model_blocks --corner $$corner --out build/sweep/$$corner || exit 1; \
+	done
+	$(PYTHON) -m pclk.sweep doc $(foreach corner,$(SWEEP_CORNERS),build/sweep/$(corner)/spec/model_blocks/$(corner)/model_parameters.json)
 
 signoff: seq layout
 	signoff run signoff/pclk_core.toml

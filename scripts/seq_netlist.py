@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Turn the Yosys gate-level Verilog of the sequencer into a SPICE subcircuit of kit cells."""
+"""Turn the sequencer's gate-level Verilog into a SPICE subcircuit of kit cells."""
 
 import argparse
 import os
@@ -9,11 +9,19 @@ import sys
 CELL_FILE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SUPPLY_PINS = {"VDD": "vlogic", "VSS": "vss"}
 
-# Wire load estimate: about 1 fF of routing per net plus 0.5 fF for each pin it
-# reaches (Metal1/Metal2 near 0.1 fF/um, a 2000 um2 block, about 5 um of wire per
-# extra pin), so a two-pin net gets 2 fF and the clock net about 15 fF.
+# Wire load estimate, used when no SPEF is given: about 1 fF of routing per net plus
+# 0.5 fF for each pin it reaches (Metal1/Metal2 near 0.1 fF/um, a 2000 um2 block, about
+# 5 um of wire per extra pin), so a two-pin net gets 2 fF and the clock net about 15 fF.
 WIRE_BASE_FF = 1.0
 WIRE_PER_PIN_FF = 0.5
+
+# An instance that connects no signal touches only the supplies (fill, tap, decap), and the
+# benches' ideal vlogic makes a decap's charge moot, so such instances are left out and counted
+# in a comment. A cell without a subcircuit is left out only if its name also marks it as
+# physical-only. Antenna diodes have a signal pin and stay, because their junctions load the net.
+PHYSICAL_ONLY = re.compile(r"fill|decap|tap|endcap", re.I)
+
+SPEF_UNITS = {"PF": 1e3, "FF": 1.0, "NF": 1e6}  # to fF
 
 IDENTIFIER = r"(?:[A-Za-z_][A-Za-z0-9_$]*|\\\S+)"
 NET_REF = re.compile(r"^(" + IDENTIFIER + r")\s*(?:\[\s*(\d+)\s*\])?$")
@@ -256,6 +264,107 @@ def resolve_assigns(module):
     return find
 
 
+# SPEF READER
+def spef_unescape(name):
+    return re.sub(r"\\(.)", r"\1", name)
+
+
+def read_spef(path):
+    """Total capacitance in fF of every *D_NET, by unescaped net name."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise NetlistError(f"cannot read SPEF {path}: {error.strerror}")
+
+    if not lines or not lines[0].startswith("*SPEF"):
+        raise NetlistError(f"{path}: not a SPEF file (no *SPEF line first)")
+
+    scale = None
+    name_map = {}
+    caps = {}
+    section = None
+    open_net = None
+    for number, raw in enumerate(lines, 1):
+        line = raw.strip()
+        if not line or line.startswith("//"):
+            continue
+        words = line.split()
+        keyword = words[0]
+
+        if keyword == "*C_UNIT":
+            if len(words) != 3 or words[2].upper() not in SPEF_UNITS:
+                raise NetlistError(f"{path}:{number}: cannot read '{line}'")
+            try:
+                scale = float(words[1]) * SPEF_UNITS[words[2].upper()]
+            except ValueError:
+                raise NetlistError(f"{path}:{number}: cannot read '{line}'")
+        elif keyword in ("*NAME_MAP", "*PORTS", "*POWER_NETS", "*GROUND_NETS"):
+            if open_net is not None:
+                raise NetlistError(f"{path}:{number}: {keyword} inside net '{open_net}' (no *END)")
+            section = keyword
+        elif keyword == "*D_NET":
+            if open_net is not None:
+                raise NetlistError(f"{path}:{number}: *D_NET inside net '{open_net}' (no *END)")
+            if scale is None:
+                raise NetlistError(f"{path}:{number}: *D_NET before *C_UNIT")
+            if len(words) != 3:
+                raise NetlistError(f"{path}:{number}: cannot read '{line}'")
+            name = words[1]
+            if name.startswith("*"):
+                if name not in name_map:
+                    raise NetlistError(f"{path}:{number}: '{name}' is not in the name map")
+                name = name_map[name]
+            name = spef_unescape(name)
+            try:
+                total = float(words[2])
+            except ValueError:
+                raise NetlistError(f"{path}:{number}: cannot read '{line}'")
+            if name in caps:
+                raise NetlistError(f"{path}:{number}: net '{name}' appears twice")
+            caps[name] = total * scale
+            open_net = name
+            section = "net"
+            summed = 0.0
+        elif keyword == "*END":
+            if open_net is None:
+                raise NetlistError(f"{path}:{number}: *END without *D_NET")
+            # the total must equal the sum of the net's own ground and coupling entries
+            if abs(summed * scale - caps[open_net]) > 1e-3 * caps[open_net] + 1e-6:
+                raise NetlistError(f"{path}:{number}: net '{open_net}' totals {caps[open_net]:g} fF "
+                                   f"but its *CAP entries add up to {summed * scale:g} fF")
+            open_net = None
+            section = None
+        elif open_net is not None and keyword in ("*CONN", "*CAP", "*RES"):
+            section = keyword
+        elif section == "*CAP":
+            try:
+                if len(words) not in (3, 4):
+                    raise ValueError
+                int(words[0])
+                summed += float(words[-1])
+            except ValueError:
+                raise NetlistError(f"{path}:{number}: cannot read capacitance '{line}'")
+        elif section == "*NAME_MAP" and re.fullmatch(r"\*\d+", keyword):
+            if len(words) != 2:
+                raise NetlistError(f"{path}:{number}: cannot read '{line}'")
+            name_map[keyword] = words[1]
+        elif section in ("*CONN", "*RES"):
+            pass
+        elif section in ("*PORTS", "*POWER_NETS", "*GROUND_NETS") and not keyword.startswith("*"):
+            pass
+        elif keyword.startswith("*") and open_net is None:
+            section = None
+        else:
+            raise NetlistError(f"{path}:{number}: cannot read '{line}'")
+
+    if open_net is not None:
+        raise NetlistError(f"{path}: net '{open_net}' has no *END (file cut short?)")
+    if not caps:
+        raise NetlistError(f"{path}: no *D_NET found")
+    return caps
+
+
 # SPICE WRITER
 def spice_name(net):
     name = net.lstrip("\\")
@@ -263,7 +372,31 @@ def spice_name(net):
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
 
-def build_spice(module, cell_ports, source_name, subckt_name=None):
+def net_keys(module):
+    """Every declared bit by its plain name, as SPEF spells it once unescaped."""
+    keys = {}
+    for name, bits in module.widths.items():
+        plain = name[1:] if name.startswith("\\") else name
+        pairs = [(plain, name)] if bits is None else [(f"{plain}[{i}]", f"{name}[{i}]") for i in bits]
+        for key, bit in pairs:
+            if key in keys:
+                raise NetlistError(f"nets '{keys[key]}' and '{bit}' have the same name in SPEF")
+            keys[key] = bit
+    return keys
+
+
+def order_ports(module, order):
+    """Put the module's ports in the given order, which must name each of them once."""
+    if sorted(order) != sorted(module.ports):
+        missing = sorted(set(module.ports) - set(order))
+        unknown = sorted(set(order) - set(module.ports))
+        repeated = sorted({port for port in order if order.count(port) > 1})
+        raise NetlistError(f"port order does not match the module: missing {missing}, "
+                           f"unknown {unknown}, repeated {repeated}")
+    module.ports = list(order)
+
+
+def build_spice(module, cell_ports, source_name, subckt_name=None, spef=None, spef_name=None):
     find = resolve_assigns(module)
 
     names = {}
@@ -283,7 +416,13 @@ def build_spice(module, cell_ports, source_name, subckt_name=None):
     header = [node(bit) for bit in port_bits(module)]
     pin_count = {}
     lines = []
+    instance_names = {}
+    left_out = {}
     for line, cell, instance, pins in module.instances:
+        supply_only = cell in cell_ports and all(pin in SUPPLY_PINS for pin in cell_ports[cell])
+        if not pins and (supply_only or cell not in cell_ports and PHYSICAL_ONLY.search(cell)):
+            left_out[cell] = left_out.get(cell, 0) + 1
+            continue
         if cell not in cell_ports:
             raise NetlistError(f"line {line}: unknown cell '{cell}' (instance {instance})")
         order = cell_ports[cell]
@@ -302,32 +441,59 @@ def build_spice(module, cell_ports, source_name, subckt_name=None):
             name = node(module.bit(line, pins[pin]))
             pin_count[name] = pin_count.get(name, 0) + 1
             nodes.append(name)
-        lines.append(" ".join(["x" + spice_name(instance)] + nodes + [cell]))
+        element = "x" + spice_name(instance)
+        if element.lower() in instance_names:
+            raise NetlistError(f"line {line}: instance {instance} clashes with "
+                               f"{instance_names[element.lower()]} as SPICE element '{element}'")
+        instance_names[element.lower()] = instance
+        lines.append(" ".join([element] + nodes + [cell]))
 
     for name in header:
         pin_count[name] = pin_count.get(name, 0) + 1
+
+    loads = {}
+    if spef is None:
+        for name in pin_count:
+            if pin_count[name] >= 2:
+                loads[name] = WIRE_BASE_FF + WIRE_PER_PIN_FF * pin_count[name]
+    else:
+        keys = net_keys(module)
+        for net, cap in spef.items():
+            if net not in keys:
+                raise NetlistError(f"SPEF net '{net}' is not in the netlist")
+            name = node(keys[net])
+            loads[name] = loads.get(name, 0.0) + cap
+        for name in pin_count:
+            if pin_count[name] >= 2 and name not in loads:
+                raise NetlistError(f"net '{name}' has no parasitics in the SPEF")
 
     out = [
         f"* generated by scripts/seq_netlist.py from {source_name}, do not edit",
         f".subckt {subckt_name or module.name} {' '.join(header)} vlogic vss",
     ]
     out.extend(lines)
+    if left_out:
+        counts = ", ".join(f"{left_out[cell]} {cell}" for cell in sorted(left_out))
+        out.append(f"* left out, no signal pin: {counts}")
     out.append("")
-    out.append("* wire loads")
-    for name in sorted(pin_count):
-        if pin_count[name] < 2:
-            continue
-        load = WIRE_BASE_FF + WIRE_PER_PIN_FF * pin_count[name]
-        out.append(f"cw_{name} {name} vss {load:g}f")
+    if spef is None:
+        out.append("* wire loads")
+    else:
+        out.append(f"* wire loads, ground and coupling capacitance from {spef_name}")
+    for name in sorted(loads):
+        if loads[name] > 0:
+            out.append(f"cw_{name} {name} vss {loads[name]:.4g}f")
     out.append(".ends")
     return "\n".join(out) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("verilog", help="gate-level Verilog written by Yosys")
+    parser.add_argument("verilog", help="flat gate-level Verilog")
     parser.add_argument("spice", help="SPICE subcircuit to write")
     parser.add_argument("--cells", help="SPICE cell file (default: the kit's sg13g2_stdcell.spice under $PDK_ROOT)")
+    parser.add_argument("--spef", help="extracted parasitics: each net's total capacitance replaces the estimate")
+    parser.add_argument("--ports", help="the subcircuit's port order, separated by spaces (default: the module's)")
     args = parser.parse_args(argv)
 
     try:
@@ -343,7 +509,10 @@ def main(argv=None):
         except OSError as error:
             raise NetlistError(f"cannot read {args.verilog}: {error.strerror}")
         module = parse_verilog(text)
-        spice = build_spice(module, cell_ports, args.verilog)
+        if args.ports is not None:
+            order_ports(module, args.ports.split())
+        spef = read_spef(args.spef) if args.spef else None
+        spice = build_spice(module, cell_ports, args.verilog, spef=spef, spef_name=args.spef)
     except NetlistError as error:
         print(f"seq_netlist: {args.verilog}: {error}", file=sys.stderr)
         return 1

@@ -13,7 +13,7 @@ case "$mode" in
     gates)
         cells=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
         if [[ ! -f build/seq/pclk_seq.v ]]; then
-            echo "seq_sim: build/seq/pclk_seq.v is missing, run the synthesis first" >&2
+            echo "seq_sim: build/seq/pclk_seq.v is missing, run make seq" >&2
             exit 1
         fi
         sources=(build/seq/pclk_seq.v "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v")

@@ -113,3 +113,150 @@ def test_truncated_file_fails(tmp_path):
     )
     assert result.returncode != 0
     assert "endmodule" in result.stderr
+
+
+# FLOW NETLIST WITH PARASITICS
+FLOW_PORTS = "clk a state q"
+
+
+def convert_flow(tmp_path, verilog=CASES / "flow.v", spef=CASES / "flow.spef", ports=FLOW_PORTS):
+    out = tmp_path / "out.spice"
+    command = [sys.executable, str(SCRIPT), "--cells", str(CASES / "cells.spice"), "--spef", str(spef)]
+    if ports is not None:
+        command += ["--ports", ports]
+    result = subprocess.run(command + [str(verilog), str(out)], capture_output=True, text=True)
+    return result, out
+
+
+def edited(tmp_path, name, old, new):
+    text = (ROOT / CASES / name).read_text()
+    assert old in text
+    path = tmp_path / name
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_flow_netlist_matches_expected(tmp_path):
+    result, out = convert_flow(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert out.read_text() == (CASES / "flow.spice").read_text()
+
+
+def test_spef_caps_replace_estimate(tmp_path):
+    result, out = convert_flow(tmp_path)
+    lines = out.read_text().splitlines()
+    # escaped Verilog name against the escaped SPEF name, through the name map
+    assert "cw_cnt_0 cnt_0 vss 2.7f" in lines
+    # bus bit, with coupling capacitance lumped to ground
+    assert "cw_state_0 state_0 vss 0.9f" in lines
+    assert "cw_clk clk vss 4f" in lines
+
+
+def test_spef_in_femtofarads(tmp_path):
+    spef = edited(tmp_path, "flow.spef", "*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    result, out = convert_flow(tmp_path, spef=spef)
+    assert result.returncode == 0, result.stderr
+    assert "cw_clk clk vss 0.004f" in out.read_text().splitlines()
+
+
+def test_supply_only_cells_left_out(tmp_path):
+    result, out = convert_flow(tmp_path)
+    text = out.read_text()
+    assert "FILLER" not in text and "TAP_0" not in text
+    assert "* left out, no signal pin: 2 fake_fill_1, 1 fake_tapcell" in text.splitlines()
+    # the antenna diode has a signal pin and stays
+    assert "xANTENNA_1 a vlogic vss fake_antenna" in text.splitlines()
+
+
+def test_port_order_follows_option(tmp_path):
+    result, out = convert_flow(tmp_path, ports="q state a clk")
+    assert result.returncode == 0, result.stderr
+    assert out.read_text().splitlines()[1] == ".subckt small q state_1 state_0 a clk vlogic vss"
+
+
+def test_module_port_order_without_option(tmp_path):
+    result, out = convert_flow(tmp_path, ports=None)
+    assert out.read_text().splitlines()[1] == ".subckt small a clk q state_1 state_0 vlogic vss"
+
+
+@pytest.mark.parametrize(
+    "ports, message",
+    [
+        ("clk a state", "missing ['q']"),
+        ("clk a state q rst", "unknown ['rst']"),
+        ("clk a state q q", "repeated ['q']"),
+    ],
+)
+def test_wrong_port_order_fails(tmp_path, ports, message):
+    result, out = convert_flow(tmp_path, ports=ports)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("*SPEF \"ieee 1481-1999\"", "* not a SPEF", "not a SPEF file"),
+        ("*C_UNIT 1 PF", "*C_UNIT 1 XF", "cannot read '*C_UNIT 1 XF'"),
+        ("*C_UNIT 1 PF", "", "*D_NET before *C_UNIT"),
+        ("*D_NET q 0.0008", "*D_NET q 0.0008x", "cannot read '*D_NET q 0.0008x'"),
+        ("*D_NET q 0.0008", "*D_NET q 0.0018", "add up to"),
+        ("1 q 0.0008", "1 q", "cannot read capacitance"),
+        ("*D_NET *1 0.00125", "*D_NET *9 0.00125", "'*9' is not in the name map"),
+        ("*D_NET q 0.0008", "*D_NET qq 0.0008", "SPEF net 'qq' is not in the netlist"),
+        ("*2 cnt\\[0\\]", "*2 count\\[0\\]", "SPEF net 'count[0]' is not in the netlist"),
+        ("*D_NET a 0.0015", "*D_NET clk 0.0015", "net 'clk' appears twice"),
+        ("*RES\n1 *6:Q_N q 12.0\n*END", "*RES\n1 *6:Q_N q 12.0", "no *END"),
+    ],
+)
+def test_garbled_spef_fails(tmp_path, old, new, message):
+    spef = edited(tmp_path, "flow.spef", old, new)
+    result, out = convert_flow(tmp_path, spef=spef)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not out.exists()
+
+
+def test_net_without_parasitics_fails(tmp_path):
+    text = (ROOT / CASES / "flow.spef").read_text()
+    start = text.index("*D_NET *3")
+    spef = tmp_path / "flow.spef"
+    spef.write_text(text[:start])
+    result, out = convert_flow(tmp_path, spef=spef)
+    assert result.returncode != 0
+    assert "net 'one' has no parasitics" in result.stderr
+
+
+def test_missing_spef_fails(tmp_path):
+    result, out = convert_flow(tmp_path, spef=tmp_path / "none.spef")
+    assert result.returncode != 0
+    assert "cannot read SPEF" in result.stderr
+    assert not out.exists()
+
+
+def test_empty_spef_fails(tmp_path):
+    spef = tmp_path / "empty.spef"
+    spef.write_text("*SPEF \"ieee 1481-1999\"\n*C_UNIT 1 PF\n")
+    result, out = convert_flow(tmp_path, spef=spef)
+    assert result.returncode != 0
+    assert "no *D_NET" in result.stderr
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        # a cell with neither subcircuit nor a physical-only name
+        ("fake_tapcell TAP_0 ();", "fake_mystery TAP_0 ();", "unknown cell 'fake_mystery'"),
+        # a physical-only name does not excuse a connected pin
+        ("fake_tapcell TAP_0 ();", "fake_tapcell TAP_0 (.A(a));", "unknown cell 'fake_tapcell'"),
+        ("fake_tiehi _4_ (.L_HI(one));", "fake_tiehi \\_4_  (.L_HI(one));\n fake_tiehi _4_ (.L_HI(one));",
+         "clashes with"),
+    ],
+)
+def test_bad_flow_netlist_fails(tmp_path, old, new, message):
+    verilog = edited(tmp_path, "flow.v", old, new)
+    result, out = convert_flow(tmp_path, verilog=verilog)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not out.exists()

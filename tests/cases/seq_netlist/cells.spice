@@ -7,3 +7,7 @@ xp1 Y A VDD VDD fakep
 .ends fake_dff
 .subckt fake_tiehi L_HI VDD VSS
 .ends
+.subckt fake_fill_1 VDD VSS
+.ends
+.subckt fake_antenna A VDD VSS
+.ends

@@ -1,6 +1,6 @@
 # Sequencer
 
-The sequencer (`rtl/pclk_seq.sv`) closes the switches S1 to S5 in order and back, one step per cycle of the 40 MHz clock, so a power-clock period is 16 cycles. It also times the tank precharge and handles sleep and wake. It runs on `vlogic` as a Yosys netlist of sg13g2_stdcell cells, and every output comes straight from a flip-flop so that the drivers never see a decoding glitch.
+The sequencer (`rtl/pclk_seq.sv`) closes the switches S1 to S5 in order and back, one step per cycle of the 40 MHz clock, so a power-clock period is 16 cycles. It also times the tank precharge and handles sleep and wake. It runs on `vlogic` as the sg13g2_stdcell netlist that the kit's OpenROAD flow places and routes, and every output comes straight from a flip-flop (through one output buffer) so that the drivers never see a decoding glitch.
 
 ## Ports
 
@@ -47,20 +47,63 @@ The system must keep `clk` running for at least 24 cycles after `wake` falls bef
 
 Yosys re-encodes `mode` as one-hot, so the netlist holds 28 flip-flops.
 
-## Synthesis and netlist
+## Place and route
 
-Yosys reads the RTL with `read_slang`, maps to the typical 1.2 V Liberty file, and writes `build/seq/pclk_seq.v`. Yosys does not expand environment variables in a script, so the caller links the Liberty file into `build/seq` first:
+`make seq` runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) on `rtl/pclk_seq.sv` through `scripts/seq_flow.sh run`, in about 2 minutes with `NUM_CORES = 2`. The flow works in `build/seq/flow` (its `WORK_HOME`, variant `base`), so its results, logs, reports and objects stay out of the repository and out of `$FLOW_HOME`. The script first empties that folder, and at the end writes `build/seq/flow/inputs.sha256` with the hashes of the RTL and of every file in `flow/pclk_seq/`. Yosys reads the SystemVerilog through its built-in `read_slang` (`SYNTH_HDL_FRONTEND = slang`), so no conversion step is needed.
 
-```
-mkdir -p build/seq
-ln -sf "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib" build/seq/stdcell_typ.lib
-yosys -q -s scripts/seq_synth.ys
-python3 scripts/seq_netlist.py build/seq/pclk_seq.v build/seq/pclk_seq.spice
-```
+| File | Content |
+|---|---|
+| `flow/pclk_seq/config.mk` | design, Liberty corners, floorplan, clock tree and fill |
+| `flow/pclk_seq/constraint.sdc` | clock, port delays, drive and load |
+| `flow/pclk_seq/make_tracks.tcl` | routing tracks on the cells' grid |
+| `flow/pclk_seq/fastroute.tcl` | global-route layer adjustment |
 
-The flip-flop without Q_N (`sg13g2_dfrbpq_1`) is excluded, so that `en1` and the phase, which reset high, come from the Q_N pin of `sg13g2_dfrbp_1` instead of an inverter after Q. The result is 96 cells (28 `sg13g2_dfrbp_1`, one tie cell, the rest gates) and 1328 transistors.
+| Setting | Value | Why |
+|---|---|---|
+| `CORNERS` | `slow fast` | the stock flow repairs one corner otherwise |
+| `SLOW_LIB_FILES`, `FAST_LIB_FILES` | the kit's `slow_1p08V_125C` and `fast_1p32V_m40C` | the same files that the `seq_flow` bench times (the platform's own copies are an older revision) |
+| `HOLD_SLACK_MARGIN` | 0.1 ns | hold is repaired with some margin |
+| `DONT_USE_CELLS` (added) | `sg13g2_dfrbpq_1`, `sg13g2_dfrbpq_2` | reset-high outputs come from Q_N, not from an inverter after Q |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 30%, 0.6 | |
+| `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 um | the Liberty fanout limit of 8 binds the clock tree too |
+| `MAKE_TRACKS` | pitch 0.48 um in x and 0.42 um in y, Metal1 to Metal5 | the platform's tracks miss the cells' grid |
+| `FASTROUTE_TCL` | layer adjustment 0.3 | |
+| `FILL_CELLS` | `sg13g2_fill_1`, `_2`, `_4`, `_8` | decap cells break rule M1.b |
+| `NUM_CORES`, `OR_SEED` | 2, 1 | |
 
-`scripts/seq_netlist.py` writes one X line per cell, in the port order of the kit's cell file, with VDD on `vlogic` and VSS on `vss`. It stops with an error on an unknown cell, a pin it cannot place, a constant, a bus bit outside its declaration, an assign that joins two ports, or a line it cannot parse. Every net with two or more pins gets a wire capacitance to `vss` of 1 fF plus 0.5 fF per pin. This estimate assumes Metal1/Metal2 at about 0.1 fF/um in a block of about 2000 um2, with about 5 um of wire per extra pin, so a two-pin net gets 2 fF and `clk` 15.5 fF. `tests/test_seq_netlist.py` checks the script against hand-written cases in `tests/cases/seq_netlist/`.
+The clock is 25 ns on `clk`, with 0.25 ns of uncertainty for setup and 0.05 ns for hold. Every input is driven by an sg13g2_buf_4. `rst_n` and `wake` arrive 0 to 5 ns after the system's clock edge. Both are asynchronous and enter through synchronisers, so their hold and removal checks are cut and only the setup and recovery side is bounded. Each output carries 10 fF (one driver input of about 7 fF of gate, and its wire) and must be valid 5 ns after the clock edge (output delay 20 ns), which leaves the rest of the step to the drivers and the switches. This output budget sets the worst setup slack below. Between registers the slack is above 22 ns.
+
+The flow's `make lvs` fails as installed, so it is not run, and the flow's `make drc` is not run either.
+
+### Figures
+
+| Figure | Value | Command |
+|---|---|---|
+| Cells, fill left out | 125 | `signoff sim signoff/pclk.toml seq_flow` (`cell_count`) |
+| Cell area | 2411.3 um2 | same (`cell_area_um2`) |
+| Core and die area | 7105 um2 and 14651 um2 | `make seq` (the flow's `6_report.json`) |
+| Detailed-route DRC violations | 0 | `seq_flow` (`violations`) |
+| Setup slack, slow and fast | 3.898 ns and 4.392 ns | `seq_flow` |
+| Hold slack, slow and fast | 0.395 ns and 0.137 ns | `seq_flow` |
+| Clock skew between the six enable flip-flops, fast (slow) | 0.51 ps (1.12 ps) | `seq_flow` (`enable_skew_ps`) |
+
+The cells are 28 `sg13g2_dfrbp_1`, 5 `sg13g2_buf_4` in the clock tree, 15 `sg13g2_buf_1` (the 11 port buffers and 4 from the resizer), 2 `sg13g2_dlygate4sd3_1` from hold repair, one tie cell and 74 gates. The hold repair placed its two delay cells between the stages of the `wake` and reset synchronisers, where they take about 0.6 ns at the slow corner off the 25 ns that the first stage has to settle. The skew between the enable flip-flops is about 0.1% of the drivers' dead time of 0.47 ns at ff_hot.
+
+### The seq_flow bench
+
+`seq_flow` runs `scripts/seq_flow.sh report`, which reads what `make seq` left and reruns nothing. It fails when the stamp is missing or any hash differs from the RTL and `flow/pclk_seq/` as they are now, and when a result, log or report that it reads is missing. `violations` is the detailed router's last count in `5_2_route.log`, which must equal the number of violations listed in `5_route_drc.rpt`. The slacks come from OpenSTA on `6_final.odb` with the flow's `6_final.spef` (OpenRCX with the platform's rules, so the RC is nominal at both corners), the SDC above and propagated clocks, in one session per Liberty corner. Each session applies a 5% derate (`set_timing_derate -early 0.95 -late 1.05`, on cells and nets), and fails if a driver with a load has no parasitics or if `check_setup` reports anything. `setup_slack_ns` and `hold_slack_ns` are the worse of the two corners, and each corner's figure is printed too. The skew is the spread of the late rising clock arrivals at the clock pins of the flip-flops that drive `en1` to `en5` and `pre`, each found as the single start point in the fan-in of its port.
+
+### Transistor netlist
+
+`scripts/seq_flow.sh` writes `build/seq/pclk_seq.v` from `6_final.odb` with every instance, because the flow's `6_final.v` leaves out antenna diodes along with the fill cells. None were needed in this run. `scripts/seq_netlist.py` then writes `build/seq/pclk_seq.spice`, one X line per cell in the port order of the kit's cell file, with VDD on `vlogic` and VSS on `vss`:
+
+- The subcircuit's ports follow the RTL's order (`--ports`), which `ip/pclk_macro.spice` and `bench/seq_tran.sp` use, while OpenROAD writes them alphabetically.
+- An instance that connects no signal (here 429 fill cells) touches only the supplies and is left out, and a comment line in the output counts these cells. A cell without a subcircuit is left out only if it connects nothing and its name marks it as fill, decap or tap. Antenna diodes have a signal pin, so they stay.
+- Each net gets one capacitor to `vss` equal to its total extracted capacitance in `6_final.spef`, ground and coupling together. Pin capacitance is not in the SPEF, because the cells' transistors carry it.
+
+The script stops with an error on an unknown cell, a pin it cannot place, a constant, a bus bit outside its declaration, an assign that joins two ports, a line it cannot parse, a port order that does not name every port once, or two instances or nets that map to one SPICE name. For the SPEF it stops on a missing header or unit, a net that is not in the netlist, a multi-pin net without parasitics, a net whose total differs from the sum of its capacitances, and a file cut short. Without `--spef` it keeps the old estimate (1 fF per net plus 0.5 fF per pin). `tests/test_seq_netlist.py` checks the script against the hand-written cases in `tests/cases/seq_netlist/`. The netlist holds 1498 transistors.
+
+The whole-macro benches keep the d_cosim stand-in, built from the RTL (README, "Sequencer in the benches").
 
 ## Verification
 
@@ -74,7 +117,7 @@ The logic testbench `bench/seq/pclk_seq_tb.sv` runs under Icarus Verilog. It car
 - a `wake` that falls and rises again within a period being ignored until the period ends
 - `rst_n` asserted mid-period (in hold and in precharge), reaching the outputs before the next clock edge
 
-The reset test releases `rst_n`, waits for the synchroniser cycles, and then counts the output bits that are ever X or Z in a run through precharge, cycling, sleep and a second reset. The `gates` mode runs both tests on the Yosys netlist with the kit's Verilog cell models (`sg13g2_stdcell.v` and `sg13g2_udp.v`, zero-delay, compiled with `-gspecify`).
+The reset test releases `rst_n`, waits for the synchroniser cycles, and then counts the output bits that are ever X or Z in a run through precharge, cycling, sleep and a second reset. The `gates` mode runs both tests on the flow's netlist `build/seq/pclk_seq.v` with the kit's Verilog cell models (`sg13g2_stdcell.v` and `sg13g2_udp.v`, zero-delay, compiled with `-gspecify`).
 
 | Command | Result |
 |---|---|
@@ -82,21 +125,23 @@ The reset test releases `rst_n`, waits for the synchroniser cycles, and then cou
 | `scripts/seq_sim.sh reset` | unknown_outputs = 0 |
 | `scripts/seq_sim.sh gates` | failures = 0, unknown_outputs = 0 |
 
-When the bench was first written, edited copies of the RTL showed that it catches a 75-cycle preset, a swapped step in the schedule, a stop request that is not latched, a precharge that ignores a falling `wake`, a phase one cycle late, and an X on `ready`. Those copies are not kept as planted faults, and they were not run again after the gap cycle was added; the planted logic fault of the specification is still pending.
+When the bench was first written, edited copies of the RTL showed that it catches a 75-cycle preset, a swapped step in the schedule, a stop request that is not latched, a precharge that ignores a falling `wake`, a phase one cycle late, and an X on `ready`. Those copies were not kept.
+
+The planted logic fault `seq_pre_short` (`tests/faults/seq_pre_short.patch`) sets the last preset value of the timer to 74, so `pre` lasts 75 cycles and the gap before c = 0 grows to two cycles. signoff applies it to a copy of the project and expects the row seq_bench to fail. No build is needed, because `scripts/seq_sim.sh bench` compiles `rtl/pclk_seq.sv` itself. With the patch applied to a copy of the project under `build/`, `signoff sim signoff/pclk.toml seq_bench` read failures = 343 (9628 checks), against failures = 0 (9662 checks) on the clean RTL.
 
 ## Transistor-level run
 
 `bench/seq_tran.sp` simulates the gate netlist on transistors in ngspice with `clk` at 40 MHz through 500 ohm with 0.5 ns edges, `rst_n` and `wake` through 1 kohm, and 5 fF on every output. It runs reset, wake, the preset, the gap cycle and four power-clock periods (`tran 0.5n 3800n`, `method=gear`, `reltol=1e-4`). It prints the preset width in cycles, the count of wrong outputs sampled mid-cycle over the 64 cycles after the preset plus the sleep state before wake (`schedule_errors`), and the CPU seconds per 400 ns period. The CPU time is the ngspice process's user plus system time from `/proc`, read before and after the four periods, because ngspice's own `rusage` only prints it.
 
-Schematic, `signoff sim signoff/pclk.toml seq_tran --corner CORNER`:
+Flow netlist with its extracted wire loads, `signoff sim signoff/pclk.toml seq_tran --corner CORNER`, run on 2026-12-23:
 
 | Corner | pre_cycles | schedule_errors | cpu_s_per_period |
 |---|---|---|---|
-| tt | 76 | 0 | 68.3 |
-| ss_cold | 76 | 0 | 68.7 |
-| ff_hot | 76.0 | 0 | 66.7 |
+| tt | 76 | 0 | 242.6 |
+| ff_hot | 76 | 0 | 233.0 |
 
-A rerun at tt on the same day, after the CPU time moved into `scripts/ngspice_cpu.py`, read the
-same schedule and 74.5 s a period. These runs are of 2026-12-22, after the gap cycle was added (before it, tt and ss_cold read 84.9
-and 89.3 s a period). `pre` rose at 260.7 ns, three clock edges
-after `wake` at 203 ns, at every corner. The CPU figure gates nothing, but it is far over the 15 s per period that the whole `cycle` bench may spend. The cost is the 1332 PSP transistors, which are evaluated at every time point although most of them only switch at clock edges. We also ran the first 800 ns of this deck at tt outside signoff. With ngspice's default trapezoidal method and `reltol` it cost 37 s per 400 ns, and 24 s with the time step allowed to grow to 2.5 ns between edges. Neither meets the budget, so the `cycle` bench uses the fallback in which the flip-flops run in `d_cosim` under Icarus and only the output cells stay transistors (README, "Sequencer in the benches").
+`pre` rose at 260.75 ns and fell at 2160.8 ns at both corners, three clock edges after `wake` at 203 ns. Each run took about 35 minutes, of which 1150 to 1170 s of CPU went to reset, wake and the preset before the four measured periods. That is over the 30 minutes that signoff allows a bench by default, so these runs used a copy of the configuration in which `seq_tran` has `minutes = 60`.
+
+At ss_cold the run on the flow's netlist stops at the start. ngspice finds no operating point (gmin stepping and source stepping fail), and its transient fallback stops with a time step too small at node `clk`. The Yosys netlist's operating point converges in the same deck at ss_cold. Copies of the flow's netlist with its delay cells or its clock buffers swapped for sg13g2_buf_1 failed in the same way, so the cause is not found yet. A transient started from zero (`uic`) passed the first 30 ns in a trial outside signoff. It is not adopted, because it changes the start at every corner and the runs above would have to be repeated.
+
+The flow's netlist costs about 3.5 times as much as the Yosys netlist that the flow replaced (96 cells, estimated wire loads), which read 68.3, 68.7 and 66.7 s a period at tt, ss_cold and ff_hot on 2026-12-22 with the same schedule. Over the first 600 ns at tt outside signoff, the flow's netlist took 4255 time points against 2916 and 74 ms a point against 59 ms. The clock tree and the port buffers add edges at staggered times after every clock edge, but we have not traced which nodes force the extra points. The CPU figure gates nothing, but it is far over the 15 s per period that the whole `cycle` bench may spend, and most of the transistors are evaluated at every time point although they only switch at clock edges. On the Yosys netlist we also ran the first 800 ns of this deck at tt outside signoff. With ngspice's default trapezoidal method and `reltol` it cost 37 s per 400 ns, and 24 s with the time step allowed to grow to 2.5 ns between edges. Neither meets the budget, so the `cycle` bench uses the fallback in which the flip-flops run in `d_cosim` under Icarus and only the output cells stay transistors (README, "Sequencer in the benches").
