@@ -80,3 +80,11 @@ Each failure met while building the macro, with its cause and fix.
   and the transient fallback had not finished after 50 minutes, while the other seven runs ended in
   about 25. The sparse solver finds the same operating point through the same fallback within a
   second, and KLU had saved only about 5% of the CPU, so the deck no longer uses it.
+- **`seq_tran` on the flow's netlist stops at ss_cold.** Once the sequencer came from the kit's
+  OpenROAD flow (125 cells with its clock tree, hold buffers and extracted net capacitance),
+  ngspice found no operating point at ss_cold, and its transient fallback stopped with "timestep
+  too small" at `clk`. The Yosys netlist before it converged in the same deck, and putting
+  sg13g2_buf_1 in place of the flow's delay and clock-buffer cells did not help. Not fixed: the
+  item stands in `signoff/pending`. A start from zero (`uic`) passed the first 30 ns in a trial and
+  was not taken further. At tt and ff_hot the bench reads no schedule error, at 243 and 233 s of
+  CPU a period.
