@@ -9,6 +9,17 @@ power-clock macro, whole cycle: start-up, pattern, power-down and wake
 vsup vdd 0 {vdd}
 vlog vlogic 0 {vlogic}
 
+* SUPPLY CHARGE
+* The supply current is integrated into 1 F by the simulator's own method, so that the charge of
+* a period stays exact however long the time steps; a sum over the saved points of the current
+* read 0.24% low at a 1 ns step and 1.2% low at 5 ns. The integrator is held at zero for the
+* operating point, because the resistor would otherwise carry that point's current through the
+* whole run.
+fqvdd 0 qvdd vsup -1
+cqvdd qvdd 0 1
+rqvdd qvdd 0 1e15
+.ic v(qvdd)=0
+
 * CLOCK
 * The 40 MHz clock runs in two bursts, 593 whole pulses from 0 and again from 116.425 us, and is
 * held low between them. Each burst is a pulse source with a pulse count, because a source that
@@ -16,6 +27,15 @@ vlog vlogic 0 {vlogic}
 vclk1 clkfirst 0 pulse(0 {vlogic} 0 0.5n 0.5n 12n 25n 593)
 vclk2 clksrc clkfirst pulse(0 {vlogic} 116425n 0.5n 0.5n 12n 25n)
 rclk clksrc clk 100
+
+* STEP LIMIT
+* The truncation error of a 40 MHz sine on cpace holds the time step between 1.2 and 2.9 ns while
+* the clock runs, and the step grows to tran's 100 ns limit in the power-down, where nothing
+* moves. Without it the steps grow to 12 ns between clock edges, and at ss_cold the tanks then
+* settle 0.8 mV away and the worst plateau end reads 0.00025 VDD low. The sine is off at its zero
+* crossings, at the ends of the two clock bursts.
+bpace pace 0 v = (time < 14825n || time > 116425n) ? sin(2 * pi * 40e6 * time) : 0
+cpace pace 0 1p
 
 * RESET AND WAKE
 * Both change half a clock away from a rising edge. The second wake comes exactly 290 periods
@@ -73,17 +93,26 @@ xload pc a ab b bb y yb 0 pclk_load
 vcl ncl 0 pwl(0 0 100n {vdd})
 xcl1 ncl 0 cap_cmim w=57.68u l=57.68u
 xcl2 ncl 0 cap_cmim w=57.68u l=57.68u
+fqcl 0 qcl vcl -1
+cqcl qcl 0 1
+rqcl qcl 0 1e15
+.ic v(qcl)=0
 
-.save v(vdd) i(vsup) v(pc) v(t1) v(t2) v(t3) v(en1) v(en2)
+.save v(vdd) v(qvdd) v(pc) v(t1) v(t2) v(t3) v(en1) v(en2)
 + v(en3) v(en4) v(en5) v(pre) v(wake) v(a) v(ab) v(b) v(bb) v(y) v(yb)
-+ v(ncl) i(vcl)
++ v(ncl) v(qcl)
 
 .control
 set filetype=binary
-tran 1n 118950n
-let ivdd = i(vsup)
-let icl = i(vcl)
-write cycle.raw vdd ivdd pc t1 t2 t3 en1 en2 en3 en4 en5 pre wake a ab b bb y yb ncl icl
+
+* TIME STEP
+* ngspice lowers trtol from 7 to 1 for the whole circuit when it holds XSPICE devices, as the
+* sequencer's bridges and d_cosim are. 3 is set instead, because 7 stopped with 'timestep too
+* small' at the crossings X2 and X5.
+set xtrtol=3
+tran 1n 118950n 0 100n
+
+write cycle.raw vdd qvdd pc t1 t2 t3 en1 en2 en3 en4 en5 pre wake a ab b bb y yb ncl qcl
 * CPU TIME
 * The clock runs for 14.818 us before the power-down and 2.532 us after it, 43.4 power-clock
 * periods in all; the sleep between costs little, so the whole run's CPU time is divided by 43.4.

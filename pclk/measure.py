@@ -20,8 +20,16 @@ SLEEP_SETTLE = 10e-6
 SLEEP_GUARD = 1e-6
 SLEEP_LEAST = 50e-6         # shortest window read as a power-down
 
-SIGNALS = ["time", "vdd", "ivdd", "pc", "t1", "t2", "t3", "en1", "en2", "en3", "en4", "en5",
-           "pre", "wake", "a", "ab", "b", "bb", "y", "yb", "ncl", "icl"]
+SIGNALS = ["time", "vdd", "qvdd", "pc", "t1", "t2", "t3", "en1", "en2", "en3", "en4", "en5",
+           "pre", "wake", "a", "ab", "b", "bb", "y", "yb", "ncl", "qcl"]
+
+# Charge integrators
+# The deck integrates the supply and load replica currents into 1 F capacitors held at zero for
+# the operating point, so each charge vector must start at zero. One that starts elsewhere was
+# not held, and its resistor then drains the operating point's current for the whole run.
+CHARGES = ("qvdd", "qcl")
+CHARGE_START = 1e-4         # largest start, as a fraction of the charge at the end
+SUPPLY_FLATNESS = 1e-4      # largest spread of vdd over the record, as a fraction
 
 
 class MeasureError(Exception):
@@ -169,6 +177,8 @@ def remaining_error(energies):
         raise MeasureError("five periods are needed to estimate the remaining error")
     scale = max(float(np.max(np.abs(values))), 1e-300)
     values = values / scale
+    if np.ptp(values) < 1e-12:
+        return 0.0
     grid = np.linspace(-0.999, 0.999, 1999)
     misfits = [geometric_fit(values, ratio)[2] for ratio in grid]
     best = int(np.argmin(misfits))
@@ -206,6 +216,30 @@ def periods(vectors, vdd):
     return list(falls[:STEADY_PERIOD + 1]), length
 
 
+def check_charges(vectors):
+    """Fail on a charge vector that is not a charge from zero, or a supply that moves."""
+    time = vectors["time"]
+    for name in CHARGES:
+        charge = vectors[name]
+        if len(charge) != len(time):
+            raise MeasureError(f"{name} holds {len(charge)} points, time {len(time)}")
+        if not np.all(np.isfinite(charge)):
+            raise MeasureError(f"{name} holds a value that is not finite")
+        if charge[-1] <= 0.0:
+            raise MeasureError(f"{name} ends at {charge[-1]:.4g} C, no charge was delivered")
+        if abs(charge[0]) > CHARGE_START * charge[-1]:
+            raise MeasureError(f"{name} starts at {charge[0]:.4g} C, not at zero")
+    supply = vectors["vdd"]
+    if np.ptp(supply) > SUPPLY_FLATNESS * abs(np.mean(supply)):
+        raise MeasureError("vdd is not constant, so its energy is not VDD times the charge")
+
+
+def charge_between(vectors, name, start, stop):
+    """Charge of the integrator vector name from start to stop."""
+    time = vectors["time"]
+    return value_at(time, vectors[name], stop) - value_at(time, vectors[name], start)
+
+
 def edges_in(time, value, level, rising, start, stop):
     found = crossings(time, value, level, rising)
     return found[(found >= start) & (found < stop)]
@@ -223,7 +257,7 @@ def sleep_current(vectors, vdd, last_start, length):
     if stop - start < SLEEP_LEAST:
         raise MeasureError(f"power-down of {(later[0] - last_start) * 1e6:.2f} us is too short "
                            "to read the sleep current")
-    return -integral(time, vectors["ivdd"], start, stop) / (stop - start)
+    return charge_between(vectors, "qvdd", start, stop) / (stop - start)
 
 
 def plateau_ends(vectors, vdd, start, length):
@@ -244,21 +278,22 @@ def cycle_figures(vectors, vdd):
     missing = [name for name in SIGNALS if name not in vectors]
     if missing:
         raise MeasureError(f"record lacks {', '.join(missing)}")
+    check_charges(vectors)
     time = vectors["time"]
     half = 0.5 * vdd
     starts, length = periods(vectors, vdd)
     figures = {}
 
     # Energy from vdd, period by period
-    supply_power = -vectors["vdd"] * vectors["ivdd"]
-    energy = [integral(time, supply_power, start, start + length) for start in starts]
+    supply = float(np.mean(vectors["vdd"]))
+    energy = [supply * charge_between(vectors, "qvdd", start, start + length) for start in starts]
     if min(energy) <= 0.0:
         raise MeasureError("a period drew no energy from vdd")
     steady = energy[STEADY_PERIOD - 1]
     remaining = 100.0 * remaining_error(energy[:STEADY_PERIOD]) / steady
 
     # Load capacitance, from the replica's charge once its ramp is over
-    charge = -integral(time, vectors["icl"], time[0], starts[0])
+    charge = charge_between(vectors, "qcl", time[0], starts[0])
     load = charge / value_at(time, vectors["ncl"], starts[0])
     if not 1e-12 < load < 100e-12:
         raise MeasureError(f"load replica reads {load * 1e12:.3f} pF")

@@ -22,6 +22,12 @@ def pulses(time, windows, level=VDD):
     return out
 
 
+def running_integral(time, value):
+    """Trapezoidal integral of value from the first sample, exact for a piecewise linear value."""
+    steps = 0.5 * (value[1:] + value[:-1]) * np.diff(time)
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
 class Record:
     def __init__(self, energy=None, plateau=None, presets=None, bits=None, outputs_high=0.95,
                  wrong_period=None, sleep_current=0.0, sleep_periods=SLEEP_PERIODS):
@@ -71,13 +77,14 @@ class Record:
             pc += pulses(time, steps(step, last, 1e-9), level + error * VDD)
         vectors["pc"] = pc
 
-        ivdd = np.zeros_like(time)
+        # Supply charge, the running integral of the current that S5 and the sleep draw
+        current = np.zeros_like(time)
         for n, start in enumerate(self.starts[:31]):
             number = n + 1
-            current = self.energy(number) / (VDD * (STEP - EDGE))
-            ivdd -= pulses(time, [(start + 3 * STEP, start + 4 * STEP)], current)
-        ivdd -= pulses(time, [(self.starts[29] + LENGTH, self.wakes[1])], self.sleep_current)
-        vectors["ivdd"] = ivdd
+            level = self.energy(number) / (VDD * (STEP - EDGE))
+            current += pulses(time, [(start + 3 * STEP, start + 4 * STEP)], level)
+        current += pulses(time, [(self.starts[29] + LENGTH, self.wakes[1])], self.sleep_current)
+        vectors["qvdd"] = running_integral(time, current)
 
         wake_windows = [(self.wakes[0], self.starts[29] + 2 * STEP),
                         (self.wakes[1], time[-1] + 1e-9)]
@@ -106,7 +113,7 @@ class Record:
 
         ramp = np.clip(time / 100e-9, 0.0, 1.0)
         vectors["ncl"] = VDD * ramp
-        vectors["icl"] = -LOAD * np.gradient(vectors["ncl"], time)
+        vectors["qcl"] = LOAD * vectors["ncl"]
         return vectors
 
 

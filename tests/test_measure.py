@@ -135,6 +135,10 @@ def test_scatter_at_the_end_does_not_read_as_divergence():
     assert left == pytest.approx(0.3 * 0.82 ** 35, abs=5e-5)
 
 
+def test_flat_sequence_has_converged():
+    assert measure.remaining_error([5.0] * 30) == 0.0
+
+
 def test_too_few_periods_fail():
     with pytest.raises(measure.MeasureError, match="five periods"):
         measure.remaining_error([1.0, 1.1, 1.15, 1.17])
@@ -178,11 +182,59 @@ def test_sleep_current_without_power_down_fails():
         measure.cycle_figures(record.vectors(), VDD)
 
 
-def test_supply_current_of_wrong_sign_fails():
+# CHARGE INTEGRATORS
+
+@pytest.mark.parametrize("name", ["qvdd", "qcl"])
+def test_missing_charge_fails(name):
     vectors = Record().vectors()
-    vectors["ivdd"] = -vectors["ivdd"]
-    with pytest.raises(measure.MeasureError):
+    del vectors[name]
+    with pytest.raises(measure.MeasureError, match=name):
         measure.cycle_figures(vectors, VDD)
+
+
+@pytest.mark.parametrize("name", ["qvdd", "qcl"])
+def test_charge_of_wrong_sign_fails(name):
+    vectors = Record().vectors()
+    vectors[name] = -vectors[name]
+    with pytest.raises(measure.MeasureError, match="no charge"):
+        measure.cycle_figures(vectors, VDD)
+
+
+@pytest.mark.parametrize("name", ["qvdd", "qcl"])
+def test_charge_not_from_zero_fails(name):
+    # an integrator that was not held at zero for the operating point
+    vectors = Record().vectors()
+    vectors[name] = vectors[name] + 1e-3 * vectors[name][-1]
+    with pytest.raises(measure.MeasureError, match="not at zero"):
+        measure.cycle_figures(vectors, VDD)
+
+
+@pytest.mark.parametrize("name", ["qvdd", "qcl"])
+def test_garbled_charge_fails(name):
+    vectors = Record().vectors()
+    vectors[name] = vectors[name].copy()
+    vectors[name][len(vectors[name]) // 2] = np.nan
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.cycle_figures(vectors, VDD)
+    vectors[name] = vectors[name][:-1]
+    with pytest.raises(measure.MeasureError, match="points"):
+        measure.cycle_figures(vectors, VDD)
+
+
+def test_moving_supply_fails():
+    vectors = Record().vectors()
+    vectors["vdd"] = vectors["vdd"] * (1.0 + 0.01 * (vectors["time"] > 10e-6))
+    with pytest.raises(measure.MeasureError, match="constant"):
+        measure.cycle_figures(vectors, VDD)
+
+
+def test_energy_is_supply_times_charge():
+    # 4.8 pC a period from a 1.2 V supply is 5.76 pJ, or 40% of CL*VDD^2 at 10 pF
+    result = figures(Record(energy=lambda n: 5.76e-12))
+    assert result["energy_pj"] == pytest.approx(5.76, rel=1e-6)
+    assert result["energy_pct"] == pytest.approx(40.0, rel=1e-6)
+    assert result["power_uw"] == pytest.approx(14.4, rel=1e-6)
+    assert result["load_pf"] == pytest.approx(10.0, rel=1e-6)
 
 
 @pytest.mark.parametrize("plateau, worst", [

@@ -22,7 +22,8 @@ a 40 MHz clock, one step per clock cycle, with a 10 pF load at 1.2 V.
 | Drivers | `ip/pclk_driver.spice` |
 | Precharge | `ip/pclk_precharge.spice` |
 | Core, power half and macro | `ip/pclk_core.spice`, `ip/pclk_power.spice`, `ip/pclk_macro.spice` |
-| Sequencer | `rtl/pclk_seq.sv`, mapped by Yosys onto sg13g2_stdcell |
+| Sequencer | `rtl/pclk_seq.sv`, placed and routed on sg13g2_stdcell by the kit's OpenROAD flow (`scripts/seq_flow.sh`, `flow/pclk_seq/`) |
+| Charger model | `pclk/model.py`, with its block simulations in `pclk/model_bench.py` |
 | Bench load | `bench/pclk_load.spice` |
 | Core layout | `layout/pclk_core.py`, drawing `layout/switch.py`, `layout/driver.py`, `layout/precharge.py` |
 
@@ -126,8 +127,9 @@ power-down.
 
 ## Tools
 
-The sign-off tool `signoff` is required, with ngspice, Yosys (with `read_slang`), Icarus Verilog,
-KLayout, Magic, Netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS
+The sign-off tool `signoff` is required, with ngspice, Yosys (with `read_slang`), OpenROAD and
+OpenROAD-flow-scripts under `$FLOW_HOME`, Icarus Verilog, KLayout, Magic, Netgen, Python 3 with
+NumPy and pytest (matplotlib for the plots), and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS
 from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending`.
 
 ## Commands
