@@ -156,8 +156,10 @@ in it. Each case was checked against the records before the work below.
        runs would take CI past 120 minutes.
      - high
      - The clock and the PFAL trapezoid are counted pulse sources, so no breakpoints fall in the
-       power-down. ``cycle`` still costs 36 to 43 s a period and CI 227 to 253 CPU-minutes; the attempts
-       are recorded in doc/cpu.md, and both budgets stand in ``signoff/pending``.
+       power-down. The supply charge is integrated in the simulator and the step may grow to
+       100 ns, paced by a sine during the clock bursts. ``cycle`` costs 17 to 20 s a period and
+       CI 125 CPU-minutes. The 15 s budget stands in ``signoff/pending``, with the attempts in
+       doc/cpu.md.
      - The clean-clone ``.ci/run`` CPU and wall time in the README.
    * - 14
      - A circuit fault changed in the schematic alone cannot move ``core_plateau``, which simulates
@@ -234,8 +236,9 @@ charge-balance recursion.
      - high
      - The transistor side runs the core with bench enables (no sequencer flip-flops) for 12
        periods, and the fault reruns only ``model_blocks``. A ``model`` run costs about 1.4
-       CPU-minutes and a ``model_blocks`` run about 0.4.
-     - The clean-clone ``.ci/run`` CPU and wall time in the README.
+       CPU-minutes and a ``model_blocks`` run about 0.4. The ``cycle`` bench now integrates the
+       supply charge in the simulator and lets the step grow, at 17 to 20 s of CPU a period.
+     - The clean-clone ``.ci/run`` of b06e3f5: 125 CPU-minutes and 27.1 minutes on 8 cores (README).
    * - 21
      - The model's parameters leave out the capacitor corners. On 10 and 33 pF it is 8.8% high at
        ff_hot and 7.8% low at ss_cold before any other error.
@@ -244,3 +247,14 @@ charge-balance recursion.
        tanks at the corner and gives their values to the model.
      - ``model`` at ss_cold and ff_hot, which print ``cl_pf`` and ``tank_min_pf`` (11.00 and
        36.34 pF at ss_cold, 9.01 and 29.76 pF at ff_hot).
+   * - 22
+     - The flow signs a re-synthesised, buffered netlist with a clock tree that no bench simulates,
+       and the tree's skew between the enable flip-flops comes off the drivers' dead time.
+     - medium
+     - ``make seq`` writes the sequencer's transistor netlist from the flow's final database with
+       its extracted net capacitance, and ``seq_flow`` reports the clock skew between the six
+       flip-flops that drive the core.
+     - ``seq_flow`` (0 violations, slack 3.898 ns setup and 0.137 ns hold, skew 0.51 ps at the
+       fast corner against 0.47 ns of dead time). ``scripts/seq_sim.sh gates`` on the flow's
+       netlist (0 failures, 0 unknown outputs). ``seq_tran`` on it at tt and ff_hot (no schedule
+       error); at ss_cold it finds no operating point, which stands in ``signoff/pending``.

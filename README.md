@@ -53,66 +53,59 @@ the `vlogic` level, and the drivers' first stages leak when `vlogic` sits well b
 
 ## Results
 
-The switch bank, drivers and precharge are drawn (doc/blocks/layout.md), and every figure below
-simulates the extracted core, with the tanks, the load, the PFAL gates and the sequencer's output
-cells as schematics. Each comes from the `cycle` bench (`bench/cycle.sp` with `pclk/measure.py`)
-in the clean-clone `.ci/run` of 2026-12-23 (see Commands), which ran `signoff run
-signoff/pclk.toml` at the three corners and five mismatch samples at tt.
+The datasheet (`doc/datasheet.md`) holds the results at every corner and crossing, the model's
+agreement, the energy of a wake and the plots. Every figure there names its run. In short, from
+the clean-clone `.ci/run` of commit b06e3f5 on 2026-12-23, which ended SIGNOFF PASS for both
+configurations:
 
 | Row of the specification | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function_typ, energy | supply energy per period, % of CL·VDD² | at most 45 | 36.36 | 35.57 | 38.13 |
-| energy_stretch (gates nothing) | same | at most 35 | 36.36 | 35.57 | 38.13 |
-| power | supply power, uW | at most 30, tt only | 13.09 | (11.40) | (14.95) |
-| plateau | worst plateau end, / VDD | at most 0.06 | 0.05593 | 0.05595 | 0.05801 |
-| startup | fifth period off steady state, % | at most 5 | 3.87 | 3.79 | 3.53 |
-| wake | first period after 100 us sleep, off steady state, % | at most 10 | 6.03 | 5.98 | 5.49 |
-| pattern_typ, pfal_pattern | wrong PFAL outputs in the 16 vectors | 0 | 0 | 0 | 0 |
-| pfal_high | lowest high PFAL output in hold, / VDD | at least 0.85 | 0.9964 | 0.9829 | 0.9996 |
+| energy | supply energy per period, % of CL·VDD² | at most 45 | 36.45 | 35.59 | 38.36 |
+| plateau | worst plateau end, / VDD | at most 0.06 | 0.05593 | 0.05587 | 0.05801 |
+| startup | fifth period off steady state, % | at most 5 | 3.87 | 3.80 | 3.52 |
+| wake | first period after 100 us sleep, off steady state, % | at most 10 | 6.03 | 6.00 | 5.44 |
+| model | model against transistors, energy, % | at most 10 | 0.48 | 0.51 | 0.05 |
 
-The five mismatch samples (plateau_mismatch) read worst plateau ends of 0.05591 to 0.05594 VDD
-and energies of 36.34% to 36.36%. The same runs print, for the design review: the estimated
-remaining steady-state error (`steady_rem_pct`, above 0.05% of which the bench fails), 0.041%,
-0.033% and 0.036% at tt, ss_cold and ff_hot; each tank's error 2 us after a `wake` edge or at the
-end of the preset, at most 0.0013 VDD (tt sample 2); the preset's end at 1.963 us after the
-`wake` pin; `pc` one step after S5 closes, at least 0.981 VDD; and the supply current in the
-100 us power-down (`sleep_na`), 1.44, 0.18 and 68.1 nA. CL read from the load replica: 10.00,
-11.00 and 9.00 pF. At ss_cold ngspice found the operating point only through its transient
-fallback; the run starts from reset with empty tanks, and its figures lie within 0.1% of energy
-and 0.0002 VDD of plateau of the schematic run at that corner (doc/cpu.md, attempt 1).
+These simulate the extracted core (switch bank, drivers and precharge, doc/blocks/layout.md) with
+the tanks, the load, the PFAL gates and the sequencer's output cells as schematics. The stretch
+goal of 35% is missed. The block benches (`switch_ron`, `switch_wells`, `s3_sweep`,
+`driver_dead`, `precharge`, `load_gate`, `seq_tran`, `pc_cap`) feed no row, so `signoff run`
+does not run them, and their figures in `doc/` come from `signoff sim` runs named there. What is
+measured and still missed stands in `signoff/pending` with its reason.
 
-`signoff run signoff/pclk_core.toml` signs the drawn core on its own: zero DRC errors, LVS
-matched, and the `core` bench on the extraction (bench enables, schematic tanks and load, the tanks
-started at the ideal-switch levels, 20 periods) reads worst plateau ends of 0.05579, 0.05581 and
-0.05782 VDD at tt, ss_cold and ff_hot, with a fitted remaining drift of at most 3.2e-5 VDD. Both
-planted faults are caught (S3's nMOS at minimum length by `core_plateau`, 0.0749 VDD at ss_cold;
-S2's pMOS well on T1 by LVS). The `pc_cap` bench reads 92.6 fF on `pc` inside the drawn core at
-tt, against 75.8 fF on the schematic.
+## Charger model
 
-The crossing corners and the driver mismatch run are in doc/crossings.md. Not yet met or not yet
-built, each listed in `signoff/pending`: the charger model, the sequencer's OpenROAD flow rows,
-two of the four planted faults, the datasheet, the `cycle` bench's and CI's CPU budgets, the
-precharge tap shift and the switches' mean on-resistance at some crossings, and the stretch
-goal. The block benches (`switch_ron`, `switch_wells`, `s3_sweep`, `driver_dead`, `precharge`,
-`load_gate`, `seq_tran`, `pc_cap`) feed no row, so `signoff run` does not run them; their figures
-in `doc/` come from `signoff sim` runs named there.
+`pclk/model.py` is the charge-balance recursion over the steps of a period and over periods, with
+each step's settling, the dead time, the capacitance on `pc`, the drivers' energy, leakage and the
+preset's levels as inputs. Its parameters come from block simulations of the extracted core at
+the same corner (`pclk/model_bench.py`): a steady-state run gives each step's settling and the
+drive energy, replicas give CL and the tanks, an AC run the rest of the capacitance on `pc`, and a
+precharge run the preset and the sleep leakage. `model_blocks` runs these and the model, and the
+project's own row `model_plateau` holds the model's worst plateau. `model` then runs the core on
+transistors from the model's tank levels for 12 periods and compares the model's energy with the
+limit of a geometric fit over periods 3 to 12. `make sweep` runs the model over 2 to 8 steps and
+tank ratios of 2 to 50 (doc/sweep.md, doc/model_sweep.png).
 
-## Sequencer in the benches
+## Sequencer
 
-The sequencer's gate netlist (96 cells, 1328 transistors) on transistors costs 68.3 s of CPU a
-power-clock period at tt, 68.7 s at ss_cold and 66.7 s at ff_hot (`seq_tran` bench, four periods,
-run on 2026-12-22), against a budget of 15 s at the slowest corner. The whole-macro benches
-therefore use the d_cosim fallback: the RTL's synchronisers, state and decode run in Icarus
-Verilog through ngspice's d_cosim (`bench/seq/pclk_seq_cosim.sv`), and only the output cells stay
-transistors (`bench/pclk_seq_cosim.spice`). The six output flip-flops that drive the core (`en1`
-to `en5`, `pre`) are the kit's sg13g2_dfrbp_1, clocked by the analog `clk` with D and reset from
-the model; `ready` and the phase leave through sg13g2_buf_1. The gate netlist itself is checked by
-`seq_tran` on transistors and by `scripts/seq_sim.sh gates` in Icarus.
+The sequencer is placed and routed by the kit's stock OpenROAD flow (`scripts/seq_flow.sh run`,
+settings in `flow/pclk_seq/`), and its transistor netlist is written from the flow's final
+database with the extracted net capacitance (doc/blocks/sequencer.md). The flow's own `make lvs`
+fails as installed and is left out. The `seq_flow` bench reads the flow's results and times them
+with OpenSTA at the kit's slow and fast corners with a 5% derate.
 
-Even so, the `cycle` bench costs 36.5, 37.1 and 38.7 s of CPU a period at tt, ss_cold and ff_hot
-in the CI run above (41.4, 41.3 and 42.9 s in the last one, with the same figures) (its whole run divided by the 43.4 clocked periods, eight runs at once), over
-the 15 s budget; doc/cpu.md has where the time goes and the attempts, and the item stands in
-`signoff/pending`.
+On transistors the flow's netlist costs about 240 s of CPU a power-clock period (`seq_tran`, tt
+and ff_hot, run on 2026-12-23 with `minutes = 60`), and at ss_cold ngspice finds no operating
+point for it (listed in `signoff/pending`). The whole-macro benches therefore use the d_cosim
+fallback: the RTL's synchronisers, state and decode run in Icarus Verilog through ngspice's
+d_cosim (`bench/seq/pclk_seq_cosim.sv`), and only the output cells stay transistors
+(`bench/pclk_seq_cosim.spice`). The six output flip-flops that drive the core (`en1` to `en5`,
+`pre`) are the kit's sg13g2_dfrbp_1, clocked by the analog `clk` with D and reset from the model;
+`ready` and the phase leave through sg13g2_buf_1. The gate netlist itself is checked by
+`scripts/seq_sim.sh gates` in Icarus and by `seq_tran` on transistors.
+
+Even so, the `cycle` bench costs 17.4 to 19.8 s of CPU a period in the CI run above (eight runs
+at once), over the 15 s budget. doc/cpu.md has where the time goes and the five attempts.
 
 ## Use in a system
 
@@ -134,16 +127,19 @@ from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed
 
 ## Commands
 
-From the project's root, with the tools above on PATH and `$PDK_ROOT` set:
+From the project's root, with the tools above on PATH and `$PDK_ROOT` and `$FLOW_HOME` set:
 
-    make cycle      # builds the sequencer, runs the whole-macro bench at typical and prints its figures
-    make test       # builds the sequencer and runs the tests (Python 3 with NumPy and pytest)
-    make layout     # draws the core into build/layout/pclk_core.gds, in seconds
+    make check        # tests, then signoff run on both configurations, then the pending list
+    make cycle        # the whole-macro bench at typical, with its figures
+    make sweep        # the model's sweep: block simulations at three corners, doc/sweep.md and its plot
+    make test         # the sequencer's flow and netlist, then the Python tests
+    make layout       # draws the core into build/layout/pclk_core.gds, in seconds
     make layout-plot  # redraws doc/pclk_core_layout.png from that GDS
 
-`make check` runs the tests, then `signoff run signoff/pclk_core.toml` and `signoff run
-signoff/pclk.toml`, then prints `signoff/pending`; it is the test command that CI calls through
-`.ci/run`, which first installs what it needs. The last `.ci/run` on a clean clone with an empty
-HOME (2026-12-23, 8 cores) took 34.9 minutes of wall time and 253 CPU-minutes (user and system;
-227 in the run before it on the same circuit), ended SIGNOFF PASS for `pclk_core` and SIGNOFF OPEN for `pclk`. Its eight `cycle` runs take most
-of it; `make cycle` alone runs for 20 to 25 minutes with no output.
+`make check` is the test command that CI calls through `.ci/run`, which first installs what it
+needs. The last `.ci/run` on a clean clone with an empty HOME (2026-12-23, commit b06e3f5, 8
+cores) took 27.1 minutes of wall time and 125 CPU-minutes (user and system), and ended SIGNOFF PASS
+for `pclk_core` and `pclk`. `make cycle` alone runs for about 13 minutes on one core with no
+output, and `make sweep` for about 3 minutes after the flow (2 minutes) and the layout.
+`python3 scripts/datasheet_plots.py build/signoff/pclk doc` redraws the datasheet's plots from the
+records of a `signoff run signoff/pclk.toml` and prints the energy of a wake.

@@ -1,0 +1,191 @@
+# Power-clock macro datasheet
+
+The macro generates one phase of a trapezoidal power-clock for an adiabatic PFAL datapath on IHP
+SG13G2 (sg13_lv devices, 1.2 V). It steps `pc` from ground to VDD and back through three 33 pF
+tank capacitors held near VDD/4, VDD/2 and 3·VDD/4, so the supply delivers only the last step of
+each swing. This is the tank-capacitor stepwise charger of Svensson and Koller in its 4-step form,
+with a total tank-to-load ratio of 9.9. A 40 MHz clock advances one step per cycle, so each ramp
+lasts 100 ns and the 2.5 MHz power-clock has equal evaluate, hold, recover and wait phases.
+
+```
+            vdd ──S5 (pMOS)──┐
+   T3 (33p) ──S4 (TG)────────┤
+   T2 (33p) ──S3 (TG)────────┼── pc ── CL 10 pF + PFAL gate + load gate
+   T1 (33p) ──S2 (TG)────────┤
+            vss ──S1 (nMOS)──┘
+   precharge ladder ──► T1 T2 T3     drivers ◄── sequencer ◄── clk, rst_n, wake
+```
+
+The sequencer closes exactly one switch per clock cycle, S2, S3, S4 and S5 up and S4, S3, S2 and
+S1 down, with S5 held through hold and S1 through wait. Break-before-make drivers open the
+outgoing switch before the incoming one closes. On `wake` a resistor ladder presets each tank to
+k·VDD/4 within 2 us, so the first period already runs near steady state, and the ladder is off at
+every other time.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd` | supply | 1.08 to 1.32 V, switch bank, drivers and precharge |
+| `vlogic` | supply | sequencer, the same rail as `vdd` and at most 50 mV from it |
+| `vss` | supply | ground and substrate |
+| `clk` | in | 40 MHz clock, held low only while the macro sleeps |
+| `rst_n` | in | reset, asserted asynchronously and released synchronously |
+| `wake` | in | asynchronous request to run |
+| `pc` | out | power-clock, 2.5 MHz, for a 10 pF PFAL load |
+| `ready` | out | high while cycling |
+| `phase1`, `phase0` | out | 00 evaluate, 01 hold, 10 recover, 11 wait |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply `vdd` and `vlogic` | 1.08 to 1.32 V, one rail |
+| Temperature | -20 to 85 C |
+| Clock | 40 MHz, one step per cycle, 16 cycles a period |
+| Load on `pc` | 10 pF with the PFAL gates it clocks |
+| Sign-off corners | tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, res and cap wcs), ff_hot (ff, 1.32 V, 85 C, res and cap bcs) |
+
+## Changes from the 1.8 V design
+
+The charger was first published for 1.8 V bulk CMOS. At 1.2 V the same circuit loses most of the
+overdrive of its mid-rail switches, and four things were worked out again.
+
+- **Mid-rail gate drive at ss_cold.** At 1.08 V and -20 C the devices of S3 see about 0.54 V of
+  gate drive at VDD/2 against a body-biased threshold above 0.6 V at minimum length, so a
+  minimum-length transmission gate there is subthreshold. S3 is therefore an nMOS of 32 um at
+  0.35 um with only a 4 um pMOS beside it, and S2 and S4 each lean on the device that has the full
+  swing of drive in their half (a 16 um nMOS for S2, a 64 um pMOS for S4). The precharge's middle
+  tap has the same problem and uses a 32 um nMOS at 0.5 um.
+- **S3's length from a sweep.** The threshold falls with length while on-resistance times gate
+  capacitance grows as L². The `s3_sweep` bench at ss_cold and mid-rail puts the minimum of that
+  product between 0.25 and 0.35 um (15.1 and 15.0 ps for the nMOS alone), and 0.35 um was taken.
+  The width was then set by the recover step in steady state, where the nMOS source sits at T2
+  and its drive stays near threshold. 24 um settled that step to 97.1% at ss_cold, and 32 um
+  settles it to 99.2%, above the 98.5% that the plateau budget needs (doc/blocks/switch.md).
+- **Step time.** One step per cycle of the 40 MHz clock gives 25 ns a step, of which the drivers'
+  dead time takes 0.5 to 1.3 ns. Every tank step settles within that time at every corner, S3's
+  recover step at ss_cold being the slowest.
+- **Preset ladder.** From empty tanks the charge-balance recursion converges by only about 15% a
+  period, which would break the start-up and wake rows. An rppd ladder with header, footer and tap
+  switches presets each tank to k·VDD/4 within 2 us of `wake` (76 clock cycles of `pre`) and
+  draws nothing otherwise. Its end segments are shortened by the header's and footer's
+  resistance, so the taps stay within 0.0006·VDD of k·VDD/4 at the sign-off corners.
+- **Gap cycle.** The sequencer holds one clock cycle with `pre` low and S1 closed between the
+  preset and the first step. Without it the charge that turns the ladder's header off was drawn in
+  the first period, which then read 15.6% off steady state against the 10% limit.
+
+## Results
+
+Every figure below comes from the clean-clone `.ci/run` of commit b06e3f5 on 2026-12-23 (8
+cores, empty HOME), which ran `signoff run signoff/pclk_core.toml` and `signoff run
+signoff/pclk.toml` and ended SIGNOFF PASS for both. The source column says what was simulated.
+"Extracted" means the drawn core (switch bank, drivers and precharge) as extracted by Magic, with
+the tanks, the load and the sequencer's output cells as schematics. The whole-macro figures come
+from the `cycle` bench, the model's from the `model` bench.
+
+| Row of the specification | Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| energy, function_typ | supply energy per period, % of CL·VDD² | at most 45 | 36.45 | 35.59 | 38.36 | extracted |
+| energy_stretch (gates nothing) | same | at most 35 | 36.45 | 35.59 | 38.36 | extracted, missed |
+| power | supply power, uW | at most 30, tt only | 13.12 | (11.41) | (15.05) | extracted |
+| plateau | worst plateau end, / VDD | at most 0.06 | 0.05593 | 0.05587 | 0.05801 | extracted |
+| plateau_mismatch | same, five samples at tt | at most 0.06 | 0.05591 to 0.05594 | | | extracted |
+| startup | fifth period off steady state, % | at most 5 | 3.87 | 3.80 | 3.52 | extracted |
+| wake | first period after a 100 us sleep, off steady state, % | at most 10 | 6.03 | 6.00 | 5.44 | extracted |
+| pattern_typ, pfal_pattern | wrong PFAL outputs in 16 vectors | 0 | 0 | 0 | 0 | extracted |
+| pfal_high | lowest high PFAL output in hold, / VDD | at least 0.85 | 0.9967 | 0.9834 | 0.9997 | extracted |
+| model | model against transistors, energy, % | at most 10 | 0.48 | 0.51 | 0.05 | model and extracted |
+| seq_route | router violations | 0 | 0 | | | flow |
+| seq_setup, seq_hold | worst slack at the slow and fast corners, 5% derate, ns | at least 0 | 3.898, 0.137 | | | flow |
+
+The same runs give the figures that the design review asked for:
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| CL from the load replica, pF | 10.00 | 11.00 | 9.00 | extracted run |
+| sleep current from `vdd`, 100 us power-down, nA | 1.45 | 0.10 | 68.1 | extracted |
+| `pc` one step after S5 closes, / VDD | 0.9964 | 0.9816 | 0.9997 | extracted |
+| worst tank preset error 2 us after `wake`, / VDD | 0.00006 | 0.00048 | 0.00076 | extracted |
+| end of the preset after the `wake` pin, us | 1.963 | 1.963 | 1.963 | extracted |
+| estimated remaining steady-state error, % | 0.042 | 0.035 | 0.031 | extracted |
+| model's worst plateau end (`model_plateau`, at most 0.06), / VDD | 0.0535 | 0.0539 | 0.0535 | model |
+| model's energy, recursion + gate drive + leakage, % | 30.78 + 5.84 + 0.005 | 30.78 + 4.98 + 0.0003 | 30.83 + 7.30 + 0.22 | model |
+| distance of the last transistor period from the fitted limit, % | 0.002 | 0.001 | 0.020 | extracted |
+| worst plateau end of the core alone (`core_plateau`), / VDD | 0.05578 | 0.05581 | 0.05782 | extracted |
+
+The drawn core measures 56 × 93.78 um (5252 um²), with zero DRC errors and LVS matched. The
+sequencer places and routes as 125 cells in 2411 um², and the clock skew between the six
+flip-flops that drive the core is 0.51 ps at the fast corner, against a dead time of at least
+0.47 ns.
+
+![pc and the tanks over one steady period](pclk_period.png)
+
+![energy per period from start-up and after wake](pclk_energy_periods.png)
+
+![energy against corner](pclk_energy_corners.png)
+
+![core layout](pclk_core_layout.png)
+
+### Crossings
+
+The specification's ranges also allow slow devices with fast passives and the reverse, fast
+devices at the low supply, and `vlogic` below `vdd`. These were run outside CI, on the extracted
+core, with the committed benches (`signoff sim CONFIG BENCH --corner CORNER [--at ...]`, the
+working configuration of doc/crossings.md for X3 and X4).
+
+| Crossing | energy, % | plateau, / VDD | startup, % | wake, % | errors | model error, % |
+|---|---|---|---|---|---|---|
+| X2 ff, 1.08 V, 85 C | 38.03 | 0.05800 | 3.50 | 5.56 | | 0.07 |
+| X3 ss, res and cap bcs, 1.08 V, -20 C | 36.72 | 0.05611 | 3.81 | 6.06 | 0 | 0.60 |
+| X4 ff, res and cap wcs, 1.32 V, 85 C | | | | | | 0.05 |
+| X5 ff, `vdd` 1.32 V, `vlogic` 1.27 V, 85 C | 38.39 | 0.05801 | 3.52 | 5.46 | | 0.05 |
+
+Empty cells were not run with the present deck. The block benches at the crossings, and `cycle`
+at X4 with the earlier deck, are in doc/crossings.md. The precharge's first tap sits 0.0015·VDD
+off at X2 and X3, over its 0.001·VDD budget, while start-up and wake stay met there.
+
+## Energy of a wake
+
+Each wake presets the tanks through the ladder for 76 clock cycles. Its energy is set by the
+ladder's own current (about 100 uA for 1.9 us) rather than by the charge that the tanks lost in
+sleep. The figures below are the supply energy from the second `wake` edge to the start of the
+first period after it in the `cycle` records of the CI run above, after a 100 us power-down
+(printed by `scripts/datasheet_plots.py`). A power-down pays for itself when the energy that the
+stopped periods would have drawn, less the sleep current's, exceeds the preset and the first
+period's excess over steady state.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| preset and gap cycle, pJ | 233 | 172 | 325 |
+| same, in periods of steady energy | 44.4 | 37.7 | 54.0 |
+| first period's excess over steady state, pJ | 0.32 | 0.27 | 0.33 |
+| shortest power-down that pays for the wake, us | 17.8 | 15.1 | 21.8 |
+
+A longer sleep leaves the tanks further from their levels, and the ladder then moves more
+charge. Refilling all three tanks from empty adds at most about 80 pJ to the table's figures
+(about 33 pF each, preset to 1.5·VDD in all, at 1.32 V).
+
+## Use in a system
+
+- `vdd` and `vlogic` come from one rail and stay within 50 mV of each other at the pins. The
+  drivers' first stages leak when `vlogic` sits well below `vdd`.
+- `clk` runs before `wake` rises and keeps running for at least 24 cycles after `wake` falls. It
+  may be held low only while the macro sleeps. The sequencer reaches sleep within that time from
+  every state, and finishes every period that it has started.
+- `ready` is high while the macro cycles, from the first step, which comes about 80 clock
+  cycles (2 us) after `wake` rises. The datapath may use `pc` from then on. The first periods
+  draw a few percent more energy than steady state (6.0% in the first and 3.9% in the fifth at
+  tt).
+- `phase1` and `phase0` give the phase of the period for the datapath's own sequencing.
+- `rst_n` may be asserted at any time and is released synchronously. After reset the macro
+  sleeps with `pc` grounded through S1 and the tanks floating.
+- A power-down shorter than about 20 us costs more than it saves (see above).
+
+## Open items
+
+The stretch goal of 35% is missed at every corner. The `cycle` bench costs 17.4 to 19.8 s of CPU
+a period in CI against a budget of 15 s. `seq_tran` on the flow's netlist does not run at ss_cold.
+The precharge's first tap exceeds its budget at two crossings, and S3's and S4's mean
+on-resistance exceed their first budgets at some crossings while their settling is met. Each
+stands in `signoff/pending` with its reason.
