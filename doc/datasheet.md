@@ -166,6 +166,16 @@ A longer sleep leaves the tanks further from their levels, and the ladder then m
 charge. Refilling all three tanks from empty adds at most about 80 pJ to the table's figures
 (about 33 pF each, preset to 1.5·VDD in all, at 1.32 V).
 
+## Model sweep and the 8-step variant
+
+`make sweep` (run on 2026-12-23 at commit b06e3f5) takes the model's parameters from
+`model_blocks` on the extracted core at each corner and sweeps 2 to 8 steps against tank ratios
+of 2 to 50 (doc/sweep.md, doc/model_sweep.png, both from the model). At the same total tank
+area the 8-step variant reads 31.7, 30.1 and 34.8% of CL·VDD² at tt, ss_cold and ff_hot, with
+the gate drive scaled by the number of switch closings as an estimate. Its worst plateau ends
+0.072 to 0.074·VDD from k·VDD/8, which misses the 0.06·VDD limit at every corner. With 99 pF
+split over seven tanks the ratio per step is too small, and even ideal switches give 0.071·VDD.
+
 ## Use in a system
 
 - `vdd` and `vlogic` come from one rail and stay within 50 mV of each other at the pins. The

@@ -87,7 +87,7 @@ Worst plateau end, / VDD:
 | CTT/CL | n = 2 | n = 3 | n = 4 | n = 5 | n = 6 | n = 7 | n = 8 |
 |---|---|---|---|---|---|---|---|
 | 2 | 0.1012 | 0.1686 | 0.2068 | 0.2311 | 0.2478 | 0.2599 | 0.2692 |
-| 3 | 0.0724 | 0.1227 | 0.1519 | 0.1705 | 0.1834 | 0.1928 | 0.2000 |
+| 3 | 0.0724 | 0.1228 | 0.1519 | 0.1705 | 0.1834 | 0.1928 | 0.2000 |
 | 5 | 0.0461 | 0.0795 | 0.0991 | 0.1118 | 0.1206 | 0.1271 | 0.1320 |
 | 7 | 0.0338 | 0.0588 | 0.0736 | 0.0832 | 0.0899 | 0.0948 | 0.0986 |
 | 9.9 | 0.0244 | 0.0427 | 0.0536 | 0.0607 | 0.0656 | 0.0693 | 0.0722 |
@@ -102,8 +102,8 @@ The 4-step charger's total tank capacitance is split over 7 equal tanks. Gate dr
 
 | Corner | Tanks, pF | Recursion, % | Gate drive, % | Leakage, % | Energy, % | Worst plateau, / VDD | Plateau limit 0.06 |
 |---|---|---|---|---|---|---|---|
-| tt | 7 × 14.16 | 20.0 | 11.6 | 0.0 | 31.6 | 0.0720 | missed |
-| ss_cold | 7 × 15.57 | 20.1 | 9.9 | 0.0 | 30.0 | 0.0735 | missed |
-| ff_hot | 7 × 12.75 | 20.0 | 14.5 | 0.2 | 34.7 | 0.0721 | missed |
+| tt | 7 × 14.16 | 20.0 | 11.7 | 0.0 | 31.7 | 0.0720 | missed |
+| ss_cold | 7 × 15.57 | 20.1 | 10.0 | 0.0 | 30.1 | 0.0735 | missed |
+| ff_hot | 7 × 12.75 | 20.0 | 14.6 | 0.2 | 34.8 | 0.0721 | missed |
 
 With ideal switches and nothing on `pc` besides CL, the worst plateau end of the 8-step charger at this tank area is 0.0710·VDD at worst over the corners. The tank ratio alone sets most of it.
