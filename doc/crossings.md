@@ -146,3 +146,23 @@ more.
 - CPU time of `cycle`: 31.5, 33.5 and 33.7 s a period at X2, X4 and X5, over the 15 s budget.
 
 No block stopped working at any crossing.
+
+## Charger model and cycle on the extracted core
+
+After the model and the faster `cycle` deck landed, the `model` bench ran at X2 to X5 and `cycle`
+at X3, both on the extracted core, with the working configuration above:
+
+    signoff sim CONFIG model --corner CORNER [--at NAME=VALUE ...] --out build/signoff/NAME
+    signoff sim CONFIG cycle --corner x3_ss_pfast --samples 0 --out build/signoff/NAME
+
+| Crossing | model `error_pct` | model `fit_rem_pct` |
+|---|---|---|
+| Limit | at most 10 | at most 1 |
+| X2 | 0.074 | 0.023 |
+| X3 | 0.602 | 0.0016 |
+| X4 | 0.052 | 0.016 |
+| X5 | 0.047 | 0.021 |
+
+`cycle` at X3 read 36.72% of energy, a worst plateau end of 0.05611 VDD, 3.81% at start-up, 6.06%
+after wake, no pattern error, 0.9922 VDD for the lowest high PFAL output, 0.038% of remaining
+error and 0.10 nA of sleep current, at 15.7 s of CPU a period.
