@@ -120,7 +120,8 @@ class Parameters:
         return self.cl + self.cpc
 
 
-def load_parameters(path):
+def read_mapping(path):
+    """The JSON mapping of names to values in a parameter file."""
     try:
         with open(path) as handle:
             mapping = json.load(handle)
@@ -128,7 +129,13 @@ def load_parameters(path):
         raise ModelError(f"cannot read {path}: {error}") from error
     except ValueError as error:
         raise ModelError(f"{path}: not valid JSON: {error}") from error
-    return Parameters.from_mapping(mapping)
+    if not isinstance(mapping, dict):
+        raise ModelError(f"{path}: parameters must be a mapping of names to values")
+    return mapping
+
+
+def load_parameters(path):
+    return Parameters.from_mapping(read_mapping(path))
 
 
 # SCHEDULE

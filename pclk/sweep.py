@@ -1,11 +1,10 @@
-import json
 import os
 import sys
 from dataclasses import replace
 
 import numpy as np
 
-from pclk.model import ModelError, Parameters, simulate
+from pclk.model import ModelError, Parameters, read_mapping, simulate
 
 STEP_COUNTS = range(2, 9)
 RATIOS = [2, 3, 5, 7, 9.9, 15, 20, 30, 50]     # total tank capacitance over CL
@@ -18,15 +17,7 @@ PLOT_CORNER = "tt"
 
 def load_corner(path):
     """Corner name and parameters of one file; the name is its corner field or else the file's stem."""
-    try:
-        with open(path) as handle:
-            mapping = json.load(handle)
-    except OSError as error:
-        raise ModelError(f"cannot read {path}: {error}") from error
-    except ValueError as error:
-        raise ModelError(f"{path}: not valid JSON: {error}") from error
-    if not isinstance(mapping, dict):
-        raise ModelError(f"{path}: parameters must be a mapping of names to values")
+    mapping = read_mapping(path)
     name = mapping.get("corner", os.path.splitext(os.path.basename(path))[0])
     if not isinstance(name, str) or not name:
         raise ModelError(f"{path}: corner must be a name, not {name!r}")
