@@ -10,11 +10,10 @@ vsup vdd 0 {vdd}
 vlog vlogic 0 {vlogic}
 
 * SUPPLY CHARGE
-* The supply current is integrated into 1 F by the simulator's own method, so that the charge of
-* a period stays exact however long the time steps; a sum over the saved points of the current
-* read 0.24% low at a 1 ns step and 1.2% low at 5 ns. The integrator is held at zero for the
-* operating point, because the resistor would otherwise carry that point's current through the
-* whole run.
+* The supply current is integrated into 1 F with the simulator's own method, so the charge of a
+* period stays exact whatever the time step. A sum of the saved current samples read 0.25% low at
+* a 1 ns step and 1.2% low at 5 ns. The integrator is held at zero for the operating point,
+* because its resistor would otherwise carry that point's current through the whole run.
 fqvdd 0 qvdd vsup -1
 cqvdd qvdd 0 1
 rqvdd qvdd 0 1e15
@@ -29,10 +28,10 @@ vclk2 clksrc clkfirst pulse(0 {vlogic} 116425n 0.5n 0.5n 12n 25n)
 rclk clksrc clk 100
 
 * STEP LIMIT
-* The truncation error of a 40 MHz sine on cpace holds the time step between 1.2 and 2.9 ns while
-* the clock runs, and the step grows to tran's 100 ns limit in the power-down, where nothing
-* moves. Without it the steps grow to 12 ns between clock edges, and at ss_cold the tanks then
-* settle 0.8 mV away and the worst plateau end reads 0.00025 VDD low. The sine is off at its zero
+* The truncation error of a 40 MHz sine on cpace keeps the time step under 3 ns while the clock
+* runs, and the step grows to tran's 100 ns limit in the power-down, where nothing moves. Without
+* it the steps reach 6 ns between clock edges, and at ss_cold the tanks then settle up to 0.8 mV
+* away and the worst plateau end reads 0.00024 VDD low. The sine is switched off at its zero
 * crossings, at the ends of the two clock bursts.
 bpace pace 0 v = (time < 14825n || time > 116425n) ? sin(2 * pi * 40e6 * time) : 0
 cpace pace 0 1p
@@ -89,7 +88,8 @@ rbb bbsrc bb 1k
 xload pc a ab b bb y yb 0 pclk_load
 
 * LOAD REPLICA
-* Same two capacitors as the load, charged once, to give CL at this corner.
+* Same two capacitors as the load, charged once, to give CL at this corner. Their charge is
+* integrated like the supply's.
 vcl ncl 0 pwl(0 0 100n {vdd})
 xcl1 ncl 0 cap_cmim w=57.68u l=57.68u
 xcl2 ncl 0 cap_cmim w=57.68u l=57.68u

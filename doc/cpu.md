@@ -1,14 +1,20 @@
 # CPU time of the cycle bench
 
-The `cycle` bench simulates 43.4 clocked power-clock periods and a 100 us power-down in one ngspice run, and the architecture gives it at most 15 s of CPU a period at every corner. It is over that budget. The figures below are ngspice's own user and system time, printed by `scripts/ngspice_cpu.py` as `cpu_s_per_period`. They were read on the 8-core development machine with other simulations running beside them, which inflates CPU time by up to about a third.
+The `cycle` bench simulates 43.4 clocked power-clock periods and a 100 us power-down in one ngspice run, and the architecture gives it at most 15 s of CPU a period at every corner. The figures below are ngspice's own user and system time, printed by `scripts/ngspice_cpu.py` as `cpu_s_per_period`. They were read on the 8-core development machine with other simulations running beside them, which inflates CPU time by up to about a third, so only runs made side by side compare closely. Time points and Newton iterations do not depend on the load, and we count them where CPU figures disagree.
 
 ## Where the time goes
 
-We ran shortened copies of the deck (the first 6.5 us at tt) with parts removed or replaced.
+We ran shortened copies of the deck (the first 6.5 us at tt) with parts removed or replaced, and counted the time points of whole runs.
 
 - Device evaluation is about 91% of the CPU (144 of 158 s in one short run). The six sg13g2_dfrbp_1 output flip-flops are 216 of the roughly 330 transistors.
-- Each 25 ns clock cycle takes about 112 time points, 41 of them in the nanosecond after the rising edge and 28 around the falling edge.
-- The power-down took 162k of the 233k time points of a whole run, because the masked clock source kept setting breakpoints every 12.5 ns. With counted pulse sources it still takes about 100k points, since `tran 1n` caps the step at 1 ns, which costs about 8 s a period.
+- At the 1 ns step limit a 25 ns clock cycle took about 107 time points, 38 of them in the nanosecond after the rising edge and 28 around the falling edge. These clusters follow the breakpoints of the clock and of the sequencer's bridges, and the flip-flops switching. Since attempt 5 a cycle takes about 55 points, 25 of them in the 2 ns after the rising edge and 16 around the falling edge.
+- The power-down took 162k of the 233k time points of a whole run while the masked clock source set breakpoints every 12.5 ns. With counted pulse sources it still took 101.5k of 170k at tt, because `tran 1n` caps the step at 1 ns. Since attempt 5 it takes about 1k.
+
+## Supply charge
+
+The energy of a period is VDD times the charge drawn from `vdd` in that period, and the sleep current is the charge of the power-down window over its length. The deck feeds the current of `vsup` through a current-controlled current source into a 1 F capacitor (`fqvdd`, `cqvdd`), so the simulator integrates it with its own method and step, and the charge is the one it moved. The load replica's charge (`qcl`) is integrated the same way. Both integrators are held at zero for the operating point by `.ic`, and `pclk/measure.py` fails a record whose charge vectors are missing or do not start at zero.
+
+Until attempt 4 the energy was a trapezoidal sum over the saved samples of `i(vsup)`. Gear's currents do not add up that way when the step changes from one point to the next, and the sum read low: by 0.25% at tt at the 1 ns step limit (36.361% against 36.453% from the charge of the same circuit), by 0.59% at ff_hot (38.13% against 38.355%), and by 1.2% at a 5 ns limit on a short run. That is the error which rejected attempt 3. The charge does not move with the step: at tt it gives 36.452% to 36.455% for every limit from 1 to 100 ns.
 
 ## Attempts
 
@@ -17,7 +23,69 @@ We ran shortened copies of the deck (the first 6.5 us at tt) with parts removed 
 | Reference | the deck as it was, on the widened S3 | 42.2 (tt) | energy 36.403%, plateau 0.05630 VDD |
 | 1 | clock and PFAL trapezoid as counted pulses, KLU, `xtrtol=7` | 25.6 / 24.1 / 26.5 (tt / ss_cold / ff_hot) | figures as the reference, but "timestep too small" at X2 (4.34 us) and X5 (8.51 us), so rejected |
 | 2 | counted pulses and KLU | 32.6 (tt), 31.5 to 33.7 at X2, X4 and X5 on the schematic; 34.4 (tt) and 35.3 (ff_hot) on the extracted core | energy 36.407%, plateau 0.05630 VDD at tt; rejected because at ss_cold on the extracted core KLU found the operating point singular at `g1` and the transient operating point had not finished after 50 minutes |
-| 3 | a 5 ns step limit on top of 1 or 2 | about 8.6 on the short run | energy 0.8 to 0.95% low, all of it in the S5 step; rejected |
-| 4 | counted pulses alone | 36.5 / 37.1 / 38.7 (tt / ss_cold / ff_hot) on the extracted core, eight runs at once in CI | kept |
+| 3 | a 5 ns step limit on top of 1 or 2 | about 8.6 on the short run | energy 0.8 to 0.95% low, all of it in the S5 step; rejected (the trapezoidal sum, see Supply charge) |
+| 4 | counted pulses alone | 36.5 / 37.1 / 38.7 (tt / ss_cold / ff_hot) on the extracted core, eight runs at once in CI | replaced by 5 |
+| 5 | supply and load charge integrated in the deck, a 100 ns step limit, a step under 3 ns while the clock runs, trtol 5 | 12.1 / 11.5 / 15.4 (tt / ss_cold / ff_hot) on the extracted core, three runs at once on an otherwise quiet machine; 12.5 at X2 and 16.8 at X5 beside the eight cycle runs of a CI run | kept; every figure within the bounds below and no "timestep too small" at X2 and X5, but ff_hot is 3% over the budget |
 
-The reference and attempts 1 and 2 on the schematic core were run with `signoff sim signoff/pclk.toml cycle --corner CORNER --samples 0 --schematic` (the reference through a working configuration with the deck as it was). The extracted-core figures of attempts 2 and 4 come from clean-clone `.ci/run` runs. Attempt 4 is the committed deck. The remaining lever is the 1 ns step through the power-down: integrating the supply charge inside the simulator would let the step grow there without losing the S5 step's energy, and a trtol between 1 and 7 may pass at X2. Neither was tried. The item stands in `signoff/pending` as `cycle_cpu_budget`.
+The reference and attempts 1 and 2 on the schematic core were run with `signoff sim signoff/pclk.toml cycle --corner CORNER --samples 0 --schematic` (the reference through a working configuration with the deck as it was). The extracted-core figures of attempts 2 and 4 come from clean-clone `.ci/run` runs.
+
+## Attempt 5
+
+We judged each variant on the extracted core against the 1 ns deck, with these bounds: energy 0.05 percentage points, worst plateau end 0.0002 VDD, start-up and wake 0.1 percentage points, sleep current 5%, no pattern errors, lowest high output 0.002 VDD, and `steady_rem_pct` under 0.05. The energy is compared with the 1 ns deck read from its charge, since the trapezoidal sum of attempt 4 read low.
+
+The deck makes three changes to the time step.
+
+- `tran 1n 118950n 0 100n` lets the step grow to 100 ns. Between clock edges the breakpoints and truncation error keep it under about 6 ns, so the limit acts mostly in the power-down.
+- A 40 MHz sine on a 1 pF capacitor (`bpace`, `cpace`) keeps the step under 3 ns while the clock runs, by its truncation error. It is switched off at its zero crossings, at the ends of the clock's two bursts, so the power-down keeps its long steps. It adds about 12% to the time points.
+- `set xtrtol=5`. ngspice lowers trtol from 7 to 1 for the whole circuit when it holds XSPICE devices, and `xtrtol` overrides that. 7 stopped at X2 and X5 in attempt 1, while 3 and 5 ran through both crossings. 5 takes 17% fewer time points than 3 at ss_cold, and 16% fewer Newton iterations on a short run at tt.
+
+At tt every step limit kept the figures.
+
+| Variant at tt | CPU, s a period | energy, % | plateau, VDD | start-up, % | wake, % | sleep, nA | high_min, VDD |
+|---|---|---|---|---|---|---|---|
+| deck of attempt 4, trapezoidal sum | 37.8 | 36.361 | 0.055928 | 3.867 | 6.028 | 1.444 | 0.9964 |
+| charge, 1 ns | 32.3 | 36.453 | 0.055929 | 3.870 | 6.022 | 1.445 | 0.9964 |
+| charge, 2 ns | 28.5 | 36.452 | 0.055929 | 3.874 | 6.024 | 1.445 | 0.9967 |
+| charge, 5 ns | 22.9 | 36.453 | 0.055931 | 3.873 | 6.023 | 1.444 | 0.9975 |
+| charge, 10 ns | 18.0 | 36.453 | 0.055932 | 3.869 | 6.021 | 1.445 | 0.9975 |
+| charge, 10 ns, trtol 3 | 15.0 | 36.455 | 0.055935 | 3.875 | 6.020 | 1.446 | 0.9979 |
+| charge, 100 ns, trtol 3 | 11.9 | 36.455 | 0.055935 | 3.875 | 6.020 | 1.446 | 0.9979 |
+| charge, 100 ns, under 3 ns while clocked, trtol 3 | 17.0 | 36.453 | 0.055928 | 3.875 | 6.026 | 1.446 | 0.9967 |
+| charge, 100 ns, under 3 ns while clocked, trtol 5 | 12.1 | 36.446 | 0.055927 | 3.862 | 6.020 | 1.444 | 0.9970 |
+
+At ss_cold the plateau moved. With steps of up to 6 ns between clock edges the tanks settled up to 0.8 mV away from the 1 ns run, and the worst plateau end read 0.00024 VDD low for every limit from 5 to 100 ns, at trtol 1 and 3. A 2 ns limit kept it but spends 50k time points in the power-down, hence the limit that acts only while the clock runs.
+
+| Variant at ss_cold | CPU, s a period | energy, % | plateau, VDD | start-up, % | wake, % | sleep, nA | high_min, VDD |
+|---|---|---|---|---|---|---|---|
+| deck of attempt 4, trapezoidal sum | 31.8 | 35.569 | 0.055949 | 3.793 | 5.983 | 0.176 | 0.9829 |
+| charge, 1 ns | 38.6 | 35.598 | 0.055948 | 3.784 | 5.980 | 0.102 | 0.9829 |
+| charge, 2 ns, trtol 3 | 22.3 | 35.584 | 0.055871 | 3.799 | 6.003 | 0.102 | 0.9833 |
+| charge, 5 ns, trtol 3 | 16.9 | 35.568 | 0.055705 | 3.833 | 6.062 | 0.102 | 0.9841 |
+| charge, 100 ns, trtol 1 | 21.2 | 35.569 | 0.055670 | 3.844 | 6.067 | 0.102 | 0.9840 |
+| charge, 100 ns, trtol 3 | 14.5 | 35.568 | 0.055705 | 3.833 | 6.061 | 0.102 | 0.9841 |
+| charge, 100 ns, under 3 ns while clocked, trtol 3 | 16.0 | 35.585 | 0.055870 | 3.798 | 6.003 | 0.102 | 0.9834 |
+| charge, 100 ns, under 3 ns while clocked, trtol 5 | 12.3 | 35.576 | 0.055820 | 3.807 | 6.024 | 0.102 | 0.9834 |
+
+The sleep current at ss_cold fell from 0.176 to 0.102 nA with the integrators alone, at the 1 ns step. The deck of attempt 4 found its operating point at ss_cold only after dynamic gmin, true gmin and source stepping had failed. ngspice's source stepping ends by setting the conductance from every node to ground to gmin (1e-12 S) instead of removing it, and that conductance stayed through the whole transient. With the integrators the operating point converges by dynamic gmin stepping, which removes it. A short run of the new deck with `.option gshunt=1e-12` read 0.177 nA from `vdd` at the operating point against 0.108 nA without, so the 0.18 nA of attempt 4 at ss_cold was mostly that conductance. The operating points at tt and ff_hot came from dynamic gmin stepping in both decks.
+
+The kept deck is the last row of both tables. At the corners and crossings it read:
+
+| Kept deck | CPU, s a period | energy, % | plateau, VDD | start-up, % | wake, % | sleep, nA | errors | high_min, VDD |
+|---|---|---|---|---|---|---|---|---|
+| tt | 12.1 | 36.446 | 0.055927 | 3.862 | 6.020 | 1.444 | 0 | 0.9970 |
+| ss_cold | 11.5 | 35.576 | 0.055820 | 3.807 | 6.024 | 0.102 | 0 | 0.9834 |
+| ff_hot | 15.4 | 38.361 | 0.058007 | 3.525 | 5.475 | 68.1 | 0 | 0.9998 |
+| X2 (ff, 1.08 V, 85 C) | 12.5 | 38.030 | 0.057997 | 3.504 | 5.560 | 59.5 | 0 | 0.9987 |
+| X5 (ff, `vlogic` 1.27 V) | 16.8 | 38.404 | 0.058005 | 3.520 | 5.462 | 75.9 | 0 | 0.9998 |
+
+At ff_hot the 1 ns deck read from its charge gives 38.355%, plateau 0.05801 VDD, start-up 3.512%, wake 5.444%, 68.1 nA and 0.9996 VDD.
+
+The runs were made with
+
+    signoff sim signoff/pclk.toml cycle --corner CORNER --samples 0 -j 1 --out build/signoff/NAME
+    signoff sim signoff/pclk.toml cycle --corner ff_hot --at vdd=1.08 --at vlogic=1.08 --samples 0 -j 1 --out build/signoff/NAME
+    signoff sim signoff/pclk.toml cycle --corner ff_hot --at vlogic=1.27 --at vdd=1.32 --samples 0 -j 1 --out build/signoff/NAME
+
+and the variants through a working configuration that includes `signoff/pclk.toml` and adds a bench for each copy of the deck. The five mismatch samples were not rerun. The three corners ran side by side on an otherwise quiet machine. X2, X5 and the trtol 5 row at ss_cold ran beside the eight cycle runs of a CI run.
+
+The clean-clone CI run of commit b06e3f5, whose deck had trtol 3, read 17.5 / 17.4 / 19.8 s a period (tt / ss_cold / ff_hot) and 17.7 to 18.6 s in the five mismatch samples, eight runs at once. Attempt 5 with trtol 5 meets the 15 s budget at tt and ss_cold and misses it at ff_hot by 3%, and by more at X5 and wherever eight runs share the machine, as in CI. What remains is at the clock edges: about 40 of the 55 points of a cycle sit in the breakpoint clusters of the clock and of the sequencer's bridges, where the flip-flops switch. A clock drawn as a smooth wave by a B-source, which sets no breakpoints, stopped with "timestep too small" at 2.9 us on a short run at tt, so it was dropped. The item stands in `signoff/pending` as `cycle_cpu_budget`.
