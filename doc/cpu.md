@@ -25,7 +25,8 @@ Until attempt 4 the energy was a trapezoidal sum over the saved samples of `i(vs
 | 2 | counted pulses and KLU | 32.6 (tt), 31.5 to 33.7 at X2, X4 and X5 on the schematic; 34.4 (tt) and 35.3 (ff_hot) on the extracted core | energy 36.407%, plateau 0.05630 VDD at tt; rejected because at ss_cold on the extracted core KLU found the operating point singular at `g1` and the transient operating point had not finished after 50 minutes |
 | 3 | a 5 ns step limit on top of 1 or 2 | about 8.6 on the short run | energy 0.8 to 0.95% low, all of it in the S5 step; rejected (the trapezoidal sum, see Supply charge) |
 | 4 | counted pulses alone | 36.5 / 37.1 / 38.7 (tt / ss_cold / ff_hot) on the extracted core, eight runs at once in CI | replaced by 5 |
-| 5 | supply and load charge integrated in the deck, a 100 ns step limit, a step under 3 ns while the clock runs, trtol 5 | 12.1 / 11.5 / 15.4 (tt / ss_cold / ff_hot) on the extracted core, three runs at once on an otherwise quiet machine; 12.5 at X2 and 16.8 at X5 beside the eight cycle runs of a CI run | kept; every figure within the bounds below and no "timestep too small" at X2 and X5, but ff_hot is 3% over the budget |
+| 5 | supply and load charge integrated in the deck, a 100 ns step limit, a step under 3 ns while the clock runs, trtol 3 | 17.5 / 17.4 / 19.8 (tt / ss_cold / ff_hot) on the extracted core, eight runs at once in the clean-clone CI run of b06e3f5 (17.7 to 18.6 in the five mismatch samples); 17.0 / 16.0 / 18.5 three at once | kept; every figure within the bounds below and no "timestep too small" at X2 and X5 |
+| 6 | attempt 5 with trtol 5 | 12.1 / 11.5 / 15.4 (tt / ss_cold / ff_hot) on the extracted core, three runs at once; 12.5 at X2 and 16.8 at X5 beside the eight cycle runs of a CI run | every figure within the bounds below, but not yet through a CI run and still over the budget at ff_hot; the next candidate |
 
 The reference and attempts 1 and 2 on the schematic core were run with `signoff sim signoff/pclk.toml cycle --corner CORNER --samples 0 --schematic` (the reference through a working configuration with the deck as it was). The extracted-core figures of attempts 2 and 4 come from clean-clone `.ci/run` runs.
 
@@ -37,7 +38,7 @@ The deck makes three changes to the time step.
 
 - `tran 1n 118950n 0 100n` lets the step grow to 100 ns. Between clock edges the breakpoints and truncation error keep it under about 6 ns, so the limit acts mostly in the power-down.
 - A 40 MHz sine on a 1 pF capacitor (`bpace`, `cpace`) keeps the step under 3 ns while the clock runs, by its truncation error. It is switched off at its zero crossings, at the ends of the clock's two bursts, so the power-down keeps its long steps. It adds about 12% to the time points.
-- `set xtrtol=5`. ngspice lowers trtol from 7 to 1 for the whole circuit when it holds XSPICE devices, and `xtrtol` overrides that. 7 stopped at X2 and X5 in attempt 1, while 3 and 5 ran through both crossings. 5 takes 17% fewer time points than 3 at ss_cold, and 16% fewer Newton iterations on a short run at tt.
+- `set xtrtol=3`. ngspice lowers trtol from 7 to 1 for the whole circuit when it holds XSPICE devices, and `xtrtol` overrides that. 7 stopped at X2 and X5 in attempt 1, while 3 and 5 ran through both crossings. 5 (attempt 6) takes 17% fewer time points than 3 at ss_cold, and 16% fewer Newton iterations on a short run at tt.
 
 At tt every step limit kept the figures.
 
@@ -68,9 +69,9 @@ At ss_cold the plateau moved. With steps of up to 6 ns between clock edges the t
 
 The sleep current at ss_cold fell from 0.176 to 0.102 nA with the integrators alone, at the 1 ns step. The deck of attempt 4 found its operating point at ss_cold only after dynamic gmin, true gmin and source stepping had failed. ngspice's source stepping ends by setting the conductance from every node to ground to gmin (1e-12 S) instead of removing it, and that conductance stayed through the whole transient. With the integrators the operating point converges by dynamic gmin stepping, which removes it. A short run of the new deck with `.option gshunt=1e-12` read 0.177 nA from `vdd` at the operating point against 0.108 nA without, so the 0.18 nA of attempt 4 at ss_cold was mostly that conductance. The operating points at tt and ff_hot came from dynamic gmin stepping in both decks.
 
-The kept deck is the last row of both tables. At the corners and crossings it read:
+The kept deck is the row "under 3 ns while clocked, trtol 3" of both tables (attempt 5), and their last row is attempt 6. In the clean-clone CI run of b06e3f5 the kept deck read 36.453 / 35.585 / 38.363% of energy, worst plateau ends of 0.055928 / 0.055870 / 0.058008 VDD, 3.875 / 3.798 / 3.517% at start-up and 6.026 / 6.003 / 5.441% after wake at tt, ss_cold and ff_hot. Run beside CI, it read 38.028% and 0.057997 VDD at X2 (16.8 s a period) and 38.391% and 0.058007 VDD at X5 (18.8 s). Attempt 6 read at the corners and crossings:
 
-| Kept deck | CPU, s a period | energy, % | plateau, VDD | start-up, % | wake, % | sleep, nA | errors | high_min, VDD |
+| Attempt 6 | CPU, s a period | energy, % | plateau, VDD | start-up, % | wake, % | sleep, nA | errors | high_min, VDD |
 |---|---|---|---|---|---|---|---|---|
 | tt | 12.1 | 36.446 | 0.055927 | 3.862 | 6.020 | 1.444 | 0 | 0.9970 |
 | ss_cold | 11.5 | 35.576 | 0.055820 | 3.807 | 6.024 | 0.102 | 0 | 0.9834 |
@@ -88,4 +89,4 @@ The runs were made with
 
 and the variants through a working configuration that includes `signoff/pclk.toml` and adds a bench for each copy of the deck. The five mismatch samples were not rerun. The three corners ran side by side on an otherwise quiet machine. X2, X5 and the trtol 5 row at ss_cold ran beside the eight cycle runs of a CI run.
 
-The clean-clone CI run of commit b06e3f5, whose deck had trtol 3, read 17.5 / 17.4 / 19.8 s a period (tt / ss_cold / ff_hot) and 17.7 to 18.6 s in the five mismatch samples, eight runs at once. Attempt 5 with trtol 5 meets the 15 s budget at tt and ss_cold and misses it at ff_hot by 3%, and by more at X5 and wherever eight runs share the machine, as in CI. What remains is at the clock edges: about 40 of the 55 points of a cycle sit in the breakpoint clusters of the clock and of the sequencer's bridges, where the flip-flops switch. A clock drawn as a smooth wave by a B-source, which sets no breakpoints, stopped with "timestep too small" at 2.9 us on a short run at tt, so it was dropped. The item stands in `signoff/pending` as `cycle_cpu_budget`.
+The committed deck is attempt 5, which halves the cost but misses the 15 s budget at every corner in CI. Attempt 6 (trtol 5) meets the 15 s budget at tt and ss_cold and misses it at ff_hot by 3%, and by more at X5 and wherever eight runs share the machine, as in CI. What remains is at the clock edges: about 40 of the 55 points of a cycle sit in the breakpoint clusters of the clock and of the sequencer's bridges, where the flip-flops switch. A clock drawn as a smooth wave by a B-source, which sets no breakpoints, stopped with "timestep too small" at 2.9 us on a short run at tt, so it was dropped. The item stands in `signoff/pending` as `cycle_cpu_budget`.
