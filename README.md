@@ -86,6 +86,11 @@ transistors from the model's tank levels for 12 periods and compares the model's
 limit of a geometric fit over periods 3 to 12. `make sweep` runs the model over 2 to 8 steps and
 tank ratios of 2 to 50 (doc/sweep.md, doc/model_sweep.png).
 
+A step that settles to within 1 uV is read as settling to exactly 1 uV, so its printed
+on-resistance (`ron_*_ohm`) is an upper bound; at tt every tank step does. The model leaves out
+the charge that a switch injects as it opens, so its worst plateau end reads about 0.0025·VDD
+below the transistors' (0.0535 against 0.0559 VDD at tt).
+
 ## Sequencer
 
 The sequencer is placed and routed by the kit's stock OpenROAD flow (`scripts/seq_flow.sh run`,
