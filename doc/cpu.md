@@ -87,6 +87,6 @@ The runs were made with
     signoff sim signoff/pclk.toml cycle --corner ff_hot --at vdd=1.08 --at vlogic=1.08 --samples 0 -j 1 --out build/signoff/NAME
     signoff sim signoff/pclk.toml cycle --corner ff_hot --at vlogic=1.27 --at vdd=1.32 --samples 0 -j 1 --out build/signoff/NAME
 
-and the variants through a working configuration that includes `signoff/pclk.toml` and adds a bench for each copy of the deck. The five mismatch samples were not rerun. The three corners ran side by side on an otherwise quiet machine. X2, X5 and the trtol 5 row at ss_cold ran beside the eight cycle runs of a CI run.
+and the variants through a working configuration that includes `signoff/pclk.toml` and adds a bench for each copy of the deck. The five mismatch samples of attempt 6 at tt (`--samples 5 -j 3`) ran three at a time beside other work and read 14.7 to 15.7 s a period, energies of 36.43% to 36.45% and worst plateau ends of 0.05591 to 0.05595 VDD, and none stopped. Those of attempt 5 ran in the CI run. The three corners ran side by side on an otherwise quiet machine. X2, X5 and the trtol 5 row at ss_cold ran beside the eight cycle runs of a CI run.
 
 The committed deck is attempt 5, which halves the cost but misses the 15 s budget at every corner in CI. Attempt 6 (trtol 5) meets the 15 s budget at tt and ss_cold and misses it at ff_hot by 3%, and by more at X5 and wherever eight runs share the machine, as in CI. What remains is at the clock edges: about 40 of the 55 points of a cycle sit in the breakpoint clusters of the clock and of the sequencer's bridges, where the flip-flops switch. A clock drawn as a smooth wave by a B-source, which sets no breakpoints, stopped with "timestep too small" at 2.9 us on a short run at tt, so it was dropped. The item stands in `signoff/pending` as `cycle_cpu_budget`.
