@@ -142,9 +142,10 @@ From the project's root, with the tools above on PATH and `$PDK_ROOT` and `$FLOW
     make layout-plot  # redraws doc/pclk_core_layout.png from that GDS
 
 `make check` is the test command that CI calls through `.ci/run`, which first installs what it
-needs. The last `.ci/run` on a clean clone with an empty HOME (2026-12-23, commit b06e3f5, 8
-cores) took 27.1 minutes of wall time and 125 CPU-minutes (user and system), and ended SIGNOFF PASS
-for `pclk_core` and `pclk`. `make cycle` alone runs for about 13 minutes on one core with no
+needs. The last `.ci/run` on a clean clone with an empty HOME (2026-12-23, commit 4be8617, 8
+cores) took 22.3 minutes of wall time and 123 CPU-minutes (user and system), and ended SIGNOFF PASS
+for `pclk_core` and `pclk`, with the same figures as the run of b06e3f5 (27.1 minutes, 125
+CPU-minutes). `make cycle` alone runs for about 13 minutes on one core with no
 output, and `make sweep` for about 3 minutes after the flow (2 minutes) and the layout.
 `python3 scripts/datasheet_plots.py build/signoff/pclk doc` redraws the datasheet's plots from the
 records of a `signoff run signoff/pclk.toml` and prints the energy of a wake.
