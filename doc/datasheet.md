@@ -64,8 +64,8 @@ overdrive of its mid-rail switches, and four things were worked out again.
   and its drive stays near threshold. 24 um settled that step to 97.1% at ss_cold, and 32 um
   settles it to 99.2%, above the 98.5% that the plateau budget needs (doc/blocks/switch.md).
 - **Step time.** One step per cycle of the 40 MHz clock gives 25 ns a step, of which the drivers'
-  dead time takes 0.5 to 1.3 ns. Every tank step settles within that time at every corner, S3's
-  recover step at ss_cold being the slowest.
+  dead time takes 0.5 to 1.3 ns. Every tank step settles to at least 99.2% within that time at
+  every corner, S3's recover step at ss_cold being the slowest.
 - **Preset ladder.** From empty tanks the charge-balance recursion converges by only about 15% a
   period, which would break the start-up and wake rows. An rppd ladder with header, footer and tap
   switches presets each tank to k·VDD/4 within 2 us of `wake` (76 clock cycles of `pre`) and
@@ -197,5 +197,6 @@ split over seven tanks the ratio per step is too small, and even ideal switches 
 The stretch goal of 35% is missed at every corner. The `cycle` bench costs 17.4 to 19.8 s of CPU
 a period in CI against a budget of 15 s. `seq_tran` on the flow's netlist does not run at ss_cold.
 The precharge's first tap exceeds its budget at two crossings, and S3's and S4's mean
-on-resistance exceed their first budgets at some crossings while their settling is met. Each
+on-resistance exceed their first budgets at ss_cold and some crossings while their settling is
+met. Each
 stands in `signoff/pending` with its reason.
