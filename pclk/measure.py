@@ -236,6 +236,8 @@ def check_charges(vectors):
 
 def charge_between(vectors, name, start, stop):
     """Charge of the integrator vector name from start to stop."""
+    if name not in vectors:
+        raise MeasureError(f"record lacks {name}")
     time = vectors["time"]
     return value_at(time, vectors[name], stop) - value_at(time, vectors[name], start)
 

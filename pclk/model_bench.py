@@ -15,7 +15,8 @@ import sys
 import numpy as np
 
 from pclk import model
-from pclk.measure import MeasureError, crossings, read_raw, value_at
+from pclk.measure import (MeasureError, charge_between, crossings, geometric_fit, read_raw,
+                          value_at)
 
 STEP = 25e-9                # one count of the 40 MHz clock
 PERIOD = 16 * STEP
@@ -237,17 +238,9 @@ def echoed(output, name):
 
 # PARAMETERS FROM THE BLOCK RUNS
 
-def charge(vectors, name, start, stop):
-    """Charge of an integrator vector from start to stop."""
-    if name not in vectors:
-        raise MeasureError(f"record lacks {name}")
-    time = vectors["time"]
-    return value_at(time, vectors[name], stop) - value_at(time, vectors[name], start)
-
-
 def replica_capacitance(vectors, name, node_level, until):
     """Charge that a replica's ramp source delivered by `until`, over its final voltage."""
-    return charge(vectors, name, vectors["time"][0], until) / node_level
+    return charge_between(vectors, name, vectors["time"][0], until) / node_level
 
 
 def period_starts(vectors, vdd, count):
@@ -377,13 +370,13 @@ def block_parameters(folder, root, header, netlist, vdd):
     # less the leakage, both measured separately
     starts = period_starts(steps, vdd, STEP_PERIODS)
     start = starts[-1]
-    supply = vdd * charge(steps, "qvdd", start, start + PERIOD)
+    supply = vdd * charge_between(steps, "qvdd", start, start + PERIOD)
     time = steps["time"]
     s4_falls = crossings(time, steps["en4"], 0.5 * vdd, rising=False)
     s4_falls = s4_falls[(s4_falls > start) & (s4_falls < start + PERIOD)]
     s4_rises = crossings(time, steps["en4"], 0.5 * vdd, rising=True)
     s4_rises = s4_rises[(s4_rises > s4_falls[0]) & (s4_rises < start + PERIOD)]
-    top_charge = charge(steps, "qload", s4_falls[0], s4_rises[0])
+    top_charge = charge_between(steps, "qload", s4_falls[0], s4_rises[0])
 
     preset_time = preset["time"]
     pre_end = crossings(preset_time, preset["pre"], 0.5 * vdd, rising=False)
@@ -392,7 +385,7 @@ def block_parameters(folder, root, header, netlist, vdd):
     levels = [value_at(preset_time, preset[f"t{k}"], pre_end[0] + STEP) for k in (1, 2, 3)]
     leak_start = pre_end[0] + 1e-6
     leak_stop = preset_time[-1]
-    leakage = charge(preset, "qvdd", leak_start, leak_stop) / (leak_stop - leak_start)
+    leakage = charge_between(preset, "qvdd", leak_start, leak_stop) / (leak_stop - leak_start)
     drive = supply - vdd * top_charge - vdd * leakage * PERIOD
     if drive <= 0.0:
         raise MeasureError(f"drive energy reads {drive * 1e12:.3f} pJ")
@@ -421,21 +414,14 @@ def fitted_limit(energies):
     values = np.asarray(energies, dtype=float)
     if len(values) < 5:
         raise MeasureError("five periods are needed for the fit")
-    best = None
-    for ratio in np.linspace(0.0, 0.98, 981):
-        powers = ratio ** np.arange(len(values))
-        basis = np.column_stack((np.ones(len(values)), powers))
-        solution, *_ = np.linalg.lstsq(basis, values, rcond=None)
-        misfit = float(np.sum((basis @ solution - values) ** 2))
-        if best is None or misfit < best[0]:
-            best = (misfit, float(solution[0]))
-    limit = best[1]
+    fits = [geometric_fit(values, ratio) for ratio in np.linspace(0.0, 0.98, 981)]
+    limit = min(fits, key=lambda fit: fit[2])[0]
     return limit, abs(values[-1] - limit) / abs(limit)
 
 
 def transistor_energy(vectors, vdd):
     starts = period_starts(vectors, vdd, CHECK_PERIODS)
-    return [vdd * charge(vectors, "qvdd", start, start + PERIOD) for start in starts]
+    return [vdd * charge_between(vectors, "qvdd", start, start + PERIOD) for start in starts]
 
 
 # COMMAND LINE

@@ -306,3 +306,10 @@ def test_command_fails_when_not_settled(tmp_path):
 
 def test_command_fails_without_record(tmp_path):
     assert run(tmp_path).returncode == 1
+
+
+def test_charge_of_a_missing_integrator_fails():
+    vectors = {"time": np.array([0.0, 1.0]), "qvdd": np.array([0.0, 2.0])}
+    assert measure.charge_between(vectors, "qvdd", 0.0, 0.5) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError, match="qload"):
+        measure.charge_between(vectors, "qload", 0.0, 1.0)
