@@ -88,3 +88,9 @@ Each failure met while building the macro, with its cause and fix.
   item stands in `signoff/pending`. A start from zero (`uic`) passed the first 30 ns in a trial and
   was not taken further. At tt and ff_hot the bench reads no schedule error, at 243 and 233 s of
   CPU a period.
+- **Energy per period read 0.25% low at tt and 0.59% at ff_hot.** The `cycle` measurement summed
+  the saved samples of the supply current by trapezoids, and gear's currents do not add up that way
+  where the step changes from one point to the next (1.2% low at a 5 ns step). The deck now
+  integrates the supply charge in the simulator into 1 F, held at zero for the operating point,
+  and the energy is VDD times that charge (doc/cpu.md). The model benches read their charges the
+  same way.
