@@ -44,7 +44,7 @@ layout-plot: build/layout/pclk_core.gds layout/plot.py
 test: seq
 	$(PYTHON) -m pytest -q tests
 
-cycle: seq
+cycle: seq layout
 	signoff sim signoff/pclk.toml cycle --corner tt --samples 0
 
 # MODEL SWEEP
