@@ -1,7 +1,7 @@
 # The system Python, which .ci/run gives NumPy and pytest.
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all seq layout layout-plot test cycle sweep signoff check clean
+.PHONY: all seq layout layout-plot test cycle sweep sizing signoff check clean
 
 all: seq layout
 
@@ -57,6 +57,18 @@ sweep: seq layout
 	    signoff sim signoff/pclk.toml model_blocks --corner $$corner --out build/sweep/$$corner || exit 1; \
 	done
 	$(PYTHON) -m pclk.sweep doc $(foreach corner,$(SWEEP_CORNERS),build/sweep/$(corner)/spec/model_blocks/$(corner)/model_parameters.json)
+
+# SWITCH SIZING
+# Block simulations of the design in the checkout at three corners, then the width search on the
+# model, bounded by switch_ron's settling at ss_cold and each corner's model-to-core plateau offset.
+sizing: seq layout
+	for corner in $(SWEEP_CORNERS); do \
+	    signoff sim signoff/pclk.toml model_blocks --corner $$corner --out build/sizing/model_blocks/$$corner || exit 1; \
+	    signoff sim signoff/pclk_core.toml core --corner $$corner --out build/sizing/core/$$corner || exit 1; \
+	    signoff sim signoff/pclk.toml drive_split --corner $$corner --out build/sizing/drive_split/$$corner || exit 1; \
+	done
+	signoff sim signoff/pclk.toml switch_ron --corner ss_cold --out build/sizing/switch_ron/ss_cold
+	$(PYTHON) -m pclk.sizing build/sizing doc/sizing.md
 
 signoff: seq layout
 	signoff run signoff/pclk_core.toml

@@ -25,6 +25,15 @@ cen3 en3 0 15f
 cen4 en4 0 15f
 cen5 en5 0 15f
 
+* ENABLE WIRE MISMATCH
+* Extra wiring on one enable, zero unless set from the command line (--at wire_en3=85f).
+.param wire_en1=0 wire_en2=0 wire_en3=0 wire_en4=0 wire_en5=0
+cxen1 en1 0 {wire_en1}
+cxen2 en2 0 {wire_en2}
+cxen3 en3 0 {wire_en3}
+cxen4 en4 0 {wire_en4}
+cxen5 en5 0 {wire_en5}
+
 * DRIVERS, BANK AND LOAD
 * The drivers have their own supply source so that their current can be measured.
 vdriver vdrv 0 {vdd}

@@ -9,7 +9,7 @@ xm1 pc g1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 
 * S2 TO T1
 * switch_ron at ss_cold: settles to 99.998% in steady state (99.9% needed)
-xm2n pc g2 t1 vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xm2n pc g2 t1 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
 xm2p pc g2b t1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * S3 TO T2
@@ -23,7 +23,7 @@ xm3p pc g3b t2 vdd sg13_lv_pmos w=4u l=0.35u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 * S4 TO T3
 * switch_ron at ss_cold: settles to 99.999% in steady state (99.9% needed)
 xm4n pc g4 t3 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm4p pc g4b t3 vdd sg13_lv_pmos w=64u l=0.13u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
+xm4p pc g4b t3 vdd sg13_lv_pmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
 
 * S5 PULL-UP
 * switch_ron at ss_cold: time constant 8.9 ns, pc at 0.981 VDD when hold starts

@@ -7,15 +7,17 @@ import draw as drawing
 
 # DEVICES
 # Left to right in the order of the gate ports. S3's pMOS keeps a slot wide enough for 16u/0.35u ng=4.
+# S1's slot moves the rest of the bank right, so that no gate net's riser in the channel below
+# lands within one Metal3 space of its own other riser.
 DEVICES = [
     # name,  kind,   w,     l,       ng, gate,  other side, slot um
-    ("xm1",  "nmos", "2u",  "0.13u", 1,  "g1",  "vss",      0),
-    ("xm2n", "nmos", "16u", "0.13u", 2,  "g2",  "t1",       0),
+    ("xm1",  "nmos", "2u",  "0.13u", 1,  "g1",  "vss",      1.35),
+    ("xm2n", "nmos", "9u",  "0.13u", 2,  "g2",  "t1",       0),
     ("xm2p", "pmos", "4u",  "0.13u", 1,  "g2b", "t1",       0),
     ("xm3n", "nmos", "32u", "0.35u", 4,  "g3",  "t2",       0),
     ("xm3p", "pmos", "4u",  "0.35u", 1,  "g3b", "t2",       3.22),
     ("xm4n", "nmos", "4u",  "0.13u", 1,  "g4",  "t3",       0),
-    ("xm4p", "pmos", "64u", "0.13u", 8,  "g4b", "t3",       0),
+    ("xm4p", "pmos", "28u", "0.13u", 4,  "g4b", "t3",       0),
     ("xm5",  "pmos", "4u",  "0.13u", 1,  "g5b", "vdd",      0),
 ]
 FLIPPED = {"xm5"}           # supply diffusion on the right, so it rises straight to the vdd rail

@@ -33,9 +33,11 @@ RANGES = {
     "driver_energy": (0.0, 1.0, True),
     "leakage_current": (0.0, 1.0, True),
     "preset": (0.0, 100.0, True),
+    "tank_charge": (-1e-9, 1e-9, True),
 }
-LISTS = ("tanks", "r_up", "r_down", "preset")
+LISTS = ("tanks", "r_up", "r_down", "preset", "tank_charge")
 OPTIONAL = ("corner",)      # read by the sweep, ignored by the model
+DEFAULTED = ("tank_charge",)
 
 
 def number(name, value):
@@ -63,6 +65,7 @@ class Parameters:
     driver_energy: float        # J a period
     leakage_current: float      # A from vdd
     preset: tuple               # V, T1 upward
+    tank_charge: tuple = ()     # C a period into each tank from gates stepped through it, T1 upward
 
     def __post_init__(self):
         for field in fields(self):
@@ -79,6 +82,8 @@ class Parameters:
         # Every list implies a step count, and the odd one out is named
         implied = {"tanks": len(self.tanks) + 1, "preset": len(self.preset) + 1,
                    "r_up": len(self.r_up), "r_down": len(self.r_down)}
+        if self.tank_charge:
+            implied["tank_charge"] = len(self.tank_charge) + 1
         counts = list(implied.values())
         steps = max(set(counts), key=lambda count: (counts.count(count), count))
         wrong = [name for name, count in implied.items() if count != steps]
@@ -99,13 +104,13 @@ class Parameters:
         if not isinstance(mapping, dict):
             raise ModelError("parameters must be a mapping of names to values")
         names = [field.name for field in fields(cls)]
-        missing = [name for name in names if name not in mapping]
+        missing = [name for name in names if name not in mapping and name not in DEFAULTED]
         if missing:
             raise ModelError(f"missing parameter {', '.join(missing)}")
         unknown = [name for name in mapping if name not in names and name not in OPTIONAL]
         if unknown:
             raise ModelError(f"unknown parameter {', '.join(sorted(unknown))}")
-        return cls(**{name: mapping[name] for name in names})
+        return cls(**{name: mapping[name] for name in names if name in mapping})
 
     @property
     def steps(self):
@@ -224,6 +229,8 @@ def run_period(params, steps, pc, tanks):
     """The state after one period, the charge drawn through the top rail and the plateau ends."""
     n = params.steps
     tanks = list(tanks)
+    for k, charge in enumerate(params.tank_charge):
+        tanks[k] += charge / params.tanks[k]
     top_charge = 0.0
     ends = []
     for step in steps:

@@ -435,3 +435,35 @@ def test_sweep_fails_on_a_repeated_corner(tmp_path):
     path = os.path.join(CASES, "tt.json")
     assert sweep.main(["sweep", str(tmp_path), path, path]) == 1
     assert not (tmp_path / "sweep.md").exists()
+
+
+# CHARGE FROM GATES STEPPED THROUGH THE TANKS
+
+@pytest.mark.parametrize("charge", [(0.0, 0.0, 0.0), (20e-15, 0.0, 0.0), (0.0, 0.0, -60e-15),
+                                    (-60e-15, 0.0, 20e-15)])
+def test_tank_charge_is_conserved(charge):
+    params = replace(ideal(), tank_charge=charge)
+    result = model.simulate(params)
+    bottom = params.pc_capacitance * (result.ends[-1] + 0.25) * VDD
+    assert result.recursion / VDD + sum(charge) == pytest.approx(bottom, rel=1e-6)
+
+
+def test_tank_charge_moves_its_own_tank():
+    base = model.simulate(ideal())
+    raised = model.simulate(replace(ideal(), tank_charge=(0.0, 0.0, 60e-15)))
+    lowered = model.simulate(replace(ideal(), tank_charge=(0.0, 0.0, -60e-15)))
+    assert lowered.tanks[2] < base.tanks[2] < raised.tanks[2]
+    assert raised.energy < base.energy < lowered.energy
+
+
+def test_tank_charge_defaults_to_none():
+    values = mapping()
+    assert "tank_charge" not in values
+    assert Parameters.from_mapping(values).tank_charge == ()
+
+
+def test_tank_charge_wrong_count_fails():
+    with pytest.raises(ModelError, match="^tank_charge: wrong number of values"):
+        replace(ideal(), tank_charge=(1e-15, 1e-15))
+    with pytest.raises(ModelError, match="out of range"):
+        replace(ideal(), tank_charge=(1e-6, 0.0, 0.0))
