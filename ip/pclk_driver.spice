@@ -2,7 +2,8 @@
 
 * Every stage is skewed so that the edge which opens a switch is fast and the edge which closes it is slow.
 * The slow side is a stack of two narrow devices, which also cuts leakage in the common open state.
-* The first stage's long stack (0.3u/1u) sets most of the dead time: driver_dead gives 0.47 ns at ff_hot and 1.10 ns at ss_cold.
+* The first stage's long stack (0.3u/1u) sets most of the dead time: driver_dead gives at least 0.44 ns at ff_hot
+* and at most 1.19 ns at ss_cold.
 * Final stages are sized for a fan-out near 5 on the fast edge, from the gate charge of each switch gate at ff_hot.
 
 * CHAIN 1, S1 GATE
@@ -23,7 +24,7 @@ xf2p2 f2s en2b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 xb2n en2d en2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb2p1 en2d en2b b2s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xb2p2 b2s en2b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xc2p g2b en2d vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xc2p g2b en2d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xc2n1 g2b en2d c2s vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xc2n2 c2s en2d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -37,11 +38,12 @@ xf3p2 f3s en3b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xb3n en3d en3b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb3p1 en3d en3b b3s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xb3p2 b3s en3b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xc3p g3b en3d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc3p g3b en3d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xc3n1 g3b en3d c3s vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xc3n2 c3s en3d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * CHAIN 4, S4 GATES
+* The b stage's stack is long (0.35u) so that the light c stage does not shorten the S3-to-S4 dead time.
 xa4p en4b en4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xa4n1 en4b en4 a4s vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xa4n2 a4s en4 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -1,0 +1,81 @@
+# Drive energy and the 35% stretch
+
+The supply energy per period splits into the charge sharing of the steps, the gate drive and the leakage. Charge sharing at CTT/CL = 9.9 has a floor of 30.3% of CL·VDD² with ideal switches, and the model puts it at 30.7% with the real settling and the capacitance on `pc`. The stretch of 35% at every corner therefore leaves at most about 4.3% for drive and leakage, and at ff_hot, where the leakage alone is 0.2%, about 4.1%. Before this work the drive was 5.8, 5.0 and 7.3% at tt, ss_cold and ff_hot.
+
+We resized the switches and the driver stages that charge them, which meets the stretch at ss_cold and misses it at tt and ff_hot. Two further measures were tried on block benches and rejected. The three attempts are recorded below with their runs.
+
+## Where the drive goes
+
+doc/blocks/driver.md gives the split by chain from the `drive_split` bench. Before resizing, the switch gates took 0.73 of the 1.29 pJ at ff_hot on the schematic, and the chains' own nodes, junctions, crowbar and wiring took 0.56 pJ. The stretch budget below therefore has one line for the gates and one for the chains.
+
+| Energy per period at ff_hot, % of CL·VDD² | Before | After resizing | Stretch budget |
+|---|---|---|---|
+| Charge sharing with settling and the `pc` parasitic | 30.83 | 30.72 | 30.7 |
+| Switch gates | 4.1 | 2.9 | 2.4 |
+| Chains (nodes, junctions, crowbar, wiring) | 3.2 | 2.7 | 1.7 |
+| Leakage | 0.22 | 0.21 | 0.2 |
+| Total | 38.36 | 36.67 | 35.0 |
+
+The totals are `cycle` on the extracted core. The charge-sharing and leakage lines are the model's (`model_blocks`), and the drive of the model (7.30% before, 5.81% after) is split between gates and chains in the proportion that `drive_split` measures on the schematic (57% and 52% in the gates). The stretch budget keeps the chains at 1.7% (0.27 pJ at 1.32 V and CL = 9.0 pF), which is about half of what the chains burn now.
+
+## Attempt 1: switch and stage sizing (built)
+
+The switches had been sized for settling at ss_cold alone, where S2 and S4 settled to 99.998% and 99.999% against the 99.9% that the plateau budget needs. `make sizing` runs the block simulations of the design in the checkout at three corners (`model_blocks`, `core`, `drive_split`, and `switch_ron` at ss_cold) and searches the widths of S2's nMOS, S3's nMOS and S4's pMOS on the model (`pclk/sizing.py`). A candidate scales the main device's on-resistance and gate charge with its width, keeps the chains as drawn, and is allowed only where
+
+- the settling at ss_cold, extrapolated from `switch_ron` with the time constant inversely proportional to width, leaves at most 0.8 of the residue that its floor allows (S2 and S4 at least 99.9%, S3 at least 98.5%), and
+- the model's plateau plus the corner's measured offset (`core` on the extracted core less the model) stays 0.0015·VDD under the 0.06·VDD limit at every corner.
+
+The allowed candidate with the lowest worst-corner energy is taken. Because the extrapolation is from one width, the search was run twice.
+
+| Step | S2 nMOS, um | S3 nMOS, um | S4 pMOS, um | switch_ron at ss_cold, settling of S2, S3, S4 |
+|---|---|---|---|---|
+| Design before | 16 | 32 | 64 | 0.99998, 0.99162, 0.99999 |
+| First search | 10.5 | 30 | 40 | 0.99992, 0.98714, 0.99998 (measured on the candidate) |
+| By hand, from the measured figures | 8 | 30 | 28 | 0.99853, 0.98725, 0.99958 |
+| Chosen | 9 | 32 | 28 | 0.99945, 0.99182, 0.99951 |
+
+The extrapolation was pessimistic for S2 and S4 and optimistic for S3. S3 at 30 um measured 98.71%, which leaves more residue than the margin allows, so S3 stays at 32 um. The search on the chosen design (doc/sizing.md) keeps S2 and S4 where they are and again proposes 30 um for S3, for the same reason.
+
+With the switches narrower, the driver stages that charge them were scaled in proportion: chain 2's f stage to 1.2 um with a 0.3 um stack, chain 4's c stage to 3.5 um with a 0.45/0.25 um stack and its b stage to 0.5 um. Chain 4's b-stage stack was lengthened to 0.35 um, because the lighter c stage had taken the S3-to-S4 dead time at ff_hot from 0.471 to 0.428 ns. The small devices of the transmission gates (S2's pMOS, S3's pMOS and S4's nMOS) went from 4 to 2 um, with chains 2 and 3's c stages from 1.5 and 2 um to 1 um.
+
+## Attempt 2: gate charge recycling (block bench, not built)
+
+`gate_recycle` (doc/blocks/driver.md) steps S3's nMOS gate through T1 and S4's pMOS gate through T3. On the resized bank it saves only 7 to 13 fJ a period, because the step switches' own drive (89 to 120 fC a period) takes most of what the gates return. The net charge that the gates move is 64 to 122 fC a period out of or into each tank, three to six times the 0.02 pC that the plateau allows, because a tank away from mid-rail gains or loses C·(VDD - 2v) at every closing.
+
+The model takes that exchange as a charge into each tank a period (`tank_charge`) and the saving off the drive (`python3 -m pclk.recycle PARAMETERS RUN_LOG`):
+
+| Model, resized bank | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| energy, %, plain | 35.41 | 34.71 | 36.84 |
+| energy, %, with recycling | 35.56 | 34.87 | 36.99 |
+| worst plateau end, / VDD, plain | 0.0533 | 0.0538 | 0.0534 |
+| same, with recycling | 0.0572 | 0.0564 | 0.0588 |
+
+The energy rises, because the charge that the gates take out of T3 is made up through S5, and the plateau moves by up to 0.0054·VDD, which with the offset of 0.0030·VDD at ff_hot breaks the 0.06·VDD row. Recycling also delays each opening by 0.3 to 0.8 ns, and S4 conducts 25.6 uA at ff_hot if S5 closes while its gate still sits at T3.
+
+## Attempt 3: chains without crowbar (block bench, not built)
+
+Every skewed stage sees a slow closing edge at its input, so its fast single device fights the slow stack until the input crosses its threshold. In the trial netlist `bench/attempts/pclk_driver_fast_off.spice` the single device of every stage takes its gate from a fast inverter path instead (one inverter from the enable, and a second for the pMOS-gate chains), so it lets go at once and the stack never fights it. The trial was run by putting that file in place of `ip/pclk_driver.spice` in the checkout for the duration of the runs, on the bank of attempt 1 with its 4 um transmission-gate devices.
+
+| Figure, schematic | Resized chains | Fast-off chains |
+|---|---|---|
+| `drive_split` at ff_hot, total, pJ | 1.030 | 1.122 |
+| same, chains' own, fJ | 496 | 576 |
+| `driver_dead` at ff_hot, `drive_energy_pj` | 1.037 | 1.128 |
+| `driver_dead` at ff_hot, `dead_min_ns` | 0.464 | 0.312 |
+| `driver_dead` at ss_cold, `drive_energy_pj` | 0.566 | 0.638 |
+
+The drive rose by 9%, so the crowbar is a smaller part of the chains' own energy than the nodes that the extra inverters add, and the dead time at ff_hot fell to 0.31 ns, next to its 0.3 ns limit. The chains' own energy is mostly the charge of their internal nodes, junctions and the gate wiring.
+
+## Results
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| `cycle` energy before, % | 36.45 | 35.59 | 38.36 | extracted, clean-clone CI of b06e3f5 |
+| `cycle` energy now, % | | | | extracted |
+| `cycle` worst plateau end now, / VDD | | | | extracted |
+| `core` worst plateau end now, / VDD | | | | extracted |
+| model: charge sharing, % | | | | model |
+| model: gate drive, % | | | | model |
+| model: leakage, % | | | | model |
+| model: total, % | | | | model |
