@@ -8,7 +8,7 @@
 xm1 pc g1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * S2 TO T1
-* switch_ron at ss_cold: settles to 99.95% in steady state (99.9% needed)
+* switch_ron at ss_cold: settles to 99.94% in steady state (99.9% needed)
 xm2n pc g2 t1 vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
 xm2p pc g2b t1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

@@ -1,8 +1,8 @@
 # Drive energy and the 35% stretch
 
-The supply energy per period splits into the charge sharing of the steps, the gate drive and the leakage. Charge sharing at CTT/CL = 9.9 has a floor of 30.3% of CL·VDD² with ideal switches, and the model puts it at 30.7% with the real settling and the capacitance on `pc`. The stretch of 35% at every corner therefore leaves at most about 4.3% for drive and leakage, and at ff_hot, where the leakage alone is 0.2%, about 4.1%. Before this work the drive was 5.8, 5.0 and 7.3% at tt, ss_cold and ff_hot.
+The supply energy per period splits into the charge sharing of the steps, the gate drive and the leakage. Charge sharing at CTT/CL = 9.9 has a floor of 30.3% of CL·VDD² with ideal switches, and the model puts it at 30.7% with the real settling and the capacitance on `pc`. The stretch of 35% at every corner therefore leaves at most about 4.3% for drive and leakage, and at ff_hot, where the leakage alone is 0.2%, about 4.1%. Before resizing the drive was 5.8, 5.0 and 7.3% at tt, ss_cold and ff_hot.
 
-We resized the switches and the driver stages that charge them, which meets the stretch at ss_cold and misses it at tt and ff_hot. Two further measures were tried on block benches and rejected. The three attempts are recorded below with their runs.
+We resized the switches and the driver stages that charge them, which meets the stretch at tt (by 0.04 points) and ss_cold and misses it at ff_hot by 1.5 points. Two further measures were tried on block benches and rejected. The three attempts are recorded below with their runs.
 
 ## Where the drive goes
 
@@ -10,13 +10,14 @@ doc/blocks/driver.md gives the split by chain from the `drive_split` bench. Befo
 
 | Energy per period at ff_hot, % of CL·VDD² | Before | After resizing | Stretch budget |
 |---|---|---|---|
-| Charge sharing with settling and the `pc` parasitic | 30.83 | 30.72 | 30.7 |
-| Switch gates | 4.1 | 2.9 | 2.4 |
-| Chains (nodes, junctions, crowbar, wiring) | 3.2 | 2.7 | 1.7 |
+| Charge sharing with settling and the `pc` parasitic | 30.83 | 30.70 | 30.7 |
+| Switch gates | 4.13 | 2.84 | 2.4 |
+| Chains (nodes, junctions, crowbar, wiring) | 3.17 | 2.80 | 1.7 |
 | Leakage | 0.22 | 0.21 | 0.2 |
-| Total | 38.36 | 36.67 | 35.0 |
+| Total, model | 38.35 | 36.55 | 35.0 |
+| Total, `cycle` on the extracted core | 38.36 | 36.54 | |
 
-The totals are `cycle` on the extracted core. The charge-sharing and leakage lines are the model's (`model_blocks`), and the drive of the model (7.30% before, 5.81% after) is split between gates and chains in the proportion that `drive_split` measures on the schematic (57% and 52% in the gates). The stretch budget keeps the chains at 1.7% (0.27 pJ at 1.32 V and CL = 9.0 pF), which is about half of what the chains burn now.
+The charge-sharing, leakage and total lines are the model's (`model_blocks`, extracted core), and its drive (7.30% before, 5.64% after) is split between gates and chains in the proportion that `drive_split` measures on the schematic (57% and 50% in the gates). The budget keeps the chains at 1.7% (0.27 pJ at 1.32 V and CL = 9.0 pF), which is a little over half of what they burn now, and the gates at 2.4% (0.38 pJ), 15% under what they take now.
 
 ## Attempt 1: switch and stage sizing (built)
 
@@ -38,11 +39,13 @@ The extrapolation was pessimistic for S2 and S4 and optimistic for S3. S3 at 30 
 
 With the switches narrower, the driver stages that charge them were scaled in proportion: chain 2's f stage to 1.2 um with a 0.3 um stack, chain 4's c stage to 3.5 um with a 0.45/0.25 um stack and its b stage to 0.5 um. Chain 4's b-stage stack was lengthened to 0.35 um, because the lighter c stage had taken the S3-to-S4 dead time at ff_hot from 0.471 to 0.428 ns. The small devices of the transmission gates (S2's pMOS, S3's pMOS and S4's nMOS) went from 4 to 2 um, with chains 2 and 3's c stages from 1.5 and 2 um to 1 um.
 
+Before that last step, `cycle` read 35.18% at tt and 36.81% at ff_hot. At ss_cold its operating point failed on that layout (doc/failures.md), and a scratch copy of the deck with KLU read 34.48%. The last step brought the figures to 34.96, 34.30 and 36.54% (Results).
+
 ## Attempt 2: gate charge recycling (block bench, not built)
 
 `gate_recycle` (doc/blocks/driver.md) steps S3's nMOS gate through T1 and S4's pMOS gate through T3. On the resized bank it saves only 7 to 13 fJ a period, because the step switches' own drive (89 to 120 fC a period) takes most of what the gates return. The net charge that the gates move is 64 to 122 fC a period out of or into each tank, three to six times the 0.02 pC that the plateau allows, because a tank away from mid-rail gains or loses C·(VDD - 2v) at every closing.
 
-The model takes that exchange as a charge into each tank a period (`tank_charge`) and the saving off the drive (`python3 -m pclk.recycle PARAMETERS RUN_LOG`):
+The model takes that exchange as a charge into each tank a period (`tank_charge`) and the saving off the drive (`python3 -m pclk.recycle PARAMETERS RUN_LOG`, with the parameters of `model_blocks` on the same bank, the first resizing step with 4 um transmission-gate devices):
 
 | Model, resized bank | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -72,10 +75,17 @@ The drive rose by 9%, so the crowbar is a smaller part of the chains' own energy
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
 | `cycle` energy before, % | 36.45 | 35.59 | 38.36 | extracted, clean-clone CI of b06e3f5 |
-| `cycle` energy now, % | | | | extracted |
-| `cycle` worst plateau end now, / VDD | | | | extracted |
-| `core` worst plateau end now, / VDD | | | | extracted |
-| model: charge sharing, % | | | | model |
-| model: gate drive, % | | | | model |
-| model: leakage, % | | | | model |
-| model: total, % | | | | model |
+| `cycle` energy now, % (stretch 35) | 34.96 | 34.30 | 36.54 | extracted |
+| `cycle` worst plateau end, / VDD (limit 0.06) | 0.05449 | 0.05467 | 0.05664 | extracted |
+| `cycle` start-up, % (limit 5) | 4.07 | 3.96 | 3.73 | extracted |
+| `cycle` wake, % (limit 10) | 6.48 | 6.42 | 5.88 | extracted |
+| `cycle` lowest high PFAL output, / VDD (limit 0.85) | 0.9968 | 0.9837 | 0.9998 | extracted |
+| `cycle` power, uW (limit 30 at tt) | 12.59 | 10.996 | 14.33 | extracted |
+| `core` worst plateau end, / VDD (limit 0.06) | 0.05434 | 0.05466 | 0.05644 | extracted |
+| model: charge sharing, % | 30.66 | 30.69 | 30.70 | model |
+| model: gate drive, % | 4.50 | 3.81 | 5.64 | model |
+| model: leakage, % | 0.004 | 0.0003 | 0.21 | model |
+| model: total, % | 35.16 | 34.50 | 36.55 | model |
+| model: worst plateau end, / VDD | 0.05330 | 0.05387 | 0.05336 | model |
+
+The `cycle` figures come from `signoff sim signoff/pclk.toml cycle --corner CORNER --samples 0` and the model's from `signoff sim signoff/pclk.toml model_blocks --corner CORNER`, both on 2026-12-23 on the committed design (tanks schematic). Every locked row is met, no `cycle` run reported a pattern error, and the plateau margin at ff_hot grew from 0.0020 to 0.0034·VDD, because the narrower switches inject less charge and leak less into the tanks (the model-to-core offset fell from 0.0043 to 0.0031·VDD at ff_hot). The stretch is met at tt and ss_cold and missed by 1.54 points at ff_hot, where the drive of the chains and of S3's gate would both have to fall further.

@@ -94,3 +94,16 @@ Each failure met while building the macro, with its cause and fix.
   integrates the supply charge in the simulator into 1 F, held at zero for the operating point,
   and the energy is VDD times that charge (doc/cpu.md). The model benches read their charges the
   same way.
+- **Gate-net risers too close in the channel after the bank shrank.** Narrowing S2's nMOS and
+  S4's pMOS moved the bank's gate ports, so that `g2b` and `g3` each had their driver-side and
+  bank-side Metal3 risers 0.29 and 0.34 um apart, under the Via3 and Metal3 spacings. S1's slot in
+  `layout/switch.py` now moves the rest of the bank 0.27 um to the right, which puts those risers
+  0.56 and 0.61 um apart, and DRC is clean again.
+- **The cycle bench found no operating point at ss_cold on the first resized layout.** With S2's
+  nMOS at 9 um and S4's pMOS at 28 um but the 4 um transmission-gate devices, gmin and source
+  stepping failed on the extracted core at ss_cold, and ngspice's transient fallback left 0.20 pC
+  in the supply integrator and about 0.08 V on each tank at time zero, so the measurement refused
+  the record. The schematic core and the layout before resizing both converged by gmin stepping,
+  and KLU converged on the same netlist. The final layout (2 um transmission-gate devices)
+  converges by gmin stepping again. Not fixed in the deck: the tanks float in sleep, so the
+  operating point stays sensitive to small changes of the extracted netlist.

@@ -21,18 +21,18 @@ Every figure below comes from the schematic, by `signoff sim signoff/pclk.toml d
 
 So the switch gates take 57% of the drive at ff_hot and 61% at ss_cold, and the chains burn the rest. At ff_hot the gate charge per micron of the main devices, per closing, is 2.1 fC/um for S2's nMOS, 3.0 fC/um for S3's nMOS at 0.35 um and 1.7 fC/um for S4's pMOS. These are larger than the gate capacitance times VDD because the overlap and the channel charge at the tank's level come with them.
 
-After resizing (S2's nMOS 9 um, S4's pMOS 28 um, with chain 2's f stage and chain 4's b and c stages scaled, doc/blocks/switch.md):
+After resizing (S2's nMOS 9 um, S4's pMOS 28 um, the small devices of the transmission gates 2 um, and the stages that drive them scaled, doc/blocks/switch.md):
 
 | Chain | tt, chain, fJ | own, fJ | ss_cold, chain, fJ | own, fJ | ff_hot, chain, fJ | gate charge, fC | own, fJ |
 |---|---|---|---|---|---|---|---|
 | 1 | 31.3 | 24.2 | 23.9 | 18.3 | 42.7 | 6.7 | 33.8 |
-| 2 | 135.3 | 80.2 | 105.1 | 61.6 | 177.2 | 38.3 + 14.0 | 108.2 |
-| 3 | 315.4 | 104.5 | 228.1 | 74.5 | 452.2 | 190.0 + 26.7 | 166.2 |
-| 4 | 221.5 | 97.9 | 168.2 | 72.2 | 297.6 | 17.0 + 100.7 | 142.3 |
+| 2 | 125.3 | 77.7 | 97.2 | 59.8 | 164.8 | 38.3 + 7.0 | 105.0 |
+| 3 | 296.7 | 99.0 | 214.4 | 70.6 | 427.5 | 190.0 + 13.5 | 159.0 |
+| 4 | 214.4 | 99.8 | 162.6 | 73.9 | 289.2 | 8.6 + 100.9 | 144.7 |
 | 5 | 43.9 | 32.3 | 33.3 | 24.2 | 60.3 | 10.9 | 45.9 |
-| Total | 747 | 439 | 559 | 251 | 1030 | 404 (534 fJ) | 496 |
+| Total | 712 | 333 | 531 | 247 | 985 | 376 (496 fJ) | 488 |
 
-The drive falls by 20% at ff_hot. Chain 3 is now the largest, and the chains' own energy (496 fJ at ff_hot) is nearly as large as the gates' (534 fJ). The schematic bench reads more than the model's drive energy on the extracted core (1.03 against 0.93 pJ at ff_hot, doc/energy.md). The 6 fF wiring estimates account for up to 0.15 pJ of that, and the difference was not split further.
+The drive falls by 24% at ff_hot. Chain 3 is now the largest, most of it S3's 32 um nMOS gate, and the chains' own energy (488 fJ at ff_hot) is as large as the gates'. The schematic bench reads more than the model's drive energy on the extracted core (0.98 against 0.88 pJ at ff_hot, doc/energy.md). The 6 fF wiring estimates account for up to 0.15 pJ of that, and the difference was not split further.
 
 ## Gate charge recycling
 
@@ -50,6 +50,6 @@ The drive falls by 20% at ff_hot. Chain 3 is now the largest, and the chains' ow
 | S4's current with `pc` at VDD and `g4b` at VDD, nA | 0.39 | 0.001 | 40.6 | |
 | later opening of S3 and of S4, ns | 0.84, 0.32 | 0.74, 0.51 | 0.84, 0.73 | |
 
-These are for the resized bank (S4's pMOS at 28 um, chain 4's c stage at 3.5 um) and come from the schematic, by `signoff sim signoff/pclk.toml gate_recycle --corner CORNER` (2026-12-23). On the bank before resizing (S4's pMOS at 64 um, c stage at 8 um) the same bench read a saving of 146 fJ at ff_hot, 122 fC into T1, 159 fC out of T3 and 58 uA through S4 with its gate at T3.
+These are for the bank after the first resizing step (S4's pMOS at 28 um with its 4 um nMOS, chain 4's c stage at 3.5 um) and come from the schematic, by `signoff sim signoff/pclk.toml gate_recycle --corner CORNER` (2026-12-23). On the bank before resizing (S4's pMOS at 64 um, c stage at 8 um) the same bench read a saving of 146 fJ at ff_hot, 122 fC into T1, 159 fC out of T3 and 58 uA through S4 with its gate at T3.
 
 The net exchange is not a second-order effect of the nonlinear gate capacitance. A gate that is stepped through a tank at level v takes C·v from it on the way up and returns C·(VDD - v) on the way down, so a tank away from mid-rail gains or loses C·(VDD - 2v) at every closing. With T1 near 0.3·VDD and T3 near 0.77·VDD, the linear part alone is 0.4 and 0.54 of the gate's C·VDD, far above the 0.02 pC a period that the plateau budget allows. The opening is also delayed by the tank step, which comes off the dead time, and a pMOS gate at T3 while S5 pulls `pc` to VDD lets S4 conduct. Recycling was therefore not built. The figures and the model's reading of them are attempt 2 in doc/energy.md.

@@ -6,7 +6,7 @@ All figures below come from the schematic. Each was made by `signoff sim signoff
 
 ## Sizing
 
-S2 passes the lower half of the swing, so its nMOS carries it. S4 is the mirror image, and its pMOS at ss_cold only sees about 0.78 V of gate drive with the source at T3, which is why it is four times wider than S2's nMOS. S3 works at mid-rail, where at ss_cold both devices have about 0.54 V of drive against a body-biased threshold. We swept its length in `s3_sweep` (ss_cold, one 10 um finger per device, ends at 0.5 VDD and 10 mV apart, gate charge from a full gate step):
+S2 passes the lower half of the swing, so its nMOS carries it. S4 is the mirror image, and its pMOS at ss_cold only sees about 0.78 V of gate drive with the source at T3, which is why it is three times wider than S2's nMOS. S3 works at mid-rail, where at ss_cold both devices have about 0.54 V of drive against a body-biased threshold. We swept its length in `s3_sweep` (ss_cold, one 10 um finger per device, ends at 0.5 VDD and 10 mV apart, gate charge from a full gate step):
 
 | l (um) | nMOS Ron (ohm um) | pMOS Ron (ohm um) | nMOS Cgate (fF/um) | Ron x Cgate, nMOS alone (ps) | same, wp = wn (ps) |
 |---|---|---|---|---|---|
@@ -20,24 +20,26 @@ S2 passes the lower half of the swing, so its nMOS carries it. S4 is the mirror 
 
 The product is flat between 0.25 and 0.35 um and we took 0.35 um, where the threshold has left the steep part of its roll-off. The pMOS adds capacitance and almost no conductance at ss_cold, so S3 keeps only a 4 um pMOS for the fast corners and the upper half of the recover step.
 
-S3's width was then set by its recover step in steady state. There the nMOS source is T2, near 0.53 VDD, so its gate drive stays near threshold for the whole step, while in evaluate the source is `pc` and starts 0.23 VDD lower. With the first width of 24 um the whole-macro bench settled the recover step to only 97.4% at ss_cold, and `switch_ron` in its present form reads 97.1%. We widened the nMOS to 32 um (four 8 um fingers), which settles it to 99.2%, above the 98.5% of the plateau budget. 40 um would reach 99.9% for 25% more gate charge on `g3`.
+S3's width was then set by its recover step in steady state. There the nMOS source is T2, near 0.53 VDD, so its gate drive stays near threshold for the whole step, while in evaluate the source is `pc` and starts 0.23 VDD lower. With the first width of 24 um the whole-macro bench settled the recover step to only 97.4% at ss_cold, and `switch_ron` read 97.1%. We widened the nMOS to 32 um (four 8 um fingers), which settles it to 99.05% with the 2 um pMOS, above the 98.5% of the plateau budget.
+
+The switches were first sized for settling at ss_cold alone, which left S2 and S4 settling to 99.998% and 99.999% while their gates were paid at every corner. They were then resized for energy over the three corners (doc/energy.md, attempt 1). S2's nMOS went from 16 to 9 um and S4's pMOS from 64 to 28 um, which still settle to 99.94 and 99.95% at ss_cold. S3 at 30 um read 98.7%, too close to its floor, so it stays at 32 um. The small devices of the three transmission gates went from 4 to 2 um.
 
 | Device | Type | w / l (um) | ng | Chosen by |
 |---|---|---|---|---|
-| xm1 (S1) | nMOS | 2 / 0.13 | 1 | `switch_ron` ss_cold: `pc` at 26 nV at the end of wait |
-| xm2n (S2) | nMOS | 16 / 0.13 | 2 | `switch_ron` ss_cold: 358 ohm, settles 99.998% |
-| xm2p (S2) | pMOS | 4 / 0.13 | 1 | kept small, carries the top of the S2 step |
-| xm3n (S3) | nMOS | 32 / 0.35 | 4 | `s3_sweep` ss_cold, then `switch_ron` ss_cold: recover step settles 99.2% |
-| xm3p (S3) | pMOS | 4 / 0.35 | 1 | `s3_sweep` ss_cold (little use at mid-rail) |
-| xm4n (S4) | nMOS | 4 / 0.13 | 1 | kept small, carries the bottom of the S4 step |
-| xm4p (S4) | pMOS | 64 / 0.13 | 8 | `switch_ron` ss_cold: 386 ohm, settles 99.999% |
+| xm1 (S1) | nMOS | 2 / 0.13 | 1 | `switch_ron` ss_cold: `pc` at 31 nV at the end of wait |
+| xm2n (S2) | nMOS | 9 / 0.13 | 2 | `make sizing`, then `switch_ron` ss_cold: settles 99.94% |
+| xm2p (S2) | pMOS | 2 / 0.13 | 1 | kept small, carries the top of the S2 step |
+| xm3n (S3) | nMOS | 32 / 0.35 | 4 | `s3_sweep` ss_cold, then `switch_ron` ss_cold: recover step settles 99.05% |
+| xm3p (S3) | pMOS | 2 / 0.35 | 1 | `s3_sweep` ss_cold (little use at mid-rail) |
+| xm4n (S4) | nMOS | 2 / 0.13 | 1 | kept small, carries the bottom of the S4 step |
+| xm4p (S4) | pMOS | 28 / 0.13 | 4 | `make sizing`, then `switch_ron` ss_cold: settles 99.95% |
 | xm5 (S5) | pMOS | 4 / 0.13 | 1 | `switch_ron` ss_cold: time constant 8.9 ns |
 
 Fingers are 10 um or narrower. In a single-device operating-point run outside the benches (ss_cold, Vsg 0.77 V, Vsd 0.27 V) the kit's sg13_lv_pmos gave 13.6 uA/um at 10 um per finger and 3.0 uA/um at 24 um per finger. Junction areas follow the kit's own formula for ng fingers, with the shared drains on `pc`.
 
 ## Drivers
 
-Each chain has a first stage that every output shares, then one stage to an nMOS gate or two stages to a pMOS gate. In every stage the device that moves the output toward "open" is a single device, and the one that moves it toward "closed" is a stack of two narrow devices. The first stage's stack is 0.3/1 um and sets most of the dead time. Final stages are sized for a fan-out near 5 on the fast edge, from the gate charge of each net at ff_hot. The core's schematic carries no wire loads, because the drawn core replaces it in every bench that uses the core. The block benches add 6 fF of estimated wiring on every gate net (40 um of Metal2 at about 0.15 fF/um); the drawn drivers put 1.5 to 2.5 fF on each output inside the block, before the channel to the bank.
+Each chain has a first stage that every output shares, then one stage to an nMOS gate or two stages to a pMOS gate. In every stage the device that moves the output toward "open" is a single device, and the one that moves it toward "closed" is a stack of two narrow devices. The first stage's stack is 0.3/1 um and sets most of the dead time. Final stages are sized for a fan-out near 5 on the fast edge, from the gate charge of each net at ff_hot, and were scaled with the switches when these were resized. Chain 4's b-stage stack is 0.3/0.35 um, longer than the others, because the lighter c stage had shortened the S3-to-S4 dead time at ff_hot from 0.47 to 0.43 ns. The core's schematic carries no wire loads, because the drawn core replaces it in every bench that uses the core. The block benches add 6 fF of estimated wiring on every gate net (40 um of Metal2 at about 0.15 fF/um); the drawn drivers put 1.5 to 2.5 fF on each output inside the block, before the channel to the bank.
 
 ## Results
 
@@ -45,16 +47,16 @@ Each chain has a first stage that every output shares, then one stage to an nMOS
 
 | Figure | tt | ss_cold | ff_hot | Target at ss_cold |
 |---|---|---|---|---|
-| `ron_s2` (ohm) | 208 | 358 | 154 | |
-| `ron_s3` (ohm) | 376 | 803 | 272 | |
-| `ron_s4` (ohm) | 237 | 386 | 186 | |
-| `settle_s2` | 0.99998 | 0.99998 | 0.99999 | 0.999 |
-| `settle_s3` | 0.99997 | 0.99162 | 0.99997 | 0.985 |
-| `settle_s4` | 0.99999 | 0.99999 | 0.99999 | 0.999 |
-| `tau_s5_ns` | 5.83 | 8.92 | 3.94 | 20 |
+| `ron_s2` (ohm) | 316 | 596 | 224 | |
+| `ron_s3` (ohm) | 384 | 829 | 277 | |
+| `ron_s4` (ohm) | 379 | 627 | 303 | |
+| `settle_s2` | 0.99999 | 0.99945 | 0.99999 | 0.999 |
+| `settle_s3` | 0.99997 | 0.99050 | 0.99997 | 0.985 |
+| `settle_s4` | 0.99999 | 0.99951 | 0.99999 | 0.999 |
+| `tau_s5_ns` | 5.82 | 8.91 | 3.91 | 20 |
 | `pc_hold_vdd` | 0.996 | 0.981 | 0.999 | 0.9 |
 
-At ss_cold the S3 recover step starts 0.3027 VDD from T2 and ends 0.0025 VDD from it, with T2 at 0.5357 VDD. The mean on-resistances run above the 390 and 640 ohm of the first budget because they now include the tail of each step at the real tank levels; the settling fractions are what the plateau depends on. Commands: `signoff sim signoff/pclk.toml switch_ron --corner CORNER`.
+At ss_cold the S3 recover step starts 0.3036 VDD from T2 and ends 0.0029 VDD from it, with T2 at 0.5355 VDD. The mean on-resistances run above the 390 and 640 ohm of the first budget because they include the tail of each step at the real tank levels, and S2 and S4 were narrowed until their settling came near its floor (doc/energy.md). The settling fractions are what the plateau depends on. Commands: `signoff sim signoff/pclk.toml switch_ron --corner CORNER` (2026-12-23, schematic).
 
 `driver_dead` drives the enables from sg13g2_inv_1 cells (the output stage of sg13g2_dfrbp_1) through 15 fF of wiring, with the drivers loading the real bank, tanks and load capacitor. A gate counts as on once it is 0.3 V past its rail. The dead time runs from the last outgoing gate leaving that level to the first incoming gate reaching it. Leakage is the mean driver supply current over 50 ns with every enable static, in hold and in wait. The drive energy is the driver supply's energy over one period.
 
