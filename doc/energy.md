@@ -82,6 +82,7 @@ The drive rose by 9%, so the crowbar is a smaller part of the chains' own energy
 | `cycle` lowest high PFAL output, / VDD (limit 0.85) | 0.9968 | 0.9837 | 0.9998 | extracted |
 | `cycle` power, uW (limit 30 at tt) | 12.59 | 10.996 | 14.33 | extracted |
 | `core` worst plateau end, / VDD (limit 0.06) | 0.05434 | 0.05466 | 0.05644 | extracted |
+| `cycle` worst plateau end over five mismatch samples, / VDD (limit 0.06) | 0.05448 to 0.05450 | | | extracted |
 | model: charge sharing, % | 30.66 | 30.69 | 30.70 | model |
 | model: gate drive, % | 4.50 | 3.81 | 5.64 | model |
 | model: leakage, % | 0.004 | 0.0003 | 0.21 | model |
@@ -89,3 +90,15 @@ The drive rose by 9%, so the crowbar is a smaller part of the chains' own energy
 | model: worst plateau end, / VDD | 0.05330 | 0.05387 | 0.05336 | model |
 
 The `cycle` figures come from `signoff sim signoff/pclk.toml cycle --corner CORNER --samples 0` and the model's from `signoff sim signoff/pclk.toml model_blocks --corner CORNER`, both on 2026-12-23 on the committed design (tanks schematic). Every locked row is met, no `cycle` run reported a pattern error, and the plateau margin at ff_hot grew from 0.0020 to 0.0034·VDD, because the narrower switches inject less charge and leak less into the tanks (the model-to-core offset fell from 0.0043 to 0.0031·VDD at ff_hot). The stretch is met at tt and ss_cold and missed by 1.54 points at ff_hot, where the drive of the chains and of S3's gate would both have to fall further.
+
+## Crossings
+
+The shortest benches of the changed blocks were run once at crossings X2 (ff, 1.08 V, 85 C) and X3 (ss, res and cap bcs, 1.08 V, -20 C), as defined in doc/crossings.md: X2 as `--corner ff_hot --at vdd=1.08 --at vlogic=1.08`, X3 through a working configuration that adds the corner `x3_ss_pfast` to `signoff/pclk.toml` or `signoff/pclk_core.toml`. `core` simulates the extracted core, the others the schematic.
+
+| Crossing | `core` plateau, / VDD | `settle_s2` | `settle_s3` | `settle_s4` | `dead_min_ns` | `dead_max_ns` |
+|---|---|---|---|---|---|---|
+| Limit or target | at most 0.06 | at least 0.999 | at least 0.985 | at least 0.999 | at least 0.3 | at most 2 |
+| X2 | 0.05649 | 0.99999 | 0.99997 | 0.99999 | 0.570 | 1.065 |
+| X3 | 0.05453 | 0.99992 | 0.99712 | 0.99991 | 0.606 | 1.194 |
+
+Nothing stopped working at either crossing. The mean on-resistances at X3 are 623, 864 and 674 ohm for S2, S3 and S4, over the first budget as at ss_cold (`signoff/pending`).

@@ -62,13 +62,31 @@ At ss_cold the S3 recover step starts 0.3036 VDD from T2 and ends 0.0029 VDD fro
 
 | Figure | tt | ss_cold | ff_hot | Target |
 |---|---|---|---|---|
-| `dead_min_ns` | 0.516 | 0.673 | 0.471 | at least 0.3 at ff_hot |
-| `dead_max_ns` | 0.910 | 1.171 | 0.869 | at most 2 at ss_cold |
+| `dead_min_ns` | 0.466 | 0.606 | 0.436 | at least 0.3 at ff_hot |
+| `dead_max_ns` | 0.903 | 1.194 | 0.841 | at most 2 at ss_cold |
 | slowest full close (ns from the enable edge) | 2.40 | 3.04 | 2.22 | |
-| `leak_hold_na` | 3.2 | 1.9 | 33.1 | |
-| `leak_wait_na` | 3.6 | 2.4 | 28.5 | |
-| `drive_energy_pj` | 0.95 | 0.71 | 1.30 | 1.33 at ff_hot |
+| `leak_hold_na` | 2.6 | 1.6 | 31.0 | |
+| `leak_wait_na` | 3.0 | 2.0 | 26.2 | |
+| `drive_energy_pj` | 0.72 | 0.54 | 0.99 | |
 
-These figures are for the 32 um S3 nMOS and were made by `signoff sim signoff/pclk.toml driver_dead --corner CORNER`. The smallest dead time at ff_hot is at the S3 to S4 transition. The mismatch run is in doc/crossings.md.
+These figures are for the resized bank and drivers and were made by `signoff sim signoff/pclk.toml driver_dead --corner CORNER` (2026-12-23, schematic). The smallest dead time at ff_hot is at the S3 to S4 transition. At ss_cold the longest is S2 to S3 (1.19 ns), and the one before S3's recover step (S4 to S3) is 1.07 ns. That step settles to 99.05% in what is left of its 25 ns, and each further 0.1 ns of dead time there would leave about 2% more of its residue.
 
-`switch_wells` (ff_hot) holds `pc` at VDD through S5 with T1 at 0 V, T2 at 0.25 VDD and T3 at 0.5 VDD, and reads each device's body current from the model (the `ibe` output of the PSP instance). The largest well current is 0.25 nA (S4), and every nMOS body current is below 4 pA. The bank's supply current in this state is 197 nA, which is channel leakage from `pc` through the open gates into the low tanks.
+A mismatch run of 30 samples at ff_hot (`signoff sim signoff/pclk.toml driver_dead --corner ff_hot --samples 30 --schematic -j 1`, fixed seeds) read `dead_min_ns` from 0.413 to 0.449 ns, mean 0.434 ns and standard deviation 0.008 ns. The smallest, 0.413 ns at the S3 to S4 transition (sample 18), meets the 0.3 ns limit. The largest `dead_max_ns` over the samples was 0.876 ns.
+
+### Enable wire mismatch
+
+Extra wiring on one enable delays both of its edges, so it shortens the dead time of every transition in which that switch opens. `driver_dead` takes the extra capacitance as a parameter of each enable (`--at wire_en3=80f`). At ff_hot, with no mismatch of the devices:
+
+| Extra on | 40 fF | 80 fF | 120 fF | Transition that falls | Extra that leaves 0.3 ns |
+|---|---|---|---|---|---|
+| `en1` | 0.436 | 0.376 | 0.305 | S1 to S2 | about 120 fF |
+| `en2` | 0.436 | 0.436 | 0.436 | none under 0.44 ns | over 120 fF |
+| `en3` | 0.339 | 0.255 | 0.178 | S3 to S4 | about 58 fF |
+| `en4` | 0.406 | 0.327 | 0.254 | S4 to S5 | about 93 fF |
+| `en5` | 0.387 | 0.317 | 0.252 | S5 to S4 | about 89 fF |
+
+The figures are `dead_min_ns` from `signoff sim signoff/pclk.toml driver_dead --corner ff_hot --at wire_enK=40f,80f,120f` (2026-12-23, schematic). `en3` is the tightest at 2.1 ps/fF. With the 30 mismatch samples added (`--samples 30 --schematic --at wire_en3=...`), 40 fF on `en3` leaves at least 0.311 ns (mean 0.337 ns) and 45 fF leaves 0.299 ns, both in sample 18 at the S3 to S4 transition. The enables' wiring must therefore differ by at most 40 fF (about 270 um of Metal2) between any enable and the others.
+
+Before resizing, the same transition took the 85 fF of the design review to about 0.30 ns. The bound fell because the S3 to S4 dead time fell from 0.471 to 0.436 ns at ff_hot when S3's pMOS and its c stage were halved.
+
+`switch_wells` (ff_hot) holds `pc` at VDD through S5 with T1 at 0 V, T2 at 0.25 VDD and T3 at 0.5 VDD, and reads each device's body current from the model (the `ibe` output of the PSP instance). On the resized bank the largest well current is 0.11 nA (S4), and every nMOS body current is below 5 pA. The bank's supply current in this state is 92 nA (197 nA before resizing), which is channel leakage from `pc` through the open gates into the low tanks.
