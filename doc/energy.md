@@ -101,4 +101,4 @@ The shortest benches of the changed blocks were run once at crossings X2 (ff, 1.
 | X2 | 0.05649 | 0.99999 | 0.99997 | 0.99999 | 0.570 | 1.065 |
 | X3 | 0.05453 | 0.99992 | 0.99712 | 0.99991 | 0.606 | 1.194 |
 
-Nothing stopped working at either crossing. The mean on-resistances at X3 are 623, 864 and 674 ohm for S2, S3 and S4, over the first budget as at ss_cold (`signoff/pending`).
+Nothing stopped working at either crossing. At X2 the model's worst plateau end is 0.05336·VDD against the core's 0.05649 (`model_blocks` with the same settings), an offset of 0.0031·VDD as at ff_hot. The mean on-resistances at X3 are 623, 864 and 674 ohm for S2, S3 and S4, over the first budget as at ss_cold (`signoff/pending`).
