@@ -33,9 +33,9 @@ The allowed candidate with the lowest worst-corner energy is taken. Because the 
 | Design before | 16 | 32 | 64 | 0.99998, 0.99162, 0.99999 |
 | First search | 10.5 | 30 | 40 | 0.99992, 0.98714, 0.99998 (measured on the candidate) |
 | By hand, from the measured figures | 8 | 30 | 28 | 0.99853, 0.98725, 0.99958 |
-| Chosen | 9 | 32 | 28 | 0.99945, 0.99182, 0.99951 |
+| Chosen, with the 2 um transmission-gate devices | 9 | 32 | 28 | 0.99945, 0.99050, 0.99951 |
 
-The extrapolation was pessimistic for S2 and S4 and optimistic for S3. S3 at 30 um measured 98.71%, which leaves more residue than the margin allows, so S3 stays at 32 um. The search on the chosen design (doc/sizing.md) keeps S2 and S4 where they are and again proposes 30 um for S3, for the same reason.
+The extrapolation was pessimistic for S2 and S4 and optimistic for S3. S3 at 30 um measured 98.71%, which leaves more residue than the margin allows, so S3 stays at 32 um. The search on the chosen design (doc/sizing.md) keeps S2 and S4 where they are and proposes 31 um for S3, which we did not take for the same reason.
 
 With the switches narrower, the driver stages that charge them were scaled in proportion: chain 2's f stage to 1.2 um with a 0.3 um stack, chain 4's c stage to 3.5 um with a 0.45/0.25 um stack and its b stage to 0.5 um. Chain 4's b-stage stack was lengthened to 0.35 um, because the lighter c stage had taken the S3-to-S4 dead time at ff_hot from 0.471 to 0.428 ns. The small devices of the transmission gates (S2's pMOS, S3's pMOS and S4's nMOS) went from 4 to 2 um, with chains 2 and 3's c stages from 1.5 and 2 um to 1 um.
 
