@@ -6,7 +6,8 @@ PYTHON ?= /usr/bin/python3
 all: seq layout
 
 # SEQUENCER NETLIST
-# The kit's OpenROAD flow runs in build/seq/flow and leaves its final netlist in build/seq/pclk_seq.v.
+# The kit's OpenROAD flow runs in build/seq/flow and leaves its final netlist in build/seq/pclk_seq.v
+# and, for the transistor netlist, build/seq/pclk_seq.cdl.
 # The stamp holds the hashes of the flow's inputs, which the seq_flow bench compares.
 SEQ_RESULTS := build/seq/flow/results/ihp-sg13g2/pclk_seq/base
 # OpenROAD writes the ports in alphabetical order, and the decks use the order of the RTL.
@@ -16,7 +17,7 @@ build/seq/flow/inputs.sha256: rtl/pclk_seq.sv $(wildcard flow/pclk_seq/*) script
 	scripts/seq_flow.sh run
 
 build/seq/pclk_seq.spice: build/seq/flow/inputs.sha256 scripts/seq_netlist.py
-	$(PYTHON) scripts/seq_netlist.py --spef $(SEQ_RESULTS)/6_final.spef --ports "$(SEQ_PORTS)" build/seq/pclk_seq.v $@
+	$(PYTHON) scripts/seq_netlist.py --spef $(SEQ_RESULTS)/6_final.spef --ports "$(SEQ_PORTS)" build/seq/pclk_seq.cdl $@
 
 # The RTL compiled for d_cosim: the whole-macro benches' stand-in for the gate netlist.
 build/seq/pclk_seq_cosim.vvp: rtl/pclk_seq.sv bench/seq/pclk_seq_cosim.sv

@@ -18,7 +18,7 @@ fail() {
 run_flow() {
     local root=$PWD hashes
     hashes=$(sha256sum "${inputs[@]}")
-    rm -rf "$work" build/seq/pclk_seq.v
+    rm -rf "$work" build/seq/pclk_seq.v build/seq/pclk_seq.cdl
     mkdir -p "$work"
 
     # Yosys's abc can hang under a long TMPDIR, so the flow gets /tmp.
@@ -29,12 +29,14 @@ run_flow() {
         fail "the flow failed, see $work/flow.log"
     fi
 
-    # The flow's 6_final.v leaves out antenna diodes along with fill, so the netlist is
-    # written again from the final database with every instance.
-    printf 'read_db %s\nwrite_verilog %s\n' "$results/6_final.odb" build/seq/pclk_seq.v > "$work/write_netlist.tcl"
+    # The flow's 6_final.v leaves out antenna diodes along with fill, so the netlists are
+    # written again from the final database with every instance. write_cdl leaves out fill alone.
+    masters=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
+    printf 'read_db %s\nwrite_verilog %s\nwrite_cdl -masters %s %s\n' "$results/6_final.odb" \
+        build/seq/pclk_seq.v "$masters" build/seq/pclk_seq.cdl > "$work/write_netlist.tcl"
     if ! openroad -no_init -threads 1 -exit "$work/write_netlist.tcl" > "$work/write_netlist.log" 2>&1; then
         cat "$work/write_netlist.log" >&2
-        fail "cannot write build/seq/pclk_seq.v"
+        fail "cannot write build/seq/pclk_seq.v and build/seq/pclk_seq.cdl"
     fi
 
     echo "$hashes" > "$stamp"
