@@ -19,6 +19,7 @@ CONVERGED_RATIO = 0.95
 SLEEP_SETTLE = 10e-6
 SLEEP_GUARD = 1e-6
 SLEEP_LEAST = 50e-6         # shortest window read as a power-down
+RETENTION_LOSS = 0.01       # a tank is lost once it has moved this far, / VDD
 
 SIGNALS = ["time", "vdd", "qvdd", "pc", "t1", "t2", "t3", "en1", "en2", "en3", "en4", "en5",
            "pre", "wake", "a", "ab", "b", "bb", "y", "yb", "ncl", "qcl"]
@@ -262,6 +263,46 @@ def sleep_current(vectors, vdd, last_start, length):
     return charge_between(vectors, "qvdd", start, stop) / (stop - start)
 
 
+def power_down(vectors, vdd, last_start, length):
+    """Start and end of the power-down: the end of the last period and the next wake edge."""
+    wakes = crossings(vectors["time"], vectors["wake"], 0.5 * vdd, rising=True)
+    start = last_start + length
+    later = wakes[wakes > start]
+    if len(later) == 0:
+        raise MeasureError("no wake edge after the power-down")
+    if later[0] - start < SLEEP_LEAST:
+        raise MeasureError(f"power-down of {(later[0] - start) * 1e6:.2f} us is too short "
+                           "to read the tanks' retention")
+    return start, float(later[0])
+
+
+def retention(vectors, vdd, start, stop):
+    """For each tank, the time from start until it has moved RETENTION_LOSS * vdd from its level
+    at start, and whether it never did before stop. The time is then stop - start, a lower bound."""
+    time = vectors["time"]
+    inside = (time > start) & (time < stop)
+    kept = []
+    for tank in (1, 2, 3):
+        name = f"t{tank}"
+        if name not in vectors:
+            raise MeasureError(f"record lacks {name}")
+        value = vectors[name]
+        if len(value) != len(time) or not np.all(np.isfinite(value[inside])):
+            raise MeasureError(f"{name} is not a finite vector on the record's time points")
+        level = value_at(time, value, start)
+        t = np.concatenate(([start], time[inside], [stop]))
+        v = np.concatenate(([level], value[inside], [value_at(time, value, stop)]))
+        moved = np.abs(v - level) >= RETENTION_LOSS * vdd
+        if not np.any(moved):
+            kept.append((stop - start, True))
+            continue
+        index = int(np.argmax(moved))
+        target = level + np.sign(v[index] - level) * RETENTION_LOSS * vdd
+        fraction = (target - v[index - 1]) / (v[index] - v[index - 1])
+        kept.append((float(t[index - 1] + fraction * (t[index] - t[index - 1]) - start), False))
+    return kept
+
+
 def plateau_ends(vectors, vdd, start, length):
     """Signed plateau errors, / VDD, of one period: pc as S2, S3 and S4 each open, twice."""
     time = vectors["time"]
@@ -308,6 +349,13 @@ def cycle_figures(vectors, vdd):
     figures["load_pf"] = load * 1e12
     figures["energy_pj"] = steady * 1e12
     figures["sleep_na"] = 1e9 * sleep_current(vectors, vdd, starts[STEADY_PERIOD - 1], length)
+
+    # Tank retention through the power-down
+    down, up = power_down(vectors, vdd, starts[STEADY_PERIOD - 1], length)
+    figures["powerdown_us"] = (up - down) * 1e6
+    for tank, (kept, whole) in enumerate(retention(vectors, vdd, down, up), 1):
+        figures[f"t{tank}_retention_us"] = kept * 1e6
+        figures[f"t{tank}_retention_lower_bound"] = int(whole)
 
     # Plateau ends in the steady period
     ends = plateau_ends(vectors, vdd, starts[STEADY_PERIOD - 1], length)

@@ -30,7 +30,7 @@ def running_integral(time, value):
 
 class Record:
     def __init__(self, energy=None, plateau=None, presets=None, bits=None, outputs_high=0.95,
-                 wrong_period=None, sleep_current=0.0, sleep_periods=SLEEP_PERIODS):
+                 wrong_period=None, sleep_current=0.0, sleep_periods=SLEEP_PERIODS, drift=None):
         self.energy = energy or (lambda n: 5e-12 * (1.0 + 0.2 * 0.8 ** n))
         self.plateau = plateau or [0.0] * 6
         self.presets = presets or [0.0, 0.0, 0.0]
@@ -39,6 +39,7 @@ class Record:
         self.outputs_high = outputs_high
         self.wrong_period = wrong_period
         self.sleep_current = sleep_current
+        self.drift = drift or [0.0, 0.0, 0.0]   # each tank's slope in sleep, VDD per us
         first = FIRST_WAKE + LATENCY
         self.starts = [first + n * LENGTH for n in range(30)]
         self.starts.append(first + sleep_periods * LENGTH)
@@ -90,9 +91,12 @@ class Record:
                         (self.wakes[1], time[-1] + 1e-9)]
         vectors["wake"] = pulses(time, wake_windows)
         vectors["pre"] = pulses(time, [(w + 60e-9, w + LATENCY - 40e-9) for w in self.wakes])
+        down = self.starts[29] + LENGTH
+        asleep = (time > down) & (time < self.wakes[1])
         for tank in range(3):
-            vectors[f"t{tank + 1}"] = np.full_like(time, (tank + 1) * VDD / 4
-                                                   + self.presets[tank] * VDD)
+            level = np.full_like(time, (tank + 1) * VDD / 4 + self.presets[tank] * VDD)
+            level[asleep] += self.drift[tank] * VDD * (time[asleep] - down) * 1e6
+            vectors[f"t{tank + 1}"] = level
 
         for name in ("a", "ab", "b", "bb", "y", "yb"):
             vectors[name] = np.zeros_like(time)

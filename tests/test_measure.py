@@ -182,6 +182,64 @@ def test_sleep_current_without_power_down_fails():
         measure.cycle_figures(record.vectors(), VDD)
 
 
+# TANK RETENTION
+
+# End of period 30 to the second wake, 102 us. The record samples sleep every 50 ns, which
+# puts the wake edge up to 25 ns late.
+POWER_DOWN_US = (290 - 30) * 0.4 - 2.0
+
+
+def test_retention_has_a_known_answer():
+    # 0.01 VDD lost at 0.002 VDD/us takes 5 us, at 0.0005 VDD/us 20 us
+    result = figures(Record(drift=[0.0, -0.002, 0.0005]))
+    assert result["powerdown_us"] == pytest.approx(POWER_DOWN_US, abs=0.03)
+    assert result["t2_retention_us"] == pytest.approx(5.0, rel=1e-4)
+    assert result["t3_retention_us"] == pytest.approx(20.0, rel=1e-4)
+    assert result["t2_retention_lower_bound"] == 0
+    assert result["t3_retention_lower_bound"] == 0
+
+
+def test_retention_in_both_orders():
+    result = figures(Record(drift=[-0.0005, 0.002, 0.0]))
+    assert result["t1_retention_us"] == pytest.approx(20.0, rel=1e-4)
+    assert result["t2_retention_us"] == pytest.approx(5.0, rel=1e-4)
+
+
+def test_tank_that_never_moves_reads_the_whole_power_down():
+    # 0.005 VDD over the whole power-down stays inside the 0.01 VDD
+    result = figures(Record(drift=[0.0, -0.005 / POWER_DOWN_US, 0.0]))
+    for tank in (1, 2, 3):
+        assert result[f"t{tank}_retention_us"] == pytest.approx(POWER_DOWN_US, abs=0.03)
+        assert result[f"t{tank}_retention_lower_bound"] == 1
+
+
+@pytest.mark.parametrize("name", ["t1", "t2", "t3"])
+def test_retention_without_a_tank_fails(name):
+    record = Record(drift=[0.0, -0.002, 0.0])
+    vectors = record.vectors()
+    del vectors[name]
+    with pytest.raises(measure.MeasureError, match=name):
+        measure.cycle_figures(vectors, VDD)
+    with pytest.raises(measure.MeasureError, match=name):
+        measure.retention(vectors, VDD, record.starts[29] + 400e-9, record.wakes[1])
+
+
+def test_garbled_tank_fails():
+    record = Record()
+    vectors = record.vectors()
+    vectors["t2"] = vectors["t2"].copy()
+    asleep = np.nonzero(vectors["time"] > record.starts[29] + 1e-6)[0][0]
+    vectors["t2"][asleep] = np.nan
+    with pytest.raises(measure.MeasureError, match="t2"):
+        measure.retention(vectors, VDD, record.starts[29] + 400e-9, record.wakes[1])
+
+
+def test_short_power_down_fails():
+    record = Record(sleep_periods=60)
+    with pytest.raises(measure.MeasureError, match="too short"):
+        measure.power_down(record.vectors(), VDD, record.starts[29], 400e-9)
+
+
 # CHARGE INTEGRATORS
 
 @pytest.mark.parametrize("name", ["qvdd", "qcl"])
@@ -292,7 +350,8 @@ def test_command_prints_every_figure(tmp_path):
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
     for name in ("energy_pct", "plateau_err_vdd", "power_uw", "startup_err_pct",
                  "wake_err_pct", "errors", "high_min_vdd", "steady_rem_pct", "pc_hold_vdd",
-                 "sleep_na"):
+                 "sleep_na", "powerdown_us", "t1_retention_us", "t2_retention_us", "t3_retention_us",
+                 "t1_retention_lower_bound", "t2_retention_lower_bound", "t3_retention_lower_bound"):
         assert name in names
 
 
