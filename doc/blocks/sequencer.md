@@ -95,13 +95,14 @@ The cells are 28 `sg13g2_dfrbp_1`, 5 `sg13g2_buf_4` in the clock tree, 15 `sg13g
 
 ### Transistor netlist
 
-`scripts/seq_flow.sh` writes `build/seq/pclk_seq.v` from `6_final.odb` with every instance, because the flow's `6_final.v` leaves out antenna diodes along with the fill cells. None were needed in this run. `scripts/seq_netlist.py` then writes `build/seq/pclk_seq.spice`, one X line per cell in the port order of the kit's cell file, with VDD on `vlogic` and VSS on `vss`:
+`scripts/seq_flow.sh` writes two netlists from `6_final.odb` with every instance, because the flow's `6_final.v` leaves out antenna diodes along with the fill cells (none were needed in this run). `build/seq/pclk_seq.v` serves the gate-level runs in Icarus. `build/seq/pclk_seq.cdl` comes from OpenROAD's `write_cdl` with the kit's CDL cell file as masters, which leaves out the fill cells and places every pin in the order of the kit's cell subcircuit. `scripts/seq_netlist.py` then writes `build/seq/pclk_seq.spice` from the CDL:
 
-- The subcircuit's ports follow the RTL's order (`--ports`), which `ip/pclk_macro.spice` and `bench/seq_tran.sp` use, while OpenROAD writes them alphabetically.
-- An instance that connects no signal (here 429 fill cells) touches only the supplies and is left out, and a comment line in the output counts these cells. A cell without a subcircuit is left out only if it connects nothing and its name marks it as fill, decap or tap. Antenna diodes have a signal pin, so they stay.
+- The subcircuit's ports follow the RTL's order (`--ports`, the Makefile's `SEQ_PORTS`), which `ip/pclk_macro.spice` and `bench/seq_tran.sp` use. OpenROAD writes them sorted, with `VDD VSS` last. A bus name in the order stands for its bits from the highest down.
+- VDD goes to `vlogic` and VSS to `vss`.
+- Names become plain SPICE names. A bus bit such as `count\[0\]` becomes `count_0`, and any other character outside letters, digits and `_` becomes `_`, so the flip-flop `count[0]$_DFF_PN0_` is `xcount_0___DFF_PN0_`.
 - Each net gets one capacitor to `vss` equal to its total extracted capacitance in `6_final.spef`, ground and coupling together. Pin capacitance is not in the SPEF, because the cells' transistors carry it.
 
-The script stops with an error on an unknown cell, a pin it cannot place, a constant, a bus bit outside its declaration, an assign that joins two ports, a line it cannot parse, a port order that does not name every port once, or two instances or nets that map to one SPICE name. For the SPEF it stops on a missing header or unit, a net that is not in the netlist, a multi-pin net without parasitics, a net whose total differs from the sum of its capacitances, and a file cut short. Without `--spef` it keeps the old estimate (1 fF per net plus 0.5 fF per pin). `tests/test_seq_netlist.py` checks the script against the hand-written cases in `tests/cases/seq_netlist/`. The netlist holds 1498 transistors.
+The script stops with an error on a CDL line that it cannot parse, a file without exactly one whole subcircuit or without `VDD` and `VSS` ports, a cell that is not in the kit's SPICE cell file, an instance whose net count differs from its cell's pins, a supply on a signal pin or a signal on a supply pin, a port order that does not name every port once, and two instances or nets that map to one SPICE name. For the SPEF, which is required, it stops on a missing header or unit, a net that is not in the netlist, a multi-pin net without parasitics, a net whose total differs from the sum of its capacitances, and a file cut short. `tests/test_seq_netlist.py` checks the script against the hand-written cases in `tests/cases/seq_netlist/`. The netlist holds 1498 transistors. It has the same elements, nodes and values as the netlist that the earlier reader of the flow's Verilog wrote from the same database, in another line order.
 
 The whole-macro benches keep the d_cosim stand-in, built from the RTL (README, "Sequencer in the benches").
 
