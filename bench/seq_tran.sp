@@ -1,7 +1,9 @@
 Sequencer gate netlist on transistors: reset, wake, precharge and four power-clock periods
 
 * SUPPLY AND INPUTS
-vlogic vlogic 0 {vlogic}
+* The supply rises from zero with rst_n low, because the flow's netlist finds no operating
+* point at ss_cold from the full supply. The first clock edge comes after the ramp.
+vlogic vlogic 0 pwl(0 0 5n {vlogic})
 vhalf half 0 {vlogic/2}
 vclk clk_source 0 pulse(0 {vlogic} 10n 0.5n 0.5n 12n 25n)
 rclk clk_source clk 500

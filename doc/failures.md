@@ -94,3 +94,10 @@ Each failure met while building the macro, with its cause and fix.
   integrates the supply charge in the simulator into 1 F, held at zero for the operating point,
   and the energy is VDD times that charge (doc/cpu.md). The model benches read their charges the
   same way.
+- **`seq_tran` at ss_cold, cause of the failed operating point.** From the full supply the
+  operating point of the flow's netlist ends with every node at NaN at ss_cold. A `.nodeset` of
+  the tie cell's internal nodes and a copy with the tie cell replaced by a resistor to `vlogic`
+  failed the same way, in operating-point trials outside signoff, and a single sg13g2_dfrbp_1 and
+  the tie cell alone converged. The cause inside the netlist is not found. The deck now ramps
+  `vlogic` from zero over the first 5 ns with `rst_n` low, so the operating point is the trivial
+  one. The run at ss_cold then reads 76 preset cycles and no schedule error.
