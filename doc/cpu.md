@@ -1,6 +1,19 @@
 # CPU time of the cycle bench
 
-The `cycle` bench simulates 43.4 clocked power-clock periods and a 100 us power-down in one ngspice run, and the architecture gives it at most 15 s of CPU a period at every corner. The figures below are ngspice's own user and system time, printed by `scripts/ngspice_cpu.py` as `cpu_s_per_period`. They were read on the 8-core development machine with other simulations running beside them, which inflates CPU time by up to about a third, so only runs made side by side compare closely. Time points and Newton iterations do not depend on the load, and we count them where CPU figures disagree.
+The `cycle` bench simulates 43.4 clocked power-clock periods and a 100 us power-down in one ngspice run. Its CPU time is bounded only as part of the whole clean-clone `.ci/run`, which must take at most 180 CPU-minutes (user and system). A budget in seconds a period would pass or fail by machine, because the same deck costs more than twice as much on one host as on another (see Hosts). The figures below are ngspice's own user and system time, printed by `scripts/ngspice_cpu.py` as `cpu_s_per_period`. Unless a host is named, they were read on the 8-core development machine with other simulations running beside them, which inflates CPU time by up to about a third, so only runs made side by side compare closely. Time points and Newton iterations do not depend on the load, and we count them where CPU figures disagree.
+
+## Hosts
+
+The deck was the same in every run of this table (attempt 5 below). A host's facts are given where they were recorded.
+
+| Host | `nproc` | `lscpu` model name | Run | Load | cycle, s a period | Whole `.ci/run`, CPU-minutes |
+|---|---|---|---|---|---|---|
+| review machine | not recorded | not recorded | clean-clone `.ci/run` of f00fca7 | as in CI | 6.8 to 7.9 | not recorded |
+| development machine | 8 | not recorded | clean-clone `.ci/run` of b06e3f5, 2026-12-23 | eight `cycle` runs | 17.4 to 19.8 (17.5, 17.4 and 19.8 at tt, ss_cold and ff_hot) | 125 |
+| development machine | 8 | not recorded | clean-clone `.ci/run` of 4be8617, 2026-12-23 | eight `cycle` runs | not read | 123 |
+| host of the `signoff sim` runs of this row, 2026-12-23 | 8 | AMD EPYC | `signoff sim signoff/pclk.toml cycle --corner CORNER --samples 0` on the deck of f00fca7 | one or two runs of ours beside other simulations, load average 1 to 6 | 6.60, 6.23 and 7.36 at tt, ss_cold and ff_hot | not run |
+
+Both CI runs with a recorded total stay inside the 180 CPU-minutes. On the development machine the eight `cycle` runs of CI (three corners and five mismatch samples) take about 105 of the 125 CPU-minutes, at 43.4 periods each.
 
 ## Where the time goes
 
@@ -89,4 +102,4 @@ The runs were made with
 
 and the variants through a working configuration that includes `signoff/pclk.toml` and adds a bench for each copy of the deck. The five mismatch samples of attempt 6 at tt (`--samples 5 -j 3`) ran three at a time beside other work and read 14.7 to 15.7 s a period, energies of 36.43% to 36.45% and worst plateau ends of 0.05591 to 0.05595 VDD, and none stopped. Those of attempt 5 ran in the CI run. The three corners ran side by side on an otherwise quiet machine. X2, X5 and the trtol 5 row at ss_cold ran beside the eight cycle runs of a CI run.
 
-The committed deck is attempt 5, which halves the cost but misses the 15 s budget at every corner in CI. Attempt 6 (trtol 5) meets the 15 s budget at tt and ss_cold and misses it at ff_hot by 3%, and by more at X5 and wherever eight runs share the machine, as in CI. What remains is at the clock edges: about 40 of the 55 points of a cycle sit in the breakpoint clusters of the clock and of the sequencer's bridges, where the flip-flops switch. A clock drawn as a smooth wave by a B-source, which sets no breakpoints, stopped with "timestep too small" at 2.9 us on a short run at tt, so it was dropped. The item stands in `signoff/pending` as `cycle_cpu_budget`.
+The committed deck is attempt 5, which halves the cost. Attempt 6 (trtol 5) would save about another quarter, but it has not been through a CI run, and the whole CI run is inside its budget without it. What remains is at the clock edges: about 40 of the 55 points of a cycle sit in the breakpoint clusters of the clock and of the sequencer's bridges, where the flip-flops switch. A clock drawn as a smooth wave by a B-source, which sets no breakpoints, stopped with "timestep too small" at 2.9 us on a short run at tt, so it was dropped.

@@ -166,6 +166,27 @@ A longer sleep leaves the tanks further from their levels, and the ladder then m
 charge. Refilling all three tanks from empty adds at most about 80 pJ to the table's figures
 (about 33 pF each, preset to 1.5·VDD in all, at 1.32 V).
 
+## Tank retention in sleep
+
+In sleep S1 grounds `pc` and each tank holds its charge across its open switch. The `cycle`
+bench prints each tank's retention (`t1_retention_us` to `t3_retention_us`), the time from the
+end of the last period before the power-down until the tank has moved 0.01·VDD from its level
+there. A tank that never moves that far before the second `wake` edge reads the whole
+power-down (`powerdown_us`, 102.0 us), and its flag `t1_retention_lower_bound` (and so on) reads 1.
+
+| Tank | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| T1, us | at least 102.0 | at least 102.0 | 16.2 |
+| T2, us | 40.1 | at least 102.0 | 0.87 |
+| T3, us | at least 102.0 | at least 102.0 | 51.9 |
+
+These come from `signoff sim signoff/pclk.toml cycle --corner CORNER --samples 0` on
+2026-12-23, on the extracted core with the tanks, the load and the sequencer's output cells as
+schematics, with the switch sizes of commit f00fca7. At ff_hot T2 drains through S3's open nMOS
+from 0.533·VDD to 0.206·VDD after 35 us and 0.004·VDD after 100 us. The preset refills every
+tank on each wake, so the retention sets no figure of this design, but a wake without the
+preset would find T2 empty at ff_hot within microseconds.
+
 ## Model sweep and the 8-step variant
 
 `make sweep` (run on 2026-12-23 at commit b06e3f5) takes the model's parameters from

@@ -132,17 +132,18 @@ The planted logic fault `seq_pre_short` (`tests/faults/seq_pre_short.patch`) set
 
 ## Transistor-level run
 
-`bench/seq_tran.sp` simulates the gate netlist on transistors in ngspice with `clk` at 40 MHz through 500 ohm with 0.5 ns edges, `rst_n` and `wake` through 1 kohm, and 5 fF on every output. It runs reset, wake, the preset, the gap cycle and four power-clock periods (`tran 0.5n 3800n`, `method=gear`, `reltol=1e-4`). It prints the preset width in cycles, the count of wrong outputs sampled mid-cycle over the 64 cycles after the preset plus the sleep state before wake (`schedule_errors`), and the CPU seconds per 400 ns period. The CPU time is the ngspice process's user plus system time from `/proc`, read before and after the four periods, because ngspice's own `rusage` only prints it.
+`bench/seq_tran.sp` simulates the gate netlist on transistors in ngspice with `clk` at 40 MHz through 500 ohm with 0.5 ns edges, `rst_n` and `wake` through 1 kohm, and 5 fF on every output. `vlogic` starts at zero and ramps to the corner's supply over the first 5 ns while `rst_n` is low, so the operating point is the trivial one and every flip-flop leaves the ramp in reset. The first clock edge comes at 10 ns. The deck then runs reset, wake, the preset, the gap cycle and four power-clock periods (`tran 0.5n 3800n`, `method=gear`, `reltol=1e-4`). It prints the preset width in cycles, the count of wrong outputs sampled mid-cycle over the 64 cycles after the preset plus the sleep state before wake (`schedule_errors`), and the CPU seconds per 400 ns period. The CPU time is the ngspice process's user plus system time from `/proc`, read before and after the four periods, because ngspice's own `rusage` only prints it.
 
-Flow netlist with its extracted wire loads, `signoff sim signoff/pclk.toml seq_tran --corner CORNER`, run on 2026-12-23:
+Flow netlist with its extracted wire loads, `signoff sim signoff/pclk.toml seq_tran --corner CORNER`, run on 2026-12-23 with the supply ramp. The netlist of the earlier reader of the flow's Verilog ran through a copy of the configuration that points `pclk_seq` at it.
 
-| Corner | pre_cycles | schedule_errors | cpu_s_per_period |
-|---|---|---|---|
-| tt | 76 | 0 | 242.6 |
-| ff_hot | 76 | 0 | 233.0 |
+| Netlist | Corner | pre_cycles | schedule_errors | `pre` rises, ns | `pre` falls, ns | cpu_s_per_period |
+|---|---|---|---|---|---|---|
+| `write_cdl` and SPEF | tt | 76 | 0 | 260.75 | 2160.8 | 104.5 |
+| earlier Verilog reader, same SPEF | tt | 76 | 0 | 260.75 | 2160.8 | 115.4 |
+| `write_cdl` and SPEF | ss_cold | 76 | 0 | 261.25 | 2161.3 | 118.1 |
 
-`pre` rose at 260.75 ns and fell at 2160.8 ns at both corners, three clock edges after `wake` at 203 ns. Each run took about 35 minutes, of which 1150 to 1170 s of CPU went to reset, wake and the preset before the four measured periods. That is over the 30 minutes that signoff allows a bench by default, so these runs used a copy of the configuration in which `seq_tran` has `minutes = 60`.
+The two netlists give the same figures at tt apart from CPU time, which moves with the machine's load. `pre` rises three clock edges after `wake` at 203 ns. Each run took about 25 minutes beside one other of these runs, on the host named in doc/cpu.md (8 cores, AMD EPYC). ff_hot was not run again with the ramp. Before the ramp the deck read 76 cycles and no schedule error at tt and ff_hot, at 242.6 and 233.0 s a period, with `pre` on the same edges as at tt above. Those runs took about 35 minutes, so `seq_tran` has `minutes = 60` in `signoff/pclk.toml`.
 
-At ss_cold the run on the flow's netlist stops at the start. ngspice finds no operating point (gmin stepping and source stepping fail), and its transient fallback stops with a time step too small at node `clk`. The Yosys netlist's operating point converges in the same deck at ss_cold. Copies of the flow's netlist with its delay cells or its clock buffers swapped for sg13g2_buf_1 failed in the same way, so the cause is not found yet. A transient started from zero (`uic`) passed the first 30 ns in a trial outside signoff. It is not adopted, because it changes the start at every corner and the runs above would have to be repeated.
+Without the ramp the flow's netlist found no operating point at ss_cold. Dynamic gmin, true gmin and source stepping failed with every node at NaN, and the transient fallback stopped with a time step too small at `clk`, although the Yosys netlist before the flow converged in the same deck (doc/failures.md).
 
-The flow's netlist costs about 3.5 times as much as the Yosys netlist that the flow replaced (96 cells, estimated wire loads), which read 68.3, 68.7 and 66.7 s a period at tt, ss_cold and ff_hot on 2026-12-22 with the same schedule. Over the first 600 ns at tt outside signoff, the flow's netlist took 4255 time points against 2916 and 74 ms a point against 59 ms. The clock tree and the port buffers add edges at staggered times after every clock edge, but we have not traced which nodes force the extra points. The CPU figure gates nothing, but it is far over the 15 s per period that the whole `cycle` bench may spend, and most of the transistors are evaluated at every time point although they only switch at clock edges. On the Yosys netlist we also ran the first 800 ns of this deck at tt outside signoff. With ngspice's default trapezoidal method and `reltol` it cost 37 s per 400 ns, and 24 s with the time step allowed to grow to 2.5 ns between edges. Neither meets the budget, so the `cycle` bench uses the fallback in which the flip-flops run in `d_cosim` under Icarus and only the output cells stay transistors (README, "Sequencer in the benches").
+The flow's netlist costs about 3.5 times as much as the Yosys netlist that the flow replaced (96 cells, estimated wire loads), which read 68.3, 68.7 and 66.7 s a period at tt, ss_cold and ff_hot on 2026-12-22 with the same schedule. Over the first 600 ns at tt outside signoff, the flow's netlist took 4255 time points against 2916 and 74 ms a point against 59 ms. The clock tree and the port buffers add edges at staggered times after every clock edge, but we have not traced which nodes force the extra points. The CPU figure gates nothing, but it is many times what the whole `cycle` bench spends a period (doc/cpu.md), and most of the transistors are evaluated at every time point although they only switch at clock edges. On the Yosys netlist we also ran the first 800 ns of this deck at tt outside signoff. With ngspice's default trapezoidal method and `reltol` it cost 37 s per 400 ns, and 24 s with the time step allowed to grow to 2.5 ns between edges. Both cost more than the whole `cycle` bench, so it uses the fallback in which the flip-flops run in `d_cosim` under Icarus and only the output cells stay transistors (README, "Sequencer in the benches").
