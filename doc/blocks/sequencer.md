@@ -95,13 +95,14 @@ The cells are 28 `sg13g2_dfrbp_1`, 5 `sg13g2_buf_4` in the clock tree, 15 `sg13g
 
 ### Transistor netlist
 
-`scripts/seq_flow.sh` writes `build/seq/pclk_seq.v` from `6_final.odb` with every instance, because the flow's `6_final.v` leaves out antenna diodes along with the fill cells. None were needed in this run. `scripts/seq_netlist.py` then writes `build/seq/pclk_seq.spice`, one X line per cell in the port order of the kit's cell file, with VDD on `vlogic` and VSS on `vss`:
+`scripts/seq_flow.sh` writes two netlists from `6_final.odb` with every instance, because the flow's `6_final.v` leaves out antenna diodes along with the fill cells (none were needed in this run). `build/seq/pclk_seq.v` serves the gate-level runs in Icarus. `build/seq/pclk_seq.cdl` comes from OpenROAD's `write_cdl` with the kit's CDL cell file as masters, which leaves out the fill cells and places every pin in the order of the kit's cell subcircuit. `scripts/seq_netlist.py` then writes `build/seq/pclk_seq.spice` from the CDL:
 
-- The subcircuit's ports follow the RTL's order (`--ports`), which `ip/pclk_macro.spice` and `bench/seq_tran.sp` use, while OpenROAD writes them alphabetically.
-- An instance that connects no signal (here 429 fill cells) touches only the supplies and is left out, and a comment line in the output counts these cells. A cell without a subcircuit is left out only if it connects nothing and its name marks it as fill, decap or tap. Antenna diodes have a signal pin, so they stay.
+- The subcircuit's ports follow the RTL's order (`--ports`, the Makefile's `SEQ_PORTS`), which `ip/pclk_macro.spice` and `bench/seq_tran.sp` use. OpenROAD writes them sorted, with `VDD VSS` last. A bus name in the order stands for its bits from the highest down.
+- VDD goes to `vlogic` and VSS to `vss`.
+- Names become plain SPICE names. A bus bit such as `count\[0\]` becomes `count_0`, and any other character outside letters, digits and `_` becomes `_`, so the flip-flop `count[0]$_DFF_PN0_` is `xcount_0___DFF_PN0_`.
 - Each net gets one capacitor to `vss` equal to its total extracted capacitance in `6_final.spef`, ground and coupling together. Pin capacitance is not in the SPEF, because the cells' transistors carry it.
 
-The script stops with an error on an unknown cell, a pin it cannot place, a constant, a bus bit outside its declaration, an assign that joins two ports, a line it cannot parse, a port order that does not name every port once, or two instances or nets that map to one SPICE name. For the SPEF it stops on a missing header or unit, a net that is not in the netlist, a multi-pin net without parasitics, a net whose total differs from the sum of its capacitances, and a file cut short. Without `--spef` it keeps the old estimate (1 fF per net plus 0.5 fF per pin). `tests/test_seq_netlist.py` checks the script against the hand-written cases in `tests/cases/seq_netlist/`. The netlist holds 1498 transistors.
+The script stops with an error on a CDL line that it cannot parse, a file without exactly one whole subcircuit or without `VDD` and `VSS` ports, a cell that is not in the kit's SPICE cell file, an instance whose net count differs from its cell's pins, a supply on a signal pin or a signal on a supply pin, a port order that does not name every port once, and two instances or nets that map to one SPICE name. For the SPEF, which is required, it stops on a missing header or unit, a net that is not in the netlist, a multi-pin net without parasitics, a net whose total differs from the sum of its capacitances, and a file cut short. `tests/test_seq_netlist.py` checks the script against the hand-written cases in `tests/cases/seq_netlist/`. The netlist holds 1498 transistors. It has the same elements, nodes and values as the netlist that the earlier reader of the flow's Verilog wrote from the same database, in another line order.
 
 The whole-macro benches keep the d_cosim stand-in, built from the RTL (README, "Sequencer in the benches").
 
@@ -131,17 +132,18 @@ The planted logic fault `seq_pre_short` (`tests/faults/seq_pre_short.patch`) set
 
 ## Transistor-level run
 
-`bench/seq_tran.sp` simulates the gate netlist on transistors in ngspice with `clk` at 40 MHz through 500 ohm with 0.5 ns edges, `rst_n` and `wake` through 1 kohm, and 5 fF on every output. It runs reset, wake, the preset, the gap cycle and four power-clock periods (`tran 0.5n 3800n`, `method=gear`, `reltol=1e-4`). It prints the preset width in cycles, the count of wrong outputs sampled mid-cycle over the 64 cycles after the preset plus the sleep state before wake (`schedule_errors`), and the CPU seconds per 400 ns period. The CPU time is the ngspice process's user plus system time from `/proc`, read before and after the four periods, because ngspice's own `rusage` only prints it.
+`bench/seq_tran.sp` simulates the gate netlist on transistors in ngspice with `clk` at 40 MHz through 500 ohm with 0.5 ns edges, `rst_n` and `wake` through 1 kohm, and 5 fF on every output. `vlogic` starts at zero and ramps to the corner's supply over the first 5 ns while `rst_n` is low, so the operating point is the trivial one and every flip-flop leaves the ramp in reset. The first clock edge comes at 10 ns. The deck then runs reset, wake, the preset, the gap cycle and four power-clock periods (`tran 0.5n 3800n`, `method=gear`, `reltol=1e-4`). It prints the preset width in cycles, the count of wrong outputs sampled mid-cycle over the 64 cycles after the preset plus the sleep state before wake (`schedule_errors`), and the CPU seconds per 400 ns period. The CPU time is the ngspice process's user plus system time from `/proc`, read before and after the four periods, because ngspice's own `rusage` only prints it.
 
-Flow netlist with its extracted wire loads, `signoff sim signoff/pclk.toml seq_tran --corner CORNER`, run on 2026-12-23:
+Flow netlist with its extracted wire loads, `signoff sim signoff/pclk.toml seq_tran --corner CORNER`, run on 2026-12-23 with the supply ramp. The netlist of the earlier reader of the flow's Verilog ran through a copy of the configuration that points `pclk_seq` at it.
 
-| Corner | pre_cycles | schedule_errors | cpu_s_per_period |
-|---|---|---|---|
-| tt | 76 | 0 | 242.6 |
-| ff_hot | 76 | 0 | 233.0 |
+| Netlist | Corner | pre_cycles | schedule_errors | `pre` rises, ns | `pre` falls, ns | cpu_s_per_period |
+|---|---|---|---|---|---|---|
+| `write_cdl` and SPEF | tt | 76 | 0 | 260.75 | 2160.8 | 104.5 |
+| earlier Verilog reader, same SPEF | tt | 76 | 0 | 260.75 | 2160.8 | 115.4 |
+| `write_cdl` and SPEF | ss_cold | 76 | 0 | 261.25 | 2161.3 | 118.1 |
 
-`pre` rose at 260.75 ns and fell at 2160.8 ns at both corners, three clock edges after `wake` at 203 ns. Each run took about 35 minutes, of which 1150 to 1170 s of CPU went to reset, wake and the preset before the four measured periods. That is over the 30 minutes that signoff allows a bench by default, so these runs used a copy of the configuration in which `seq_tran` has `minutes = 60`.
+The two netlists give the same figures at tt apart from CPU time, which moves with the machine's load. `pre` rises three clock edges after `wake` at 203 ns. Each run took about 25 minutes beside one other of these runs, on the host named in doc/cpu.md (8 cores, AMD EPYC). ff_hot was not run again with the ramp. Before the ramp the deck read 76 cycles and no schedule error at tt and ff_hot, at 242.6 and 233.0 s a period, with `pre` on the same edges as at tt above. Those runs took about 35 minutes, so `seq_tran` has `minutes = 60` in `signoff/pclk.toml`.
 
-At ss_cold the run on the flow's netlist stops at the start. ngspice finds no operating point (gmin stepping and source stepping fail), and its transient fallback stops with a time step too small at node `clk`. The Yosys netlist's operating point converges in the same deck at ss_cold. Copies of the flow's netlist with its delay cells or its clock buffers swapped for sg13g2_buf_1 failed in the same way, so the cause is not found yet. A transient started from zero (`uic`) passed the first 30 ns in a trial outside signoff. It is not adopted, because it changes the start at every corner and the runs above would have to be repeated.
+Without the ramp the flow's netlist found no operating point at ss_cold. Dynamic gmin, true gmin and source stepping failed with every node at NaN, and the transient fallback stopped with a time step too small at `clk`, although the Yosys netlist before the flow converged in the same deck (doc/failures.md).
 
-The flow's netlist costs about 3.5 times as much as the Yosys netlist that the flow replaced (96 cells, estimated wire loads), which read 68.3, 68.7 and 66.7 s a period at tt, ss_cold and ff_hot on 2026-12-22 with the same schedule. Over the first 600 ns at tt outside signoff, the flow's netlist took 4255 time points against 2916 and 74 ms a point against 59 ms. The clock tree and the port buffers add edges at staggered times after every clock edge, but we have not traced which nodes force the extra points. The CPU figure gates nothing, but it is far over the 15 s per period that the whole `cycle` bench may spend, and most of the transistors are evaluated at every time point although they only switch at clock edges. On the Yosys netlist we also ran the first 800 ns of this deck at tt outside signoff. With ngspice's default trapezoidal method and `reltol` it cost 37 s per 400 ns, and 24 s with the time step allowed to grow to 2.5 ns between edges. Neither meets the budget, so the `cycle` bench uses the fallback in which the flip-flops run in `d_cosim` under Icarus and only the output cells stay transistors (README, "Sequencer in the benches").
+The flow's netlist costs about 3.5 times as much as the Yosys netlist that the flow replaced (96 cells, estimated wire loads), which read 68.3, 68.7 and 66.7 s a period at tt, ss_cold and ff_hot on 2026-12-22 with the same schedule. Over the first 600 ns at tt outside signoff, the flow's netlist took 4255 time points against 2916 and 74 ms a point against 59 ms. The clock tree and the port buffers add edges at staggered times after every clock edge, but we have not traced which nodes force the extra points. The CPU figure gates nothing, but it is many times what the whole `cycle` bench spends a period (doc/cpu.md), and most of the transistors are evaluated at every time point although they only switch at clock edges. On the Yosys netlist we also ran the first 800 ns of this deck at tt outside signoff. With ngspice's default trapezoidal method and `reltol` it cost 37 s per 400 ns, and 24 s with the time step allowed to grow to 2.5 ns between edges. Both cost more than the whole `cycle` bench, so it uses the fallback in which the flip-flops run in `d_cosim` under Icarus and only the output cells stay transistors (README, "Sequencer in the benches").
