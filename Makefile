@@ -28,13 +28,19 @@ seq: build/seq/pclk_seq.spice build/seq/pclk_seq_cosim.vvp
 # CORE LAYOUT
 # KLayout draws the core from the kit's PCells; the GDS stays under build/.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-LAYOUT_SOURCES := layout/pclk_core.py layout/draw.py layout/switch.py layout/driver.py layout/precharge.py
+LAYOUT_SOURCES := layout/pclk_core.py layout/draw.py layout/switch.py layout/driver.py layout/precharge.py layout/tanks.py
 
 build/layout/pclk_core.gds: $(LAYOUT_SOURCES)
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/pclk_core.py
 
-layout: build/layout/pclk_core.gds
+# The LEF abstract keeps the pins and hides the rest; Magic reads the GDS with the kit's layers kept.
+build/layout/pclk_core.lef: build/layout/pclk_core.gds layout/lef.tcl
+	rm -f $@
+	LEF_GDS=$< LEF_OUT=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lef.tcl > build/layout/lef.log
+	test -s $@
+
+layout: build/layout/pclk_core.gds build/layout/pclk_core.lef
 
 # The committed picture of the layout is generated here.
 layout-plot: build/layout/pclk_core.gds layout/plot.py

@@ -1,7 +1,6 @@
 Power-clock core in steady state: plateau ends with bench enables
 
 .include ip/pclk_core.spice
-.include ip/pclk_tanks.spice
 .include ip/pclk_power.spice
 .include bench/pclk_load.spice
 .include bench/pclk_enables.spice

@@ -19,9 +19,4 @@ xc3b t3 vss cap_cmim w=74.11u l=74.11u
 xc3c t3 vss cap_cmim w=74.11u l=74.11u
 xc3d t3 vss cap_cmim w=74.11u l=74.11u
 
-* Bottom plates sit on vss, so their substrate capacitance loads no signal net.
-* Wire estimate: 150 um of wide Metal4 from each tank to the switch bank.
-cw1 t1 vss 30f
-cw2 t2 vss 30f
-cw3 t3 vss 30f
 .ends

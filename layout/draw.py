@@ -6,6 +6,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0),
     "NWell": (31, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "MIM": (36, 0), "Vmim": (129, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
 LABEL_PURPOSE = 25          # net labels on a metal's own layer number
 DBU = 0.001
@@ -48,10 +49,11 @@ def rect(cell, name, x1, y1, x2, y2):
     return box
 
 
-def via(cell, x, y, bottom, top, columns=1, rows=1):
-    """The kit's via_stack from bottom to top metal, centred on (x, y) um."""
+def via(cell, x, y, bottom, top, columns=1, rows=1, top_columns=1, top_rows=1):
+    """The kit's via_stack from bottom to top metal, centred on (x, y) um. The top_ counts are
+    those of TopVia1."""
     stack = device(cell.layout(), "via_stack", b_layer=bottom, t_layer=top,
-                   vn_columns=columns, vn_rows=rows)
+                   vn_columns=columns, vn_rows=rows, vt1_columns=top_columns, vt1_rows=top_rows)
     return place(cell, stack, x, y)
 
 

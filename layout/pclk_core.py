@@ -7,18 +7,30 @@ import draw
 import driver
 import precharge
 import switch
+import tanks
 
 OUTPUT = "build/layout/pclk_core.gds"
 
 # FLOORPLAN, um
-# The drivers sit at the bottom with the enables on their lower edge, the switch bank above them,
-# and the precharge above the bank, so the gate nets and the tank nets each cross one channel.
+# The tank array fills the left side. The drivers sit at the bottom right with the enables on the
+# leaf's lower edge, the switch bank above them and the precharge above the bank, so the gate nets
+# and the tank nets each cross one channel. The tank nets leave their channel to the left, under
+# the core, and rise to TopMetal1 buses beside the array.
 GATE_CHANNEL = 8.0          # between the drivers' top and the bank's bottom
-TANK_CHANNEL = 5.0          # between the bank's top and the precharge's bottom
-TRACK_PITCH = 0.8           # Metal4 tracks in a channel
+TANK_CHANNEL = 8.0          # between the bank's top and the precharge's bottom
+TRACK_PITCH = 0.8           # Metal4 gate tracks
+TANK_PITCH = 2.0            # Metal4 tank tracks
+TANK_TRACK = 1.2
 STRAP_WIDTH = 2.0           # Metal5 supply straps
+BUS_CLEAR = 3.0             # from the array's bottom plate to the first bus
+BUS_PITCH = 5.0             # TopMetal1 tank buses
+BUS_WIDTH = 3.0
+CORE_CLEAR = 3.0            # from the last bus to the core
+VSS_BRIDGE = 4.0            # Metal5 from the bottom plate to the vss strap
+EDGE_CLEAR = 1.5            # from the pre riser to the leaf's right edge
 GATES = ["g1", "g2", "g2b", "g3", "g3b", "g4", "g4b", "g5b"]
 TANKS = ["t1", "t2", "t3"]
+ENABLES = ["en1", "en2", "en3", "en4", "en5"]
 
 
 def moved(ports, dx, dy):
@@ -39,13 +51,13 @@ def rise_to_metal3(cell, box, y, width):
         draw.via(cell, (x1 + x2) / 2, y, "Metal2", "Metal3", columns=columns)
 
 
-def track_order(nets, lower, upper):
+def track_order(nets, lower, upper, pitch):
     """Channel tracks from the bottom up. A net whose lower riser stands under another net's upper
     riser must take the lower track, or the two Metal3 risers would overlap."""
     below = {net: set() for net in nets}
     for net in nets:
         for other in nets:
-            if net != other and abs(centre(lower[net])[0] - centre(upper[other])[0]) < 2 * TRACK_PITCH:
+            if net != other and abs(centre(lower[net])[0] - centre(upper[other])[0]) < 2 * pitch:
                 below[other].add(net)
     order = []
     while len(order) < len(nets):
@@ -56,26 +68,32 @@ def track_order(nets, lower, upper):
     return order
 
 
-def channel(cell, nets, lower, upper, bottom, top, width, columns):
+def channel(cell, nets, lower, upper, bottom, top, widths, pitch, track, reach=None):
     """Join each net's port on the lower block's top edge to its port on the upper block's bottom
-    edge: Metal3 risers from each port to the net's own Metal4 track."""
-    order = track_order(nets, lower, upper)
+    edge: Metal3 risers from each port (widths: lower, upper) to the net's own Metal4 track. A net
+    in reach has its track run on to the left as far as that x."""
+    order = track_order(nets, lower, upper, pitch)
     levels = {}
     for index, net in enumerate(order):
-        y = bottom + TRACK_PITCH * (index + 1)
+        y = bottom + pitch * (index + 1)
         levels[net] = y
         (x_low, _), (x_high, _) = centre(lower[net]), centre(upper[net])
         y_low = lower[net][4] - 0.35
         y_high = upper[net][2] + 0.35
-        rise_to_metal3(cell, lower[net], y_low, width)
-        rise_to_metal3(cell, upper[net], y_high, width)
-        draw.rect(cell, "Metal3", x_low - width / 2, y_low - 0.1, x_low + width / 2, y + width / 2)
-        draw.rect(cell, "Metal3", x_high - width / 2, y - width / 2, x_high + width / 2, y_high + 0.1)
-        draw.rect(cell, "Metal4", min(x_low, x_high) - width / 2, y - width / 2,
-                  max(x_low, x_high) + width / 2, y + width / 2)
-        draw.via(cell, x_low, y, "Metal3", "Metal4", columns=columns)
-        draw.via(cell, x_high, y, "Metal3", "Metal4", columns=columns)
-    if bottom + TRACK_PITCH * (len(nets) + 1) > top:
+        rise_to_metal3(cell, lower[net], y_low, widths[0])
+        rise_to_metal3(cell, upper[net], y_high, widths[1])
+        draw.rect(cell, "Metal3", x_low - widths[0] / 2, y_low - 0.1, x_low + widths[0] / 2,
+                  y + track / 2)
+        draw.rect(cell, "Metal3", x_high - widths[1] / 2, y - track / 2, x_high + widths[1] / 2,
+                  y_high + 0.1)
+        left = min(x_low - widths[0] / 2, x_high - widths[1] / 2)
+        if reach is not None and net in reach:
+            left = reach[net] - track / 2
+        right = max(x_low + widths[0] / 2, x_high + widths[1] / 2)
+        draw.rect(cell, "Metal4", left, y - track / 2, right, y + track / 2)
+        for x, width in ((x_low, widths[0]), (x_high, widths[1])):
+            draw.via(cell, x, y, "Metal3", "Metal4", columns=max(1, int((width + 0.01) // 0.5)))
+    if bottom + pitch * (len(nets) + 1) > top:
         raise RuntimeError("the channel is too narrow for its tracks")
     return levels
 
@@ -92,50 +110,86 @@ def main():
     layout = draw.new_layout()
     core = layout.create_cell("pclk_core")
 
+    array, array_ports = tanks.draw(layout)
     drivers, driver_ports = driver.draw(layout)
     bank, bank_ports = switch.draw(layout)
     ladder, ladder_ports = precharge.draw(layout)
 
     # PLACEMENT
+    array_right = array.dbbox().right
+    buses = {net: array_right + BUS_CLEAR + BUS_WIDTH / 2 + index * BUS_PITCH
+             for index, net in enumerate(tanks.TANKS)}
+    core_x = max(buses.values()) + BUS_WIDTH / 2 + CORE_CLEAR
     driver_width = drivers.dbbox().width()
-    bank_x = (driver_width - bank.dbbox().width()) / 2
+    bank_x = core_x + (driver_width - bank.dbbox().width()) / 2
     bank_y = drivers.dbbox().height() + GATE_CHANNEL
     ladder_x = bank_x + (bank.dbbox().width() - ladder.dbbox().width()) / 2
     ladder_y = bank_y + bank.dbbox().height() + TANK_CHANNEL
-    draw.place(core, drivers, 0, 0)
+    draw.place(core, array, 0, 0)
+    draw.place(core, drivers, core_x, 0)
     draw.place(core, bank, bank_x, bank_y)
     draw.place(core, ladder, ladder_x, ladder_y)
-    driver_ports = moved(driver_ports, 0, 0)
+    driver_ports = moved(driver_ports, core_x, 0)
     bank_ports = moved(bank_ports, bank_x, bank_y)
     ladder_ports = moved(ladder_ports, ladder_x, ladder_y)
 
     # GATE NETS
     channel(core, GATES, {net: driver_ports[net][0] for net in GATES},
             {net: bank_ports[net][0] for net in GATES},
-            drivers.dbbox().height(), bank_y, 0.3, 1)
+            drivers.dbbox().height(), bank_y, (0.3, 0.3), TRACK_PITCH, 0.3)
 
     # TANK NETS
-    # The tank nets carry the steps' charge, so they get wide risers and tracks.
+    # The tank nets carry the steps' charge, so they get wide tracks and TopMetal1 buses. Each
+    # bus rises from its track to its own row's joint; the bottom row's bus sits nearest the
+    # array, so no joint crosses another tank's bus.
     tank_levels = channel(core, TANKS, {net: bank_ports[net][-1] for net in TANKS},
                           {net: ladder_ports[net][0] for net in TANKS},
-                          bank_y + bank.dbbox().height(), ladder_y, 0.6, 1)
+                          bank_y + bank.dbbox().height(), ladder_y, (1.2, 0.6), TANK_PITCH,
+                          TANK_TRACK, reach=buses)
+    for net in TANKS:
+        x, y = buses[net], tank_levels[net]
+        joint = array_ports[net][0]
+        joint_y = min(max(y, joint[2] + BUS_WIDTH), joint[4] - BUS_WIDTH) if net == TANKS[0] \
+            else centre(joint)[1]
+        draw.via(core, x, y, "Metal4", "TopMetal1", columns=2, rows=2, top_columns=2, top_rows=2)
+        draw.rect(core, "TopMetal1", x - BUS_WIDTH / 2, min(y, joint_y) - BUS_WIDTH / 2,
+                  x + BUS_WIDTH / 2, max(y, joint_y) + BUS_WIDTH / 2)
+        draw.rect(core, "TopMetal1", joint[1], joint_y - BUS_WIDTH / 2, x + BUS_WIDTH / 2,
+                  joint_y + BUS_WIDTH / 2)
 
     # SUPPLIES
+    # vss takes the strap nearer the array, which joins the bottom plate along the lower edge.
     top = ladder_y + ladder.dbbox().height()
     inset = STRAP_WIDTH / 2 + 0.5
-    for net, x in (("vdd", bank_x + inset), ("vss", bank_x + bank.dbbox().width() - inset)):
+    straps = {"vss": bank_x + inset, "vdd": bank_x + bank.dbbox().width() - inset}
+    for net, x in straps.items():
         rails = driver_ports[net] + bank_ports[net] + ladder_ports[net]
         strap(core, x, rails, 0, top)
         draw.label(core, net, "Metal5", x, top - 1.0)
+    draw.rect(core, "Metal5", array_right - 1.0, 0, straps["vss"], VSS_BRIDGE)
 
     # PINS
-    for net in ["en1", "en2", "en3", "en4", "en5"]:
+    # pre comes down beside the enables at their own pitch, so the six control pins share the
+    # lower edge. pc runs straight from the bank to the right edge.
+    en_x = [centre(driver_ports[net][0])[0] for net in ENABLES]
+    pre_x = en_x[-1] + (en_x[-1] - en_x[-2])
+    edge_x = pre_x + EDGE_CLEAR
+    _, pre_x1, pre_y1, pre_x2, pre_y2 = ladder_ports["pre"][0]
+    pre_y = (pre_y1 + pre_y2) / 2
+    draw.rect(core, "Metal2", pre_x1, pre_y1, pre_x + 0.2, pre_y2)
+    draw.via(core, pre_x, pre_y, "Metal2", "Metal3")
+    draw.rect(core, "Metal3", pre_x - 0.2, 1.3, pre_x + 0.2, pre_y + 0.2)
+    draw.via(core, pre_x, 1.5, "Metal2", "Metal3")
+    draw.rect(core, "Metal2", pre_x - 0.15, 0, pre_x + 0.15, 1.8)
+    _, pc_x1, pc_y1, pc_x2, pc_y2 = bank_ports["pc"][0]
+    draw.rect(core, "Metal2", pc_x1, pc_y1, edge_x, pc_y2)
+
+    for net in ENABLES:
         draw.label(core, net, "Metal2", *centre(driver_ports[net][0]))
-    draw.label(core, "pre", "Metal2", *centre(ladder_ports["pre"][0]))
-    draw.label(core, "pc", "Metal2", *centre(bank_ports["pc"][0]))
+    draw.label(core, "pre", "Metal2", pre_x, 0.5)
+    draw.label(core, "pc", "Metal2", edge_x - 0.5, (pc_y1 + pc_y2) / 2)
     for net in TANKS:
-        x = centre(bank_ports[net][-1])[0]
-        draw.label(core, net, "Metal4", x, tank_levels[net])
+        draw.label(core, net, "TopMetal1", buses[net], tank_levels[net])
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)

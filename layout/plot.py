@@ -2,8 +2,8 @@ import os
 
 import pya
 
-WIDTH = 640
-HEIGHT = 1000
+WIDTH = 760
+HEIGHT = 460
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)

@@ -30,6 +30,8 @@ SETTLED_VDD = 1e-6          # residual read as complete settling
 STEP_SIGNALS = ["time", "pc", "t1", "t2", "t3", "en1", "en2", "en3", "en4", "en5",
                 "g1", "g2", "g3", "g4b", "g5b"]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+TANK_F = 33e-12             # each tank at the typical corner
+CAP_FACTORS = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}  # cap_carea of the kit's cap corners
 
 
 class BenchError(Exception):
@@ -81,21 +83,16 @@ xenables en1 en2 en3 en4 en5 vlogic 0 pclk_enables
 vpre presrc 0 0
 rpre presrc pre 1k
 
-* CAPACITOR REPLICAS
-* The load capacitor and a second set of tanks, each charged once by a ramp to vdd.
+* LOAD CAPACITOR REPLICA
+* Charged once by a ramp to vdd.
 vcl ncl 0 pwl(0 0 100n {{vdd}})
 xcl1 ncl 0 cap_cmim w=57.68u l=57.68u
 xcl2 ncl 0 cap_cmim w=57.68u l=57.68u
-vct1 nt1 0 pwl(0 0 100n {{vdd}})
-vct2 nt2 0 pwl(0 0 100n {{vdd}})
-vct3 nt3 0 pwl(0 0 100n {{vdd}})
-xtanks_replica nt1 nt2 nt3 0 pclk_tanks
-{integrator("qcl", "vcl", -1)}{integrator("qt1", "vct1", -1)}{integrator("qt2", "vct2", -1)}{integrator("qt3", "vct3", -1)}
-.ic v(t1)={{0.3028*vdd}} v(t2)={{0.5352*vdd}} v(t3)={{0.7676*vdd}} v(pc)=0
+{integrator("qcl", "vcl", -1)}.ic v(t1)={{0.3028*vdd}} v(t2)={{0.5352*vdd}} v(t3)={{0.7676*vdd}} v(pc)=0
 
 .save v(vdd) v(qvdd) v(qload) v(pc) v(t1) v(t2) v(t3) v(en1) v(en2) v(en3) v(en4) v(en5)
 + v(xpower.xcore.g1) v(xpower.xcore.g2) v(xpower.xcore.g3) v(xpower.xcore.g4b)
-+ v(xpower.xcore.g5b) v(qcl) v(qt1) v(qt2) v(qt3)
++ v(xpower.xcore.g5b) v(qcl)
 
 .control
 set filetype=binary
@@ -105,7 +102,7 @@ let g2 = v(xpower.xcore.g2)
 let g3 = v(xpower.xcore.g3)
 let g4b = v(xpower.xcore.g4b)
 let g5b = v(xpower.xcore.g5b)
-write steps.raw vdd qvdd qload pc t1 t2 t3 en1 en2 en3 en4 en5 g1 g2 g3 g4b g5b qcl qt1 qt2 qt3
+write steps.raw vdd qvdd qload pc t1 t2 t3 en1 en2 en3 en4 en5 g1 g2 g3 g4b g5b qcl
 .endc
 .end
 """
@@ -141,7 +138,7 @@ write preset.raw vdd qvdd pre t1 t2 t3
 
 
 def capacitance_deck(root, header, netlist):
-    return f"""Charger model parameters: capacitance on pc besides the load capacitor
+    return f"""Charger model parameters: capacitance on pc besides the load capacitor, and the tanks
 .include {header}
 .include {netlist}
 .include {root}/ip/pclk_power.spice
@@ -173,6 +170,25 @@ let total_f = abs(imag(i(vpc)))/(2*pi*1e6)
 let load_f = abs(imag(i(vcl)))/(2*pi*1e6)
 echo "pc_total_f = $&total_f"
 echo "pc_load_f = $&load_f"
+
+* TANKS OF THE POWER HALF
+* Each tank's source in turn, at its steady level, with pc and the other tanks held.
+alter vpc acmag = 0
+alter vcl acmag = 0
+alter vt1 acmag = 1
+ac lin 1 1meg 1meg
+let tank1_f = abs(imag(i(vt1)))/(2*pi*1e6)
+echo "tank1_f = $&tank1_f"
+alter vt1 acmag = 0
+alter vt2 acmag = 1
+ac lin 1 1meg 1meg
+let tank2_f = abs(imag(i(vt2)))/(2*pi*1e6)
+echo "tank2_f = $&tank2_f"
+alter vt2 acmag = 0
+alter vt3 acmag = 1
+ac lin 1 1meg 1meg
+let tank3_f = abs(imag(i(vt3)))/(2*pi*1e6)
+echo "tank3_f = $&tank3_f"
 .endc
 .end
 """
@@ -347,7 +363,7 @@ def block_parameters(folder, root, header, netlist, vdd):
 
     # capacitors at the corner
     cl = replica_capacitance(steps, "qcl", vdd, 100e-9 + 20e-9)
-    tanks = [replica_capacitance(steps, f"qt{k}", vdd, 100e-9 + 20e-9) for k in (1, 2, 3)]
+    tanks = [echoed(output, f"tank{k}_f") for k in (1, 2, 3)]
     pc_total = echoed(output, "pc_total_f")
     pc_load = echoed(output, "pc_load_f")
     cpc = pc_total - pc_load
@@ -396,6 +412,16 @@ def block_parameters(folder, root, header, netlist, vdd):
         "tanks": tanks, "r_up": r_up, "r_down": r_down, "driver_energy": drive,
         "leakage_current": leakage, "preset": levels,
     }
+
+
+def tank_error_pct(tanks, cap_corner):
+    """Largest distance of a tank from TANK_F at the kit's cap corner, in percent."""
+    if cap_corner not in CAP_FACTORS:
+        raise MeasureError(f"cap corner {cap_corner!r} is none of {', '.join(CAP_FACTORS)}")
+    if len(tanks) != 3 or not all(np.isfinite(value) and value > 0.0 for value in tanks):
+        raise MeasureError(f"three positive tank capacitances are needed, not {tanks}")
+    nominal = TANK_F * CAP_FACTORS[cap_corner]
+    return max(100.0 * abs(value / nominal - 1.0) for value in tanks)
 
 
 def read_raw_after(runner, folder, name, text):
@@ -448,6 +474,7 @@ def main(argv):
         with open(os.path.join(folder, "model_parameters.json"), "w") as handle:
             json.dump(mapping, handle, indent=2)
         result = model.simulate(model.Parameters.from_mapping(mapping))
+        tank_error = tank_error_pct(mapping["tanks"], os.environ.get("SIGNOFF_CAP", ""))
     except (BenchError, MeasureError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -456,8 +483,10 @@ def main(argv):
         "cl_pf": mapping["cl"] * 1e12,
         "cpc_pf": mapping["cpc"] * 1e12,
         "tank_min_pf": min(mapping["tanks"]) * 1e12,
+        "tank_max_pf": max(mapping["tanks"]) * 1e12,
         "dead_ns": mapping["dead_time"] * 1e9,
         "leakage_na": mapping["leakage_current"] * 1e9,
+        "tank_err_pct": tank_error,
     }
     for name, ohms in zip(("s2_up", "s3_up", "s4_up", "s5"), mapping["r_up"]):
         figures[f"ron_{name}_ohm"] = ohms

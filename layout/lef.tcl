@@ -1,0 +1,11 @@
+crashbackups stop
+if {[catch {
+drc off
+gds readonly true
+gds read $::env(LEF_GDS)
+load pclk_core
+select top cell
+port makeall
+lef write $::env(LEF_OUT) -hide
+} problem]} { puts "Error: $problem"; exit 1 }
+quit -noprompt
