@@ -127,6 +127,25 @@ flip-flops that drive the core is 0.51 ps at the fast corner, against a dead tim
 
 ![core layout](pclk_core_layout.png)
 
+### Layout abstract
+
+The drawn leaf `pclk_core` holds the whole power half: the switch bank, the drivers, the
+precharge and the three tanks. Its outline is a rectangle of 381.05 × 225.93 um (86,091 um²)
+with the origin at the lower left corner, and the tanks take the left 301 um. The LEF abstract
+`build/layout/pclk_core.lef` is written from the GDS by `make layout`. It has the pins below and
+obstructions over the rest, from GatPoly to TopMetal1, so a chip routes to the pins from outside
+the outline.
+
+| Pin | Layer | Place, um |
+|---|---|---|
+| `en1`, `en2`, `en3`, `en4`, `en5`, `pre` | Metal2 | lower edge, in that order from left to right, x = 323.55 to 379.55 at an 11.2 um pitch |
+| `pc` | Metal2 | right edge, y = 30.40 to 31.05 |
+| `vss` | Metal5 | strap at x = 336.20 to 338.20 |
+| `vdd` | Metal5 | strap at x = 358.28 to 360.28 |
+| `t1`, `t2`, `t3` | TopMetal1 | inside, at x = 305.74, 310.74 and 315.74, y = 43.40, 45.40 and 47.40 |
+
+The tank pins serve the benches and need no connection in a chip.
+
 ### Crossings
 
 The specification's ranges also allow slow devices with fast passives and the reverse, fast

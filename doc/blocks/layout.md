@@ -1,6 +1,6 @@
 # Core layout
 
-The core (switch bank, gate drivers and tank precharge) is drawn as one leaf cell, `pclk_core`, by KLayout Python from the kit's SG13_dev PCells. The tanks and the load stay schematic. `make layout` runs `layout/pclk_core.py`, which draws each block from its own file and joins them, and writes `build/layout/pclk_core.gds`; no GDS is committed. `make layout-plot` redraws `doc/pclk_core_layout.png` from that GDS.
+The core (switch bank, gate drivers, tank precharge and the three tanks) is drawn as one leaf cell, `pclk_core`, by KLayout Python from the kit's SG13_dev PCells, so it holds the whole power half. Only the load stays schematic. `make layout` runs `layout/pclk_core.py`, which draws each block from its own file and joins them, writes `build/layout/pclk_core.gds` and then the LEF abstract `build/layout/pclk_core.lef`; neither is committed. `make layout-plot` redraws `doc/pclk_core_layout.png` from the GDS.
 
 ![Core layout](../pclk_core_layout.png)
 
@@ -8,12 +8,22 @@ The core (switch bank, gate drivers and tank precharge) is drawn as one leaf cel
 
 | Block | File | Size (um) | Place |
 |---|---|---|---|
-| Gate drivers | `layout/driver.py` | 56.00 x 19.10 | bottom, enables on the lower edge |
+| Tanks | `layout/tanks.py` | 301.24 x 225.93 | left, from the lower edge up (doc/blocks/tanks.md) |
+| Gate drivers | `layout/driver.py` | 56.00 x 19.10 | lower right, enables on the lower edge |
 | Switch bank | `layout/switch.py` | 25.08 x 14.30 | centred above the drivers |
 | Precharge | `layout/precharge.py` | 27.89 x 47.38 | centred above the bank |
-| Core | `layout/pclk_core.py` | 56.00 x 93.78 (5252 um² of drawn area) | |
+| Core | `layout/pclk_core.py` | 381.05 x 225.93 (86,091 um²) | |
 
-The eight gate nets cross an 8 um channel from the drivers' top edge to the bank's bottom edge, each on its own Metal4 track with Metal3 risers. The three tank nets cross a 5 um channel to the precharge on 0.6 um tracks. Two 2 um Metal5 straps carry vdd and vss over all three blocks. The blocks use Metal1 to Metal3 inside, and the core's pins are labelled in the top cell (`en1` to `en5` and `pre` on Metal2, `pc` on Metal2 at the bank's right edge, `t1` to `t3` on their Metal4 tracks, `vdd` and `vss` on Metal5).
+The blocks other than the tanks are placed from their bounding boxes. The eight gate nets cross an 8 um channel from the drivers' top edge to the bank's bottom edge, each on its own Metal4 track with Metal3 risers. The three tank nets cross an 8 um channel to the precharge on 1.2 um Metal4 tracks at 2 um pitch, which run on to the left under the core to the tanks' TopMetal1 buses. Two 2 um Metal5 straps carry `vss` and `vdd` over the drivers, the bank and the precharge, with `vss` on the side of the tanks. The blocks use Metal1 to Metal3 inside.
+
+`pc` leaves the bank on its 0.65 um Metal2 strip and runs straight to the right edge, 21.8 um in all. `pre` leaves the precharge on Metal2, comes down the right side on Metal3, and reaches the lower edge on Metal2 beside the enables. The pins are labelled in the top cell:
+
+| Pin | Layer | Place |
+|---|---|---|
+| `en1` to `en5`, `pre` | Metal2 | lower edge, in that order from left to right at an 11.2 um pitch, `en1` at x = 323.55 um |
+| `pc` | Metal2 | right edge, y = 30.40 to 31.05 um |
+| `t1`, `t2`, `t3` | TopMetal1 | inside, on each tank's bus where it meets its Metal4 track |
+| `vdd`, `vss` | Metal5 | the supply straps |
 
 ## Matching and wells
 
@@ -21,10 +31,15 @@ The eight gate nets cross an 8 um channel from the drivers' top edge to the bank
 - Every switch's `pc` diffusions sit on one 0.65 um Metal2 strip along the row, which leaves the cell at its right edge. The tank straps run above it with four vias per finger.
 - The five driver chains are drawn by one function from their size tables and placed side by side at an 11.2 um pitch in one orientation.
 - The four ladder segments are straight, side by side and in one orientation, with a dummy segment at each end whose ends and body sit on vss. LVS drops the dummies.
+- Each tank's four units are alike and side by side in one row, with every bottom plate on vss.
 - Every pMOS well is on vdd and every nMOS body on vss. The bank has a full-width ptap under its vss rail and a full-width ntap under its vdd rail, and each driver chain has its own pair of taps.
 
 ## Checks
 
-`signoff run signoff/pclk_core.toml` runs the kit's KLayout DRC deck and LVS (Magic and netgen) on the core, then simulates the extracted netlist (Magic, capacitance only). Both checks passed on the drawn core (zero DRC errors, LVS matched). Run alone with scratch configurations, each block also passed DRC and LVS.
+`signoff run signoff/pclk_core.toml` runs the kit's KLayout DRC deck and LVS (Magic and netgen) on the core, checks the LEF abstract against the GDS, then simulates the extracted netlist (Magic, capacitance only). Extraction with the twelve MIM units takes about a second.
 
-The capacitance on `pc` inside the core, from the `pc_cap` bench (every switch open, tanks at their steady levels, `pc` at mid-rail, 1 MHz), is 92.6 fF on the extracted layout against 75.8 fF on the schematic at tt (91.0 and 74.4 fF at ff_hot), so the drawn wiring adds about 17 fF. The extraction puts 19.7 fF of wiring and coupling capacitance on `pc`, most of it to T3 through the S4 pMOS fingers. The 40 fF estimate for the wire from the bank to the macro pin sits in `ip/pclk_power.spice`, outside the drawn cell.
+The capacitance on `pc` inside the core was 92.6 fF on the extracted layout against 75.8 fF on the schematic at tt, from the `pc_cap` bench before the tanks were drawn (every switch open, tanks at their steady levels, `pc` at mid-rail, 1 MHz). With `pc` now drawn to the leaf's edge, the 40 fF estimate for the wire to the macro pin has left `ip/pclk_power.spice`. Magic extracts 21.5 fF of wiring and coupling capacitance on the whole `pc` net, 8.8 fF of it to T3 through the S4 pMOS fingers (run of `signoff extract signoff/pclk_core.toml`, 2026-12-23).
+
+## Layout abstract
+
+The LEF abstract is written by Magic from the GDS (`gds readonly true`, then `lef write -hide`), so it keeps the pins and covers the rest of each layer with obstructions. The configurations list it in the core's `lef` key, and `signoff run` checks that each pin lies on its own net's metal and that all metal is under a pin or an obstruction. Every label is made a port before the abstract is written, because a GDS label alone gives Magic no pin.
