@@ -146,11 +146,13 @@ def main():
                           {net: ladder_ports[net][0] for net in TANKS},
                           bank_y + bank.dbbox().height(), ladder_y, (1.2, 0.6), TANK_PITCH,
                           TANK_TRACK, reach=buses)
-    for net in TANKS:
+    for net in tanks.TANKS:
         x, y = buses[net], tank_levels[net]
         joint = array_ports[net][0]
-        joint_y = min(max(y, joint[2] + BUS_WIDTH), joint[4] - BUS_WIDTH) if net == TANKS[0] \
-            else centre(joint)[1]
+        if net == tanks.TANKS[0]:
+            joint_y = min(max(y, joint[2] + BUS_WIDTH), joint[4] - BUS_WIDTH)
+        else:
+            joint_y = centre(joint)[1]
         draw.via(core, x, y, "Metal4", "TopMetal1", columns=2, rows=2, top_columns=2, top_rows=2)
         draw.rect(core, "TopMetal1", x - BUS_WIDTH / 2, min(y, joint_y) - BUS_WIDTH / 2,
                   x + BUS_WIDTH / 2, max(y, joint_y) + BUS_WIDTH / 2)

@@ -88,7 +88,8 @@ rpre presrc pre 1k
 vcl ncl 0 pwl(0 0 100n {{vdd}})
 xcl1 ncl 0 cap_cmim w=57.68u l=57.68u
 xcl2 ncl 0 cap_cmim w=57.68u l=57.68u
-{integrator("qcl", "vcl", -1)}.ic v(t1)={{0.3028*vdd}} v(t2)={{0.5352*vdd}} v(t3)={{0.7676*vdd}} v(pc)=0
+{integrator("qcl", "vcl", -1)}
+.ic v(t1)={{0.3028*vdd}} v(t2)={{0.5352*vdd}} v(t3)={{0.7676*vdd}} v(pc)=0
 
 .save v(vdd) v(qvdd) v(qload) v(pc) v(t1) v(t2) v(t3) v(en1) v(en2) v(en3) v(en4) v(en5)
 + v(xpower.xcore.g1) v(xpower.xcore.g2) v(xpower.xcore.g3) v(xpower.xcore.g4b)

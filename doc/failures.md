@@ -94,3 +94,8 @@ Each failure met while building the macro, with its cause and fix.
   integrates the supply charge in the simulator into 1 F, held at zero for the operating point,
   and the energy is VDD times that charge (doc/cpu.md). The model benches read their charges the
   same way.
+- **The first LEF abstract of the drawn leaf had no pins.** Magic reads a GDS text label as a
+  plain label, so `lef write` saw no port and wrote the whole leaf as obstructions. The LEF
+  script now turns every label into a port (`port makeall`) before it writes. The `pre` label
+  then sat on a via, and Magic made its pin a 0.2 um square off the edge, so `pre` now reaches
+  the lower edge on a Metal2 stub of its own, with the label below the via.
