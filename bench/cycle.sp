@@ -52,6 +52,9 @@ rwake wakesrc wake 1k
 .model seqvlog d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/seq/pclk_seq_cosim.vvp"] delay = 1n
 xseq clk rst_n wake en1 en2 en3 en4 en5 pre ready phase1 phase0 vlogic 0 pclk_seq_cosim
 xpower pc t1 t2 t3 en1 en2 en3 en4 en5 pre vdd 0 pclk_power
+* The tanks start empty. Their nodes hang on open switches alone, and with the drawn tanks the
+* operating point at ss_cold fell back to a transient one that left charge on the supply integrator.
+.ic v(t1)=0 v(t2)=0 v(t3)=0
 cready ready 0 5f
 cphase1 phase1 0 5f
 cphase0 phase0 0 5f

@@ -99,3 +99,10 @@ Each failure met while building the macro, with its cause and fix.
   script now turns every label into a port (`port makeall`) before it writes. The `pre` label
   then sat on a via, and Magic made its pin a 0.2 um square off the edge, so `pre` now reaches
   the lower edge on a Metal2 stub of its own, with the label below the via.
+- **`cycle` failed at tt and ss_cold once the tanks were drawn.** At ss_cold the operating point
+  no longer converged and ngspice fell back to a transient one, which left 0.23 pC on the supply
+  integrator (the check allows 1e-4 of the run's charge). At tt the run stopped with "timestep too
+  small" at 8.74 us, mid-way through an S3 step, while the mismatch samples ran through. The tank
+  nodes hang on open switches alone in the operating point. The deck now starts them at zero with
+  an `.ic`, which is the empty start that the bench intends, and the operating point converges
+  directly at ss_cold.
