@@ -140,7 +140,7 @@ def main():
 
     # TANK NETS
     # The tank nets carry the steps' charge, so they get wide tracks and TopMetal1 buses. Each
-    # bus rises from its track to its own row's joint; the bottom row's bus sits nearest the
+    # bus rises from its track to its own row's joint. The bottom row's bus sits nearest the
     # array, so no joint crosses another tank's bus.
     tank_levels = channel(core, TANKS, {net: bank_ports[net][-1] for net in TANKS},
                           {net: ladder_ports[net][0] for net in TANKS},
@@ -176,14 +176,14 @@ def main():
     en_x = [centre(driver_ports[net][0])[0] for net in ENABLES]
     pre_x = en_x[-1] + (en_x[-1] - en_x[-2])
     edge_x = pre_x + EDGE_CLEAR
-    _, pre_x1, pre_y1, pre_x2, pre_y2 = ladder_ports["pre"][0]
+    _, pre_x1, pre_y1, _, pre_y2 = ladder_ports["pre"][0]
     pre_y = (pre_y1 + pre_y2) / 2
     draw.rect(core, "Metal2", pre_x1, pre_y1, pre_x + 0.2, pre_y2)
     draw.via(core, pre_x, pre_y, "Metal2", "Metal3")
     draw.rect(core, "Metal3", pre_x - 0.2, 1.3, pre_x + 0.2, pre_y + 0.2)
     draw.via(core, pre_x, 1.5, "Metal2", "Metal3")
     draw.rect(core, "Metal2", pre_x - 0.15, 0, pre_x + 0.15, 1.8)
-    _, pc_x1, pc_y1, pc_x2, pc_y2 = bank_ports["pc"][0]
+    _, pc_x1, pc_y1, _, pc_y2 = bank_ports["pc"][0]
     draw.rect(core, "Metal2", pc_x1, pc_y1, edge_x, pc_y2)
 
     for net in ENABLES:
