@@ -40,6 +40,15 @@ The blocks other than the tanks are placed from their bounding boxes. The eight 
 
 The capacitance on `pc` inside the core was 92.6 fF on the extracted layout against 75.8 fF on the schematic at tt, from the `pc_cap` bench before the tanks were drawn (every switch open, tanks at their steady levels, `pc` at mid-rail, 1 MHz). With `pc` now drawn to the leaf's edge, the 40 fF estimate for the wire to the macro pin has left `ip/pclk_power.spice`. Magic extracts 21.5 fF of wiring and coupling capacitance on the whole `pc` net, 8.8 fF of it to T3 through the S4 pMOS fingers (run of `signoff extract signoff/pclk_core.toml`, 2026-12-23).
 
+| Figure, extracted layout | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| worst plateau end, `core_plateau` (at most 0.06), / VDD | 0.05553 | 0.05557 | 0.05754 |
+| capacitance on `pc` besides CL, PFAL gate inputs included, pF | 0.1032 | 0.1042 | 0.1018 |
+| tanks, smallest and largest, pF | 33.10, 33.16 | 36.39, 36.45 | 29.81, 29.87 |
+| wiring on `pc`, `t1`, `t2`, `t3`, fF | 21.5, 75, 102, 100 | same | same |
+
+The plateau comes from `signoff run signoff/pclk_core.toml` (2026-12-23, SIGNOFF PASS), the capacitances besides the wiring from `model_blocks` (doc/blocks/tanks.md). The margin at ff_hot is 0.0025·VDD, against 0.0021·VDD with the 40 fF estimate on `pc` and the schematic tanks.
+
 ## Layout abstract
 
 The LEF abstract is written by Magic from the GDS (`gds readonly true`, then `lef write -hide`), so it keeps the pins and covers the rest of each layer with obstructions. The configurations list it in the core's `lef` key, and `signoff run` checks that each pin lies on its own net's metal and that all metal is under a pin or an obstruction. Every label is made a port before the abstract is written, because a GDS label alone gives Magic no pin.

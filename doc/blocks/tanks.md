@@ -25,11 +25,12 @@ The project's row `model_tanks` holds each tank within 3% of 33 pF times the kit
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| smallest tank, pF | 33.098 | | 29.809 |
-| largest tank, pF | 33.157 | | 29.866 |
-| `tank_err_pct` (at most 3), % | 0.47 | | 0.56 |
+| smallest tank, pF | 33.098 | 36.388 | 29.809 |
+| largest tank, pF | 33.157 | 36.447 | 29.866 |
+| `tank_err_pct` (at most 3), % | 0.47 | 0.41 | 0.56 |
+| same, with `tanks_left_in_power` planted, % | 100.48 | 100.38 | 100.60 |
 
-The figures come from the extracted layout (`signoff sim signoff/pclk.toml model_blocks --corner CORNER`, 2026-12-23).
+The figures come from the extracted layout (`signoff sim signoff/pclk.toml model_blocks --corner CORNER`, 2026-12-23). The planted row comes from the `faults` check of `signoff run signoff/pclk.toml --only faults` on the same day, which was stopped before its verdict once these runs were done.
 
 ## Planted faults
 
