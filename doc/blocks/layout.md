@@ -47,7 +47,7 @@ The capacitance on `pc` inside the core was 92.6 fF on the extracted layout agai
 | tanks, smallest and largest, pF | 33.10, 33.16 | 36.39, 36.45 | 29.81, 29.87 |
 | wiring on `pc`, `t1`, `t2`, `t3`, fF | 21.5, 75, 102, 100 | same | same |
 
-The plateau comes from `signoff run signoff/pclk_core.toml` (2026-12-23, SIGNOFF PASS), the capacitances besides the wiring from `model_blocks` (doc/blocks/tanks.md). The margin at ff_hot is 0.0025·VDD, against 0.0021·VDD with the 40 fF estimate on `pc` and the schematic tanks.
+The plateau comes from `signoff run signoff/pclk_core.toml` (2026-12-23, SIGNOFF PASS), the capacitances besides the wiring from `model_blocks` (doc/blocks/tanks.md). The margin at ff_hot is 0.0025·VDD, against 0.0022·VDD (0.05782) with the 40 fF estimate on `pc` and the schematic tanks.
 
 ## Layout abstract
 
