@@ -25,7 +25,7 @@ a 40 MHz clock, one step per clock cycle, with a 10 pF load at 1.2 V.
 | Sequencer | `rtl/pclk_seq.sv`, placed and routed on sg13g2_stdcell by the kit's OpenROAD flow (`scripts/seq_flow.sh`, `flow/pclk_seq/`) |
 | Charger model | `pclk/model.py`, with its block simulations in `pclk/model_bench.py` |
 | Bench load | `bench/pclk_load.spice` |
-| Core layout | `layout/pclk_core.py`, drawing `layout/switch.py`, `layout/driver.py`, `layout/precharge.py` |
+| Core layout, tanks included | `layout/pclk_core.py`, drawing `layout/switch.py`, `layout/driver.py`, `layout/precharge.py`, `layout/tanks.py` |
 
 Block notes: `doc/blocks/`, with the drawn core in `doc/blocks/layout.md`. The design review's
 findings and what covers each: `doc/design_review.rst`. Runs at the crossing corners and the
@@ -54,24 +54,27 @@ the `vlogic` level, and the drivers' first stages leak when `vlogic` sits well b
 ## Results
 
 The datasheet (`doc/datasheet.md`) holds the results at every corner and crossing, the model's
-agreement, the energy of a wake and the plots. Every figure there names its run. In short, from
-the clean-clone `.ci/run` of commit b06e3f5 on 2026-12-23, which ended SIGNOFF PASS for both
-configurations:
+agreement, the energy of a wake, each tank's retention in sleep and the plots. Every figure there
+names its run. In short, from `signoff run` of both configurations on merge commit d88fe38 on
+2026-12-23, which ended SIGNOFF PASS for both:
 
 | Row of the specification | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| energy | supply energy per period, % of CL·VDD² | at most 45 | 36.45 | 35.59 | 38.36 |
-| plateau | worst plateau end, / VDD | at most 0.06 | 0.05593 | 0.05587 | 0.05801 |
-| startup | fifth period off steady state, % | at most 5 | 3.87 | 3.80 | 3.52 |
-| wake | first period after 100 us sleep, off steady state, % | at most 10 | 6.03 | 6.00 | 5.44 |
-| model | model against transistors, energy, % | at most 10 | 0.48 | 0.51 | 0.05 |
+| energy | supply energy per period, % of CL·VDD² | at most 45 | 34.82 | 34.17 | 36.39 |
+| plateau | worst plateau end, / VDD | at most 0.06 | 0.05423 | 0.05443 | 0.05636 |
+| startup | fifth period off steady state, % | at most 5 | 4.07 | 3.97 | 3.72 |
+| wake | first period after 100 us sleep, off steady state, % | at most 10 | 6.44 | 6.40 | 5.85 |
+| model | model against transistors, energy, % | at most 10 | 0.36 | 0.39 | 0.30 |
 
-These simulate the extracted core (switch bank, drivers and precharge, doc/blocks/layout.md) with
-the tanks, the load, the PFAL gates and the sequencer's output cells as schematics. The stretch
-goal of 35% is missed. The block benches (`switch_ron`, `switch_wells`, `s3_sweep`,
-`driver_dead`, `precharge`, `load_gate`, `seq_tran`, `pc_cap`) feed no row, so `signoff run`
-does not run them, and their figures in `doc/` come from `signoff sim` runs named there. What is
-measured and still missed stands in `signoff/pending` with its reason.
+These simulate the drawn leaf `pclk_core` as extracted (switch bank, drivers, precharge and the
+three tanks, doc/blocks/layout.md), with the load, the PFAL gates and the sequencer's output cells
+as schematics. The model splits the energy into charge sharing (30.51, 30.55 and 30.54%), gate
+drive (4.38, 3.71 and 5.51%) and leakage (0.004, 0.0003 and 0.21%). The stretch goal of 35% is
+met at tt and ss_cold and missed by 1.39 points at ff_hot, after three attempts
+(doc/energy.md). The block benches (`switch_ron`, `switch_wells`, `s3_sweep`, `driver_dead`,
+`drive_split`, `gate_recycle`, `precharge`, `load_gate`, `seq_tran`, `pc_cap`) feed no row, so
+`signoff run` does not run them, and their figures in `doc/` come from `signoff sim` runs named
+there. What is measured and still missed stands in `signoff/pending` with its reason.
 
 ## Charger model
 
@@ -79,29 +82,35 @@ measured and still missed stands in `signoff/pending` with its reason.
 each step's settling, the dead time, the capacitance on `pc`, the drivers' energy, leakage and the
 preset's levels as inputs. Its parameters come from block simulations of the extracted core at
 the same corner (`pclk/model_bench.py`): a steady-state run gives each step's settling and the
-drive energy, replicas give CL and the tanks, an AC run the rest of the capacitance on `pc`, and a
-precharge run the preset and the sleep leakage. `model_blocks` runs these and the model, and the
-project's own row `model_plateau` holds the model's worst plateau. `model` then runs the core on
+drive energy, a replica gives CL, AC runs give each tank of the simulated power half and the rest
+of the capacitance on `pc`, and a precharge run the preset and the sleep leakage. `model_blocks`
+runs these and the model. The project's own row `model_plateau` holds the model's worst plateau,
+and `model_tanks` holds each measured tank within 3% of 33 pF at the corner's capacitor factor. `model` then runs the core on
 transistors from the model's tank levels for 12 periods and compares the model's energy with the
 limit of a geometric fit over periods 3 to 12. `make sweep` runs the model over 2 to 8 steps and
-tank ratios of 2 to 50 (doc/sweep.md, doc/model_sweep.png).
+tank ratios of 2 to 50 (doc/sweep.md, doc/model_sweep.png). `make sizing` searches the switch
+widths on the model, held to the settling that `switch_ron` measures at ss_cold and to each
+corner's measured offset between the model's plateau and the extracted leaf's (doc/sizing.md).
 
 A step that settles to within 1 uV is read as settling to exactly 1 uV, so its printed
 on-resistance (`ron_*_ohm`) is an upper bound; at tt every tank step does. The model leaves out
-the charge that a switch injects as it opens, so its worst plateau end reads about 0.0025·VDD
-below the transistors' (0.0535 against 0.0559 VDD at tt).
+the charge that a switch injects as it opens and the leakage through the open switches, so its
+worst plateau end reads 0.0011, 0.0009 and 0.0032·VDD below the extracted leaf's at tt, ss_cold
+and ff_hot (doc/sizing.md, from `make sizing` on d88fe38).
 
 ## Sequencer
 
 The sequencer is placed and routed by the kit's stock OpenROAD flow (`scripts/seq_flow.sh run`,
 settings in `flow/pclk_seq/`), and its transistor netlist is written from the flow's final
-database with the extracted net capacitance (doc/blocks/sequencer.md). The flow's own `make lvs`
+database by OpenROAD's `write_cdl`, with each net's SPEF capacitance and the macro's port order
+added by `scripts/seq_netlist.py` (doc/blocks/sequencer.md). The flow's own `make lvs`
 fails as installed and is left out. The `seq_flow` bench reads the flow's results and times them
 with OpenSTA at the kit's slow and fast corners with a 5% derate.
 
-On transistors the flow's netlist costs about 240 s of CPU a power-clock period (`seq_tran`, tt
-and ff_hot, run on 2026-12-23 with `minutes = 60`), and at ss_cold ngspice finds no operating
-point for it (listed in `signoff/pending`). The whole-macro benches therefore use the d_cosim
+On transistors the flow's netlist costs about 105 to 240 s of CPU a power-clock period,
+depending on the host (`seq_tran`, doc/blocks/sequencer.md). Its deck ramps `vlogic` from zero
+with `rst_n` low, because from the full supply ngspice found no operating point at ss_cold, and
+it reads no schedule error at tt and ss_cold (2026-12-23). The whole-macro benches therefore use the d_cosim
 fallback: the RTL's synchronisers, state and decode run in Icarus Verilog through ngspice's
 d_cosim (`bench/seq/pclk_seq_cosim.sv`), and only the output cells stay transistors
 (`bench/pclk_seq_cosim.spice`). The six output flip-flops that drive the core (`en1` to `en5`,
@@ -109,8 +118,10 @@ d_cosim (`bench/seq/pclk_seq_cosim.sv`), and only the output cells stay transist
 `ready` and the phase leave through sg13g2_buf_1. The gate netlist itself is checked by
 `scripts/seq_sim.sh gates` in Icarus and by `seq_tran` on transistors.
 
-Even so, the `cycle` bench costs 17.4 to 19.8 s of CPU a period in the CI run above (eight runs
-at once), over the 15 s budget. doc/cpu.md has where the time goes and the five attempts.
+Even so, the `cycle` bench costs 6.4 to 7.8 s of CPU a period on this project's 8-core AMD EPYC
+development host (`signoff run` of d88fe38, eight runs at once), and read 17.4 to 19.8 s on an
+earlier host. The CPU budget is the whole clean-clone `.ci/run`, at most 180 CPU-minutes, so that
+a 2-core machine fits in CI's time. doc/cpu.md has the hosts, where the time goes and the attempts.
 
 ## Use in a system
 
@@ -138,14 +149,15 @@ From the project's root, with the tools above on PATH and `$PDK_ROOT` and `$FLOW
     make cycle        # the whole-macro bench at typical, with its figures
     make sweep        # the model's sweep: block simulations at three corners, doc/sweep.md and its plot
     make test         # the sequencer's flow and netlist, then the Python tests
-    make layout       # draws the core into build/layout/pclk_core.gds, in seconds
+    make sizing       # switch widths on the model, held to measured settling and offsets; doc/sizing.md
+    make layout       # draws the core and its tanks into build/layout/pclk_core.gds and its LEF abstract
     make layout-plot  # redraws doc/pclk_core_layout.png from that GDS
 
 `make check` is the test command that CI calls through `.ci/run`, which first installs what it
 needs. The last `.ci/run` on a clean clone with an empty HOME (2026-12-23, commit 4be8617, 8
 cores) took 22.3 minutes of wall time and 123 CPU-minutes (user and system), and ended SIGNOFF PASS
 for `pclk_core` and `pclk`, with the same figures as the run of b06e3f5 (27.1 minutes, 125
-CPU-minutes). `make cycle` alone runs for about 13 minutes on one core with no
-output, and `make sweep` for about 3 minutes after the flow (2 minutes) and the layout.
+CPU-minutes). `make cycle` alone runs for about 6 minutes on one core of the development host with no
+output, `make sizing` for about 10 minutes, and `make sweep` for about 3 minutes after the flow (2 minutes) and the layout.
 `python3 scripts/datasheet_plots.py build/signoff/pclk doc` redraws the datasheet's plots from the
 records of a `signoff run signoff/pclk.toml` and prints the energy of a wake.

@@ -1,5 +1,9 @@
 # Crossing corners
 
+The runs below were made on the design before S2 and S4 were narrowed and the tanks were drawn.
+The resized switches and drivers were run again at X2 and X3 with their shortest benches
+(doc/energy.md, Crossings), and nothing stopped working there.
+
 The sign-off corners pair slow devices with slow passives, a low supply and cold (ss_cold), and
 fast devices with fast passives, a high supply and heat (ff_hot). The specification's ranges
 (1.08 to 1.32 V on both `vdd` and `vlogic`, -20 to 85 C) also allow the crossings below, so we ran
@@ -48,7 +52,8 @@ A mismatch run of 30 samples at ff_hot (`signoff sim signoff/pclk.toml driver_de
 ff_hot --samples 30 --schematic -j 1`, which draws the kit's ff mismatch models with fixed seeds)
 read `dead_min_ns` from 0.448 to 0.483 ns, mean 0.469 ns and standard deviation 0.008 ns. The
 smallest, 0.448 ns at the S3 to S4 transition (sample 18), meets the 0.3 ns limit. The largest
-`dead_max_ns` over the samples was 0.888 ns.
+`dead_max_ns` over the samples was 0.888 ns. On the resized drivers the same run reads 0.413 to
+0.449 ns (doc/blocks/switch.md).
 
 ### precharge
 
@@ -143,7 +148,8 @@ more.
   Shortest bench: `precharge`. The block was not changed.
 - Mean on-resistance of S3 at X1 (803 ohm) and X3 (837 ohm) against 640 ohm, and of S4 at X3
   (429 ohm) against 390 ohm. Shortest bench: `switch_ron`. Settling meets its targets there.
-- CPU time of `cycle`: 31.5, 33.5 and 33.7 s a period at X2, X4 and X5, over the 15 s budget.
+- CPU time of `cycle`: 31.5, 33.5 and 33.7 s a period at X2, X4 and X5, over the 15 s budget of
+  that time. The budget is now the whole clean-clone CI run (doc/cpu.md).
 
 No block stopped working at any crossing.
 
@@ -166,3 +172,25 @@ at X3, both on the extracted core, with the working configuration above:
 `cycle` at X3 read 36.72% of energy, a worst plateau end of 0.05611 VDD, 3.81% at start-up, 6.06%
 after wake, no pattern error, 0.9922 VDD for the lowest high PFAL output, 0.038% of remaining
 error and 0.10 nA of sleep current, at 15.7 s of CPU a period.
+
+## Drawn tanks at X2 and X3
+
+With the tanks drawn into the leaf and the narrower switches (merge commit d88fe38), the shortest
+benches that read the tanks ran once at X2 and X3 on the extracted leaf, on 2026-12-23:
+
+    signoff sim signoff/pclk.toml model_blocks --corner ff_hot --at vdd=1.08 --at vlogic=1.08 --out build/signoff/x2_mb
+    signoff sim signoff/pclk_core.toml core --corner ff_hot --at vdd=1.08 --at vlogic=1.08 --out build/signoff/x2_core
+    signoff sim CONFIG model_blocks --corner x3_ss_pfast --out build/signoff/x3_mb
+    signoff sim CONFIG core --corner x3_ss_pfast --out build/signoff/x3_core
+
+CONFIG is a working configuration that includes `signoff/pclk.toml` or `signoff/pclk_core.toml`
+and adds the corner `x3_ss_pfast` of the table above.
+
+| Crossing | `core` plateau, / VDD | model plateau, / VDD | tanks, pF | `tank_err_pct` | model energy, % |
+|---|---|---|---|---|---|
+| Limit | at most 0.06 | at most 0.06 | | at most 3 | |
+| X2 | 0.05621 | 0.05300 | 29.80 to 29.87 | 0.56 | 36.00 |
+| X3 | 0.05424 | 0.05315 | 29.79 to 29.86 | 0.53 | 35.09 |
+
+Every row that these benches feed is met at both crossings. At X3 the tanks and CL are at cap
+bcs while the switches are slow, and the plateau stays close to its ss_cold value.

@@ -54,17 +54,20 @@ overdrive of its mid-rail switches, and four things were worked out again.
 - **Mid-rail gate drive at ss_cold.** At 1.08 V and -20 C the devices of S3 see about 0.54 V of
   gate drive at VDD/2 against a body-biased threshold above 0.6 V at minimum length, so a
   minimum-length transmission gate there is subthreshold. S3 is therefore an nMOS of 32 um at
-  0.35 um with only a 4 um pMOS beside it, and S2 and S4 each lean on the device that has the full
-  swing of drive in their half (a 16 um nMOS for S2, a 64 um pMOS for S4). The precharge's middle
-  tap has the same problem and uses a 32 um nMOS at 0.5 um.
+  0.35 um with only a 2 um pMOS beside it, and S2 and S4 each lean on the device that has the full
+  swing of drive in their half (a 9 um nMOS for S2, a 28 um pMOS for S4, each with a 2 um partner).
+  The precharge's middle tap has the same problem and uses a 32 um nMOS at 0.5 um.
 - **S3's length from a sweep.** The threshold falls with length while on-resistance times gate
   capacitance grows as L². The `s3_sweep` bench at ss_cold and mid-rail puts the minimum of that
   product between 0.25 and 0.35 um (15.1 and 15.0 ps for the nMOS alone), and 0.35 um was taken.
   The width was then set by the recover step in steady state, where the nMOS source sits at T2
   and its drive stays near threshold. 24 um settled that step to 97.1% at ss_cold, and 32 um
-  settles it to 99.2%, above the 98.5% that the plateau budget needs (doc/blocks/switch.md).
+  settles it to 99.05%, above the 98.5% that the plateau budget needs (doc/blocks/switch.md).
+- **Widths for energy.** Every micron of switch gate is paid at every corner, while settling is
+  needed only at ss_cold. S2 and S4 were narrowed to the widths that still settle 99.9% at
+  ss_cold, and the chains' final stages shrank with them (doc/energy.md, doc/sizing.md).
 - **Step time.** One step per cycle of the 40 MHz clock gives 25 ns a step, of which the drivers'
-  dead time takes 0.5 to 1.3 ns. Every tank step settles to at least 99.2% within that time at
+  dead time takes 0.4 to 1.2 ns. Every tank step settles to at least 99.05% within that time at
   every corner, S3's recover step at ss_cold being the slowest.
 - **Preset ladder.** From empty tanks the charge-balance recursion converges by only about 15% a
   period, which would break the start-up and wake rows. An rppd ladder with header, footer and tap
@@ -77,25 +80,25 @@ overdrive of its mid-rail switches, and four things were worked out again.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit b06e3f5 on 2026-12-23 (8
-cores, empty HOME), which ran `signoff run signoff/pclk_core.toml` and `signoff run
-signoff/pclk.toml` and ended SIGNOFF PASS for both. The source column says what was simulated.
-"Extracted" means the drawn core (switch bank, drivers and precharge) as extracted by Magic, with
-the tanks, the load and the sequencer's output cells as schematics. The whole-macro figures come
-from the `cycle` bench, the model's from the `model` bench.
+Every figure below comes from `signoff run signoff/pclk_core.toml` and `signoff run
+signoff/pclk.toml` on merge commit d88fe38 (2026-12-23, 8 cores), which ended SIGNOFF PASS for
+both. The source column says what was simulated. "Extracted" means the drawn leaf `pclk_core`
+(switch bank, drivers, precharge and the three tanks) as extracted by Magic, with the load and
+the sequencer's output cells as schematics. The whole-macro figures come from the `cycle` bench,
+the model's from the `model` bench.
 
 | Row of the specification | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| energy, function_typ | supply energy per period, % of CL·VDD² | at most 45 | 36.45 | 35.59 | 38.36 | extracted |
-| energy_stretch (gates nothing) | same | at most 35 | 36.45 | 35.59 | 38.36 | extracted, missed |
-| power | supply power, uW | at most 30, tt only | 13.12 | (11.41) | (15.05) | extracted |
-| plateau | worst plateau end, / VDD | at most 0.06 | 0.05593 | 0.05587 | 0.05801 | extracted |
-| plateau_mismatch | same, five samples at tt | at most 0.06 | 0.05591 to 0.05594 | | | extracted |
-| startup | fifth period off steady state, % | at most 5 | 3.87 | 3.80 | 3.52 | extracted |
-| wake | first period after a 100 us sleep, off steady state, % | at most 10 | 6.03 | 6.00 | 5.44 | extracted |
+| energy, function_typ | supply energy per period, % of CL·VDD² | at most 45 | 34.82 | 34.17 | 36.39 | extracted |
+| energy_stretch (gates nothing) | same | at most 35 | 34.82 | 34.17 | 36.39 | extracted, missed at ff_hot |
+| power | supply power, uW | at most 30, tt only | 12.54 | (10.95) | (14.27) | extracted |
+| plateau | worst plateau end, / VDD | at most 0.06 | 0.05423 | 0.05443 | 0.05636 | extracted |
+| plateau_mismatch | same, five samples at tt | at most 0.06 | 0.05423 to 0.05424 | | | extracted |
+| startup | fifth period off steady state, % | at most 5 | 4.07 | 3.97 | 3.72 | extracted |
+| wake | first period after a 100 us sleep, off steady state, % | at most 10 | 6.44 | 6.40 | 5.85 | extracted |
 | pattern_typ, pfal_pattern | wrong PFAL outputs in 16 vectors | 0 | 0 | 0 | 0 | extracted |
-| pfal_high | lowest high PFAL output in hold, / VDD | at least 0.85 | 0.9967 | 0.9834 | 0.9997 | extracted |
-| model | model against transistors, energy, % | at most 10 | 0.48 | 0.51 | 0.05 | model and extracted |
+| pfal_high | lowest high PFAL output in hold, / VDD | at least 0.85 | 0.9969 | 0.9839 | 0.9998 | extracted |
+| model | model against transistors, energy, % | at most 10 | 0.36 | 0.39 | 0.30 | model and extracted |
 | seq_route | router violations | 0 | 0 | | | flow |
 | seq_setup, seq_hold | worst slack at the slow and fast corners, 5% derate, ns | at least 0 | 3.898, 0.137 | | | flow |
 
@@ -104,20 +107,28 @@ The same runs give the figures that the design review asked for:
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
 | CL from the load replica, pF | 10.00 | 11.00 | 9.00 | extracted run |
-| sleep current from `vdd`, 100 us power-down, nA | 1.45 | 0.10 | 68.1 | extracted |
-| `pc` one step after S5 closes, / VDD | 0.9964 | 0.9816 | 0.9997 | extracted |
-| worst tank preset error 2 us after `wake`, / VDD | 0.00006 | 0.00048 | 0.00076 | extracted |
+| each tank of the power half, smallest and largest, pF | 33.09, 33.16 | 36.38, 36.45 | 29.80, 29.87 | extracted |
+| largest tank error at the corner's capacitor factor (`model_tanks`, at most 3), % | 0.47 | 0.40 | 0.56 | extracted |
+| sleep current from `vdd`, 100 us power-down, nA | 1.26 | 0.08 | 65.6 | extracted |
+| `pc` one step after S5 closes, / VDD | 0.9966 | 0.9820 | 0.9998 | extracted |
+| worst tank preset error 2 us after `wake`, / VDD | 0.00006 | 0.00048 | 0.00075 | extracted |
 | end of the preset after the `wake` pin, us | 1.963 | 1.963 | 1.963 | extracted |
-| estimated remaining steady-state error, % | 0.042 | 0.035 | 0.031 | extracted |
-| model's worst plateau end (`model_plateau`, at most 0.06), / VDD | 0.0535 | 0.0539 | 0.0535 | model |
-| model's energy, recursion + gate drive + leakage, % | 30.78 + 5.84 + 0.005 | 30.78 + 4.98 + 0.0003 | 30.83 + 7.30 + 0.22 | model |
-| distance of the last transistor period from the fitted limit, % | 0.002 | 0.001 | 0.020 | extracted |
-| worst plateau end of the core alone (`core_plateau`), / VDD | 0.05578 | 0.05581 | 0.05782 | extracted |
+| estimated remaining steady-state error, % | 0.046 | 0.035 | 0.041 | extracted |
+| model's worst plateau end (`model_plateau`, at most 0.06), / VDD | 0.0530 | 0.0536 | 0.0530 | model |
+| model's energy, charge sharing + gate drive + leakage, % | 30.51 + 4.38 + 0.004 | 30.55 + 3.71 + 0.0003 | 30.54 + 5.51 + 0.21 | model |
+| distance of the last transistor period from the fitted limit, % | 0.13 | 0.13 | 0.03 | extracted |
+| worst plateau end of the leaf alone (`core_plateau`), / VDD | 0.05408 | 0.05441 | 0.05616 | extracted |
 
-The drawn core measures 56 × 93.78 um (5252 um²), with zero DRC errors and LVS matched. The
-sequencer places and routes as 125 cells in 2411 um², and the clock skew between the six
+The charge sharing is the recursion with each step's measured settling and the capacitance on
+`pc`, and the floor of ideal switches at this tank ratio is 30.3%. The gate drive fell from 5.84,
+4.98 and 7.30% when S2 and S4 were narrowed (doc/energy.md), and it is now all that stands
+between ff_hot and the stretch. The drive and leakage split is the model's, and the model's total
+is within 0.4% of the transistors at every corner.
+
+The drawn leaf measures 383.25 × 225.93 um (86,588 um²), with zero DRC errors and LVS matched.
+The sequencer places and routes as 125 cells in 2411 um², and the clock skew between the six
 flip-flops that drive the core is 0.51 ps at the fast corner, against a dead time of at least
-0.47 ns.
+0.41 ns.
 
 ![pc and the tanks over one steady period](pclk_period.png)
 
@@ -130,7 +141,7 @@ flip-flops that drive the core is 0.51 ps at the fast corner, against a dead tim
 ### Layout abstract
 
 The drawn leaf `pclk_core` holds the whole power half: the switch bank, the drivers, the
-precharge and the three tanks. Its outline is a rectangle of 381.05 × 225.93 um (86,091 um²)
+precharge and the three tanks. Its outline is a rectangle of 383.25 × 225.93 um (86,588 um²)
 with the origin at the lower left corner, and the tanks take the left 301 um. The LEF abstract
 `build/layout/pclk_core.lef` is written from the GDS by `make layout`. It has the pins below and
 obstructions over the rest, from GatPoly to TopMetal1, so a chip routes to the pins from outside
@@ -138,13 +149,20 @@ the outline.
 
 | Pin | Layer | Place, um |
 |---|---|---|
-| `en1`, `en2`, `en3`, `en4`, `en5`, `pre` | Metal2 | lower edge, in that order from left to right, x = 323.55 to 379.55 at an 11.2 um pitch |
-| `pc` | Metal2 | right edge, y = 30.40 to 31.05 |
-| `vss` | Metal5 | strap at x = 336.20 to 338.20 |
-| `vdd` | Metal5 | strap at x = 358.28 to 360.28 |
-| `t1`, `t2`, `t3` | TopMetal1 | inside, at x = 305.74, 310.74 and 315.74, y = 43.40, 45.40 and 47.40 |
+| `en1`, `en2`, `en3`, `en4`, `en5` | Metal2 | lower edge, in that order from left to right, centres at x = 323.55 to 370.11 at an 11.64 um pitch |
+| `pre` | Metal2 | lower edge, right of `en5`, centre at x = 381.75 |
+| `pc` | Metal2 | right edge, y = 25.90 to 26.55 |
+| `vss` | Metal5 | strap at x = 338.05 to 340.05 |
+| `vdd` | Metal5 | strap at x = 358.63 to 360.63 |
+| `t1`, `t2`, `t3` | TopMetal1 | inside, at x = 305.74, 310.74 and 315.74, y = 38.90, 40.90 and 42.90 |
 
 The tank pins serve the benches and need no connection in a chip.
+
+The enables set the drivers' dead time, so their wires from the sequencer must match. The
+S3-to-S4 transition is the tightest: `driver_dead` at ff_hot with 30 mismatch samples keeps
+0.311 ns with 40 fF more on `en3` than on the other enables and 0.299 ns with 45 fF
+(doc/blocks/switch.md, schematic drivers, 2026-12-23). The enables' wire capacitance must
+therefore match within 40 fF, about 270 um of Metal2.
 
 ### Crossings
 
@@ -169,17 +187,17 @@ off at X2 and X3, over its 0.001·VDD budget, while start-up and wake stay met t
 Each wake presets the tanks through the ladder for 76 clock cycles. Its energy is set by the
 ladder's own current (about 100 uA for 1.9 us) rather than by the charge that the tanks lost in
 sleep. The figures below are the supply energy from the second `wake` edge to the start of the
-first period after it in the `cycle` records of the CI run above, after a 100 us power-down
+first period after it in the `cycle` records of the sign-off run above, after a 100 us power-down
 (printed by `scripts/datasheet_plots.py`). A power-down pays for itself when the energy that the
 stopped periods would have drawn, less the sleep current's, exceeds the preset and the first
 period's excess over steady state.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| preset and gap cycle, pJ | 233 | 172 | 325 |
-| same, in periods of steady energy | 44.4 | 37.7 | 54.0 |
-| first period's excess over steady state, pJ | 0.32 | 0.27 | 0.33 |
-| shortest power-down that pays for the wake, us | 17.8 | 15.1 | 21.8 |
+| preset and gap cycle, pJ | 233 | 172 | 324 |
+| same, in periods of steady energy | 46.4 | 39.3 | 56.8 |
+| first period's excess over steady state, pJ | 0.32 | 0.28 | 0.33 |
+| shortest power-down that pays for the wake, us | 18.6 | 15.7 | 22.9 |
 
 A longer sleep leaves the tanks further from their levels, and the ladder then moves more
 charge. Refilling all three tanks from empty adds at most about 80 pJ to the table's figures
@@ -195,16 +213,17 @@ power-down (`powerdown_us`, 102.0 us), and its flag `t1_retention_lower_bound` (
 
 | Tank | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| T1, us | at least 102.0 | at least 102.0 | 16.2 |
-| T2, us | 40.1 | at least 102.0 | 0.87 |
-| T3, us | at least 102.0 | at least 102.0 | 51.9 |
+| T1, us | at least 102.0 | at least 102.0 | 35.3 |
+| T2, us | 40.2 | at least 102.0 | 0.88 |
+| T3, us | at least 102.0 | at least 102.0 | at least 102.0 |
 
-These come from `signoff sim signoff/pclk.toml cycle --corner CORNER --samples 0` on
-2026-12-23, on the extracted core with the tanks, the load and the sequencer's output cells as
-schematics, with the switch sizes of commit f00fca7. At ff_hot T2 drains through S3's open nMOS
-from 0.533·VDD to 0.206·VDD after 35 us and 0.004·VDD after 100 us. The preset refills every
-tank on each wake, so the retention sets no figure of this design, but a wake without the
-preset would find T2 empty at ff_hot within microseconds.
+These come from the `cycle` records of the sign-off run above (merge commit d88fe38, extracted
+leaf with its tanks). T2 drains through S3's open 32 um nMOS, whose width did not change, so its
+retention at ff_hot stays under a microsecond. T1 and T3 hold longer than on the earlier switch
+sizes (16.2 and 51.9 us at ff_hot, `signoff sim signoff/pclk.toml cycle --corner ff_hot
+--samples 0` on 2026-12-23 with the switch sizes of commit f00fca7), because S2's nMOS and S4's
+pMOS are narrower. The preset refills every tank on each wake, so the retention sets no figure of
+this design, but a wake without the preset would find T2 empty at ff_hot within a microsecond.
 
 ## Model sweep and the 8-step variant
 
@@ -225,7 +244,7 @@ split over seven tanks the ratio per step is too small, and even ideal switches 
   every state, and finishes every period that it has started.
 - `ready` is high while the macro cycles, from the first step, which comes about 80 clock
   cycles (2 us) after `wake` rises. The datapath may use `pc` from then on. The first periods
-  draw a few percent more energy than steady state (6.0% in the first and 3.9% in the fifth at
+  draw a few percent more energy than steady state (6.4% in the first and 4.1% in the fifth at
   tt).
 - `phase1` and `phase0` give the phase of the period for the datapath's own sequencing.
 - `rst_n` may be asserted at any time and is released synchronously. After reset the macro
@@ -234,9 +253,6 @@ split over seven tanks the ratio per step is too small, and even ideal switches 
 
 ## Open items
 
-The stretch goal of 35% is missed at every corner. The `cycle` bench costs 17.4 to 19.8 s of CPU
-a period in CI against a budget of 15 s. `seq_tran` on the flow's netlist does not run at ss_cold.
-The precharge's first tap exceeds its budget at two crossings, and S3's and S4's mean
-on-resistance exceed their first budgets at ss_cold and some crossings while their settling is
-met. Each
-stands in `signoff/pending` with its reason.
+The stretch goal of 35% is missed at ff_hot (36.39%). The precharge's first tap exceeds its budget
+at two crossings, and the mean on-resistance of S2, S3 and S4 exceeds its first budget at ss_cold
+and X3 while their settling is met. Each stands in `signoff/pending` with its reason.

@@ -91,6 +91,8 @@ The drive rose by 9%, so the crowbar is a smaller part of the chains' own energy
 
 The `cycle` figures come from `signoff sim signoff/pclk.toml cycle --corner CORNER --samples 0` and the model's from `signoff sim signoff/pclk.toml model_blocks --corner CORNER`, both on 2026-12-23 on the committed design (tanks schematic). Every locked row is met, no `cycle` run reported a pattern error, and the plateau margin at ff_hot grew from 0.0020 to 0.0034·VDD, because the narrower switches inject less charge and leak less into the tanks (the model-to-core offset fell from 0.0043 to 0.0031·VDD at ff_hot). The stretch is met at tt and ss_cold and missed by 1.54 points at ff_hot, where the drive of the chains and of S3's gate would both have to fall further.
 
+With the tanks drawn into the leaf as well, `signoff run signoff/pclk.toml` on merge commit d88fe38 (2026-12-23, extracted leaf with its tanks) reads 34.82, 34.17 and 36.39% at tt, ss_cold and ff_hot, and a worst plateau end of 0.05423, 0.05443 and 0.05636·VDD. The model splits the energy into 30.51, 30.55 and 30.54% of charge sharing, 4.38, 3.71 and 5.51% of gate drive and 0.004, 0.0003 and 0.21% of leakage. The stretch is missed at ff_hot by 1.39 points, and tt meets it by 0.18 points.
+
 ## Crossings
 
 The shortest benches of the changed blocks were run once at crossings X2 (ff, 1.08 V, 85 C) and X3 (ss, res and cap bcs, 1.08 V, -20 C), as defined in doc/crossings.md: X2 as `--corner ff_hot --at vdd=1.08 --at vlogic=1.08`, X3 through a working configuration that adds the corner `x3_ss_pfast` to `signoff/pclk.toml` or `signoff/pclk_core.toml`. `core` simulates the extracted core, the others the schematic.

@@ -30,7 +30,7 @@ The project's row `model_tanks` holds each tank within 3% of 33 pF times the kit
 | `tank_err_pct` (at most 3), % | 0.47 | 0.41 | 0.56 |
 | same, with `tanks_left_in_power` planted, % | 100.48 | 100.38 | 100.60 |
 
-The figures come from the extracted layout (`signoff sim signoff/pclk.toml model_blocks --corner CORNER`, 2026-12-23). The planted row comes from the `faults` check of `signoff run signoff/pclk.toml --only faults` on the same day, which passed with every fault caught and every row of the clean run met.
+The figures come from the extracted layout (`signoff sim signoff/pclk.toml model_blocks --corner CORNER`, 2026-12-23). The planted row comes from the `faults` check of `signoff run signoff/pclk.toml --only faults` on the same day, which passed with every fault caught and every row of the clean run met. They were made before S2 and S4 were narrowed. The sign-off run of merge commit d88fe38 reads 33.090 to 33.156, 36.380 to 36.447 and 29.801 to 29.866 pF, and a `tank_err_pct` of 0.47, 0.40 and 0.56% at tt, ss_cold and ff_hot.
 
 ## Planted faults
 
