@@ -28,7 +28,11 @@ seq: build/seq/pclk_seq.spice build/seq/pclk_seq_cosim.vvp
 
 # CORE LAYOUT
 # KLayout draws the core from the kit's PCells; the GDS stays under build/.
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes a preprocessed module to a fixed name in the temporary folder and
+# deletes it after loading, so KLayout runs that start together (the fault builds) each get their
+# own folder.
+LAYOUT_TMP := $(CURDIR)/build/layout/tmp
+KLAYOUT := mkdir -p $(LAYOUT_TMP) && TMPDIR=$(LAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUT_SOURCES := layout/pclk_core.py layout/draw.py layout/switch.py layout/driver.py layout/precharge.py layout/tanks.py
 
 build/layout/pclk_core.gds: $(LAYOUT_SOURCES)

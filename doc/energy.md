@@ -2,7 +2,7 @@
 
 The supply energy per period splits into the charge sharing of the steps, the gate drive and the leakage. Charge sharing at CTT/CL = 9.9 has a floor of 30.3% of CL·VDD² with ideal switches, and the model puts it at 30.7% with the real settling and the capacitance on `pc`. The stretch of 35% at every corner therefore leaves at most about 4.3% for drive and leakage, and at ff_hot, where the leakage alone is 0.2%, about 4.1%. Before resizing the drive was 5.8, 5.0 and 7.3% at tt, ss_cold and ff_hot.
 
-We resized the switches and the driver stages that charge them, which meets the stretch at tt (by 0.04 points) and ss_cold and misses it at ff_hot by 1.5 points. Two further measures were tried on block benches and rejected. The three attempts are recorded below with their runs.
+We resized the switches and the driver stages that charge them, which meets the stretch at tt and ss_cold and misses it at ff_hot by 1.54 points with the schematic tanks, and by 1.39 points once the tanks were drawn into the leaf (34.82, 34.17 and 36.39%, Results). Two further measures were tried on block benches and rejected. The three attempts are recorded below with their runs.
 
 ## Where the drive goes
 

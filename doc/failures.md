@@ -126,3 +126,10 @@ Each failure met while building the macro, with its cause and fix.
   nodes hang on open switches alone in the operating point. The deck now starts them at zero with
   an `.ic`, which is the empty start that the bench intends, and the operating point converges
   directly at ss_cold.
+- **A fault's layout build failed in the kit's PCell library.** In a clean-clone CI run the build of
+  `tank_joint_short` stopped with "No such file or directory: '/tmp/pnpMPA_code_pre.py'" and then
+  "the kit has no PCell cmim". The kit's PCell library writes each preprocessed module to a fixed
+  name in the temporary folder and deletes it after loading, and signoff builds the faults of a
+  configuration at the same time, so one KLayout deleted the file while another loaded it. The
+  same run had passed outside CI by chance. The Makefile now gives every KLayout run of a
+  checkout its own temporary folder under `build/layout/tmp`.
