@@ -118,9 +118,9 @@ d_cosim (`bench/seq/pclk_seq_cosim.sv`), and only the output cells stay transist
 `ready` and the phase leave through sg13g2_buf_1. The gate netlist itself is checked by
 `scripts/seq_sim.sh gates` in Icarus and by `seq_tran` on transistors.
 
-Even so, the `cycle` bench costs 6.4 to 7.8 s of CPU a period on this project's 8-core AMD EPYC
-development host (`signoff run` of d88fe38, eight runs at once), and read 17.4 to 19.8 s on an
-earlier host. The CPU budget is the whole clean-clone `.ci/run`, at most 180 CPU-minutes, so that
+Even so, the `cycle` bench costs 6.4 to 8.8 s of CPU a period on this project's 8-core AMD EPYC
+development host (eight runs at once, in `signoff run` of d88fe38 and the clean-clone CI run of
+72c5ec1), and read 17.4 to 19.8 s on an earlier host. The CPU budget is the whole clean-clone `.ci/run`, at most 180 CPU-minutes, so that
 a 2-core machine fits in CI's time. doc/cpu.md has the hosts, where the time goes and the attempts.
 
 ## Use in a system
@@ -154,10 +154,11 @@ From the project's root, with the tools above on PATH and `$PDK_ROOT` and `$FLOW
     make layout-plot  # redraws doc/pclk_core_layout.png from that GDS
 
 `make check` is the test command that CI calls through `.ci/run`, which first installs what it
-needs. The last `.ci/run` on a clean clone with an empty HOME (2026-12-23, commit 4be8617, 8
-cores) took 22.3 minutes of wall time and 123 CPU-minutes (user and system), and ended SIGNOFF PASS
-for `pclk_core` and `pclk`, with the same figures as the run of b06e3f5 (27.1 minutes, 125
-CPU-minutes). `make cycle` alone runs for about 6 minutes on one core of the development host with no
-output, `make sizing` for about 10 minutes, and `make sweep` for about 3 minutes after the flow (2 minutes) and the layout.
+needs. The last `.ci/run` on a clean clone with an empty HOME (2026-12-23, commit 72c5ec1, on the
+8-core AMD EPYC development host) took 10.9 minutes of wall time and 56.6 CPU-minutes (user and
+system), and ended SIGNOFF PASS for `pclk_core` and `pclk` with the figures above. Its `cycle`
+runs cost 7.3 to 8.8 s of CPU a period, eight at once (doc/cpu.md has other hosts).
+`make cycle` alone took 6.6 minutes from a fresh clone on the development host, the flow and
+the layout included, with no output until its figures, `make sizing` for about 10 minutes, and `make sweep` for about 3 minutes after the flow (2 minutes) and the layout.
 `python3 scripts/datasheet_plots.py build/signoff/pclk doc` redraws the datasheet's plots from the
 records of a `signoff run signoff/pclk.toml` and prints the energy of a wake.

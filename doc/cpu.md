@@ -12,6 +12,7 @@ The deck was the same in every run of this table (attempt 5 below). A host's fac
 | development machine | 8 | not recorded | clean-clone `.ci/run` of b06e3f5, 2026-12-23 | eight `cycle` runs | 17.4 to 19.8 (17.5, 17.4 and 19.8 at tt, ss_cold and ff_hot) | 125 |
 | development machine | 8 | not recorded | clean-clone `.ci/run` of 4be8617, 2026-12-23 | eight `cycle` runs | not read | 123 |
 | host of the `signoff sim` runs of this row, 2026-12-23 | 8 | AMD EPYC | `signoff sim signoff/pclk.toml cycle --corner CORNER --samples 0` on the deck of f00fca7 | one or two runs of ours beside other simulations, load average 1 to 6 | 6.60, 6.23 and 7.36 at tt, ss_cold and ff_hot | not run |
+| development machine | 8 | AMD EPYC | clean-clone `.ci/run` of 72c5ec1 (drawn tanks, narrower switches), 2026-12-23 | eight `cycle` runs | 7.26 to 8.76 (7.79, 7.26 and 8.76 at tt, ss_cold and ff_hot, 7.71 to 8.04 in the five mismatch samples) | 56.6 (10.9 minutes of wall time) |
 
 Both CI runs with a recorded total stay inside the 180 CPU-minutes. On the development machine the eight `cycle` runs of CI (three corners and five mismatch samples) take about 105 of the 125 CPU-minutes, at 43.4 periods each.
 

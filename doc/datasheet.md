@@ -82,7 +82,7 @@ overdrive of its mid-rail switches, and four things were worked out again.
 
 Every figure below comes from `signoff run signoff/pclk_core.toml` and `signoff run
 signoff/pclk.toml` on merge commit d88fe38 (2026-12-23, 8 cores), which ended SIGNOFF PASS for
-both. The source column says what was simulated. "Extracted" means the drawn leaf `pclk_core`
+both. The clean-clone `.ci/run` of commit 72c5ec1 gave the same figures. The source column says what was simulated. "Extracted" means the drawn leaf `pclk_core`
 (switch bank, drivers, precharge and the three tanks) as extracted by Magic, with the load and
 the sequencer's output cells as schematics. The whole-macro figures come from the `cycle` bench,
 the model's from the `model` bench.
