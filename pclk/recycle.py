@@ -23,9 +23,10 @@ def recycled(params, figures):
 
 
 def compare(params, figures):
+    changed = recycled(params, figures)
     plain = simulate(params).figures()
-    stepped = simulate(recycled(params, figures)).figures()
-    worst_exchange = max(abs(charge) for charge in recycled(params, figures).tank_charge)
+    stepped = simulate(changed).figures()
+    worst_exchange = max(abs(charge) for charge in changed.tank_charge)
     return {
         "energy_plain_pct": plain["energy_pct"],
         "energy_recycled_pct": stepped["energy_pct"],
