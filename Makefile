@@ -1,6 +1,10 @@
 # The system Python, which .ci/run gives NumPy and pytest.
 PYTHON ?= /usr/bin/python3
 
+# The kit and the OpenROAD flow where this kind of machine installs them, as in .ci/run.
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
+
 .PHONY: all seq layout layout-plot test cycle sweep sizing signoff check clean
 
 all: seq layout

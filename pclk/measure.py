@@ -2,12 +2,11 @@
 
 import os
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
-PATTERN_FIRST = 13          # first period of the PFAL pattern
 PATTERN_LENGTH = 16
-STEADY_PERIOD = 30          # last period before the power-down
 STARTUP_PERIOD = 5
 REMAINING_LIMIT_PCT = 0.05  # the bench fails above this estimated remaining error
 CONVERGED_RATIO = 0.95
@@ -21,8 +20,33 @@ SLEEP_GUARD = 1e-6
 SLEEP_LEAST = 50e-6         # shortest window read as a power-down
 RETENTION_LOSS = 0.01       # a tank is lost once it has moved this far, / VDD
 
-SIGNALS = ["time", "vdd", "qvdd", "pc", "t1", "t2", "t3", "en1", "en2", "en3", "en4", "en5",
-           "pre", "wake", "a", "ab", "b", "bb", "y", "yb", "ncl", "qcl"]
+
+
+@dataclass(frozen=True)
+class Variant:
+    steps: int                  # steps of a ramp; the period is 4 * steps clock cycles
+    steady_period: int          # last period before the power-down
+    pattern_first: int          # first period of the PFAL pattern
+    presets: tuple              # tank levels that the ladder's taps aim at, / VDD, T1 upward
+    core_periods: int           # periods the core bench runs
+    core_settling: int          # first periods of the core bench left out of the fit
+
+    @property
+    def tanks(self):
+        return range(1, self.steps)
+
+    @property
+    def signals(self):
+        return (["time", "vdd", "qvdd", "pc"] + [f"t{k}" for k in self.tanks]
+                + [f"en{k}" for k in range(1, self.steps + 2)]
+                + ["pre", "wake", "a", "ab", "b", "bb", "y", "yb", "ncl", "qcl"])
+
+
+# The 8-step ladder's taps sit at the tanks' steady levels for ideal switches at CTT/CL = 9.9.
+FOUR_STEP = Variant(4, 30, 13, (0.25, 0.5, 0.75), 20, 8)
+EIGHT_STEP = Variant(8, 24, 7, (0.196, 0.311, 0.426, 0.541, 0.656, 0.770, 0.885), 10, 3)
+STEADY_PERIOD = FOUR_STEP.steady_period
+CORE_PERIODS = FOUR_STEP.core_periods
 
 # Charge integrators
 # The deck integrates the supply and load replica currents into 1 F capacitors held at zero for
@@ -199,22 +223,23 @@ def remaining_error(energies):
 
 # PERIODS
 
-def periods(vectors, vdd):
+def periods(vectors, vdd, variant=FOUR_STEP):
     """Start times and length of the power-clock periods, from the falling edges of en1."""
     time = vectors["time"]
+    steady = variant.steady_period
     falls = crossings(time, vectors["en1"], 0.5 * vdd, rising=False)
-    if len(falls) < STEADY_PERIOD + 1:
-        raise MeasureError(f"{len(falls)} periods found, {STEADY_PERIOD + 1} needed")
-    spacing = np.diff(falls[:STEADY_PERIOD])
+    if len(falls) < steady + 1:
+        raise MeasureError(f"{len(falls)} periods found, {steady + 1} needed")
+    spacing = np.diff(falls[:steady])
     length = float(np.median(spacing))
     if np.any(np.abs(spacing - length) > 0.01 * length):
         raise MeasureError("the first periods are not evenly spaced")
-    gap = falls[STEADY_PERIOD] - falls[STEADY_PERIOD - 1]
+    gap = falls[steady] - falls[steady - 1]
     if gap < 100 * length:
-        raise MeasureError(f"no power-down after period {STEADY_PERIOD}")
-    if falls[STEADY_PERIOD] + length > time[-1]:
+        raise MeasureError(f"no power-down after period {steady}")
+    if falls[steady] + length > time[-1]:
         raise MeasureError("the record ends before the period after wake is complete")
-    return list(falls[:STEADY_PERIOD + 1]), length
+    return list(falls[:steady + 1]), length
 
 
 def check_charges(vectors):
@@ -276,13 +301,13 @@ def power_down(vectors, vdd, last_start, length):
     return start, float(later[0])
 
 
-def retention(vectors, vdd, start, stop):
+def retention(vectors, vdd, start, stop, tanks=(1, 2, 3)):
     """For each tank, the time from start until it has moved RETENTION_LOSS * vdd from its level
     at start, and whether it never did before stop. The time is then stop - start, a lower bound."""
     time = vectors["time"]
     inside = (time > start) & (time < stop)
     kept = []
-    for tank in (1, 2, 3):
+    for tank in tanks:
         name = f"t{tank}"
         if name not in vectors:
             raise MeasureError(f"record lacks {name}")
@@ -303,28 +328,58 @@ def retention(vectors, vdd, start, stop):
     return kept
 
 
-def plateau_ends(vectors, vdd, start, length):
-    """Signed plateau errors, / VDD, of one period: pc as S2, S3 and S4 each open, twice."""
+def plateau_ends(vectors, vdd, start, length, steps=4):
+    """Signed plateau errors, / VDD, of one period: pc as each tank's switch opens, twice."""
     time = vectors["time"]
     ends = []
-    for step in (1, 2, 3):
+    for step in range(1, steps):
         opens = edges_in(time, vectors[f"en{step + 1}"], 0.5 * vdd, False, start, start + length)
         if len(opens) != 2:
             raise MeasureError(f"S{step + 1} opens {len(opens)} times in a period")
-        ends += [value_at(time, vectors["pc"], instant) / vdd - step / 4 for instant in opens]
+        ends += [value_at(time, vectors["pc"], instant) / vdd - step / steps for instant in opens]
     return ends
+
+
+def settling(vectors, vdd, start, length, steps):
+    """Settled part of each tank step in one period, up ramp then down ramp, T1 upward.
+
+    A step runs from its enable's rising edge, while pc still floats on the level before, to its
+    falling edge, ahead of the charge that the opening switch injects. Its settled part is
+    1 - (pc - tank at the end) / (pc - tank at the start).
+    """
+    time = vectors["time"]
+    half = 0.5 * vdd
+    up, down = [], []
+    for tank in range(1, steps):
+        name = f"en{tank + 1}"
+        closes = edges_in(time, vectors[name], half, True, start - 1e-9, start + length)
+        opens = edges_in(time, vectors[name], half, False, start, start + length + 1e-9)
+        if len(closes) != 2 or len(opens) != 2 or not closes[0] < opens[0] < closes[1] < opens[1]:
+            raise MeasureError(f"S{tank + 1} does not close and open twice in the period")
+        for close, open_, out in zip(closes, opens, (up, down)):
+            first = (value_at(time, vectors["pc"], close)
+                     - value_at(time, vectors[f"t{tank}"], close))
+            last = (value_at(time, vectors["pc"], open_)
+                    - value_at(time, vectors[f"t{tank}"], open_))
+            if abs(first) < 0.01 * vdd:
+                raise MeasureError(f"the step to T{tank} at {close * 1e9:.1f} ns starts at its tank")
+            out.append(1.0 - last / first)
+    return up, down
 
 
 # FIGURES
 
-def cycle_figures(vectors, vdd):
-    missing = [name for name in SIGNALS if name not in vectors]
+def cycle_figures(vectors, vdd, variant=FOUR_STEP):
+    missing = [name for name in variant.signals if name not in vectors]
     if missing:
         raise MeasureError(f"record lacks {', '.join(missing)}")
     check_charges(vectors)
     time = vectors["time"]
     half = 0.5 * vdd
-    starts, length = periods(vectors, vdd)
+    starts, length = periods(vectors, vdd, variant)
+    steady_period = variant.steady_period
+    step = length / (4 * variant.steps)
+    top = f"en{variant.steps + 1}"
     figures = {}
 
     # Energy from vdd, period by period
@@ -332,8 +387,8 @@ def cycle_figures(vectors, vdd):
     energy = [supply * charge_between(vectors, "qvdd", start, start + length) for start in starts]
     if min(energy) <= 0.0:
         raise MeasureError("a period drew no energy from vdd")
-    steady = energy[STEADY_PERIOD - 1]
-    remaining = 100.0 * remaining_error(energy[:STEADY_PERIOD]) / steady
+    steady = energy[steady_period - 1]
+    remaining = 100.0 * remaining_error(energy[:steady_period]) / steady
 
     # Load capacitance, from the replica's charge once its ramp is over
     charge = charge_between(vectors, "qcl", time[0], starts[0])
@@ -344,22 +399,29 @@ def cycle_figures(vectors, vdd):
     figures["energy_pct"] = 100.0 * steady / (load * vdd ** 2)
     figures["power_uw"] = 1e6 * steady / length
     figures["startup_err_pct"] = 100.0 * abs(energy[STARTUP_PERIOD - 1] - steady) / steady
-    figures["wake_err_pct"] = 100.0 * abs(energy[STEADY_PERIOD] - steady) / steady
+    figures["wake_err_pct"] = 100.0 * abs(energy[steady_period] - steady) / steady
     figures["steady_rem_pct"] = remaining
     figures["load_pf"] = load * 1e12
     figures["energy_pj"] = steady * 1e12
-    figures["sleep_na"] = 1e9 * sleep_current(vectors, vdd, starts[STEADY_PERIOD - 1], length)
+    figures["sleep_na"] = 1e9 * sleep_current(vectors, vdd, starts[steady_period - 1], length)
 
     # Tank retention through the power-down
-    down, up = power_down(vectors, vdd, starts[STEADY_PERIOD - 1], length)
+    down, up = power_down(vectors, vdd, starts[steady_period - 1], length)
     figures["powerdown_us"] = (up - down) * 1e6
-    for tank, (kept, whole) in enumerate(retention(vectors, vdd, down, up), 1):
+    kept_tanks = retention(vectors, vdd, down, up, variant.tanks)
+    for tank, (kept, whole) in zip(variant.tanks, kept_tanks):
         figures[f"t{tank}_retention_us"] = kept * 1e6
         figures[f"t{tank}_retention_lower_bound"] = int(whole)
 
     # Plateau ends in the steady period
-    ends = plateau_ends(vectors, vdd, starts[STEADY_PERIOD - 1], length)
+    ends = plateau_ends(vectors, vdd, starts[steady_period - 1], length, variant.steps)
     figures["plateau_err_vdd"] = float(np.max(np.abs(ends)))
+    if variant.steps != 4:
+        up, down = settling(vectors, vdd, starts[steady_period - 1], length, variant.steps)
+        for tank, (rise, fall) in enumerate(zip(up, down), 1):
+            figures[f"settle_up_t{tank}"] = rise
+            figures[f"settle_down_t{tank}"] = fall
+        figures["settle_min"] = min(up + down)
 
     # Tank presets, at 2 us after each wake edge or at the end of pre if sooner
     wakes = crossings(time, vectors["wake"], half, rising=True)
@@ -367,36 +429,36 @@ def cycle_figures(vectors, vdd):
     if len(wakes) < 2 or len(pre_ends) < 2:
         raise MeasureError("two wakes with their precharge are needed")
     worst_end = 0.0
-    tank_errors = [0.0, 0.0, 0.0]
+    tank_errors = [0.0] * len(variant.presets)
     for wake in wakes[:2]:
         later = pre_ends[pre_ends > wake]
         if len(later) == 0:
             raise MeasureError("a wake has no end of precharge")
         worst_end = max(worst_end, later[0] - wake)
         instant = min(wake + 2e-6, later[0])
-        for tank in range(3):
+        for tank, target in enumerate(variant.presets):
             level = value_at(time, vectors[f"t{tank + 1}"], instant)
-            tank_errors[tank] = max(tank_errors[tank], abs(level - (tank + 1) * vdd / 4) / vdd)
-    for tank in range(3):
+            tank_errors[tank] = max(tank_errors[tank], abs(level - target * vdd) / vdd)
+    for tank in range(len(variant.presets)):
         figures[f"tank{tank + 1}_err_vdd"] = tank_errors[tank]
     figures["preset_end_us"] = worst_end * 1e6
 
-    # pc when hold starts, one step after S5 closes
+    # pc when hold starts, one step after the top switch closes
     hold_levels = []
     for start in starts:
-        closes = edges_in(time, vectors["en5"], half, True, start, start + length)
+        closes = edges_in(time, vectors[top], half, True, start, start + length)
         if len(closes) != 1:
-            raise MeasureError(f"S5 closes {len(closes)} times in a period")
-        hold_levels.append(value_at(time, vectors["pc"], closes[0] + length / 16) / vdd)
+            raise MeasureError(f"S{variant.steps + 1} closes {len(closes)} times in a period")
+        hold_levels.append(value_at(time, vectors["pc"], closes[0] + step) / vdd)
     figures["pc_hold_vdd"] = min(hold_levels)
 
     # PFAL pattern, read during hold
     errors = 0
     high_min = float("inf")
     seen = set()
-    for period in range(PATTERN_FIRST, PATTERN_FIRST + PATTERN_LENGTH):
+    for period in range(variant.pattern_first, variant.pattern_first + PATTERN_LENGTH):
         start = starts[period - 1]
-        closes = edges_in(time, vectors["en5"], half, True, start, start + length)[0]
+        closes = edges_in(time, vectors[top], half, True, start, start + length)[0]
         bits = []
         for true_rail, false_rail in (("a", "ab"), ("b", "bb")):
             high = value_at(time, vectors[true_rail], closes) / vdd
@@ -410,11 +472,11 @@ def cycle_figures(vectors, vdd):
         seen.add(tuple(bits))
         expected = bits[0] & bits[1]
         high_rail, low_rail = ("y", "yb") if expected else ("yb", "y")
-        middle = closes + length * 3 / 16
+        middle = closes + (variant.steps // 2 + 1) * step
         if (value_at(time, vectors[high_rail], middle) < half
                 or value_at(time, vectors[low_rail], middle) > half):
             errors += 1
-        window = (time >= closes + length / 16) & (time <= closes + length * 5 / 16)
+        window = (time >= closes + step) & (time <= closes + (variant.steps + 1) * step)
         if not np.any(window):
             raise MeasureError(f"no samples in the hold of period {period}")
         high_min = min(high_min, float(np.min(vectors[high_rail][window])) / vdd)
@@ -427,34 +489,36 @@ def cycle_figures(vectors, vdd):
 
 # CORE BENCH
 
-CORE_PERIODS = 20           # periods the core bench runs
-CORE_SETTLING = 8           # first periods left out of the fit, while a faster mode decays
-
-
-def core_figures(vectors, vdd):
-    missing = [name for name in ("time", "vdd", "ivdd", "pc", "en1", "en2", "en3", "en4")
-               if name not in vectors]
+def core_figures(vectors, vdd, variant=FOUR_STEP):
+    needed = ["time", "vdd", "ivdd", "pc"] + [f"en{k}" for k in range(1, variant.steps + 1)]
+    if variant.steps != 4:
+        needed += [f"t{k}" for k in variant.tanks]
+    missing = [name for name in needed if name not in vectors]
     if missing:
         raise MeasureError(f"record lacks {', '.join(missing)}")
     time = vectors["time"]
     half = 0.5 * vdd
     starts = crossings(time, vectors["en1"], half, rising=False)
-    if len(starts) != CORE_PERIODS:
-        raise MeasureError(f"{len(starts)} periods found, {CORE_PERIODS} expected")
+    if len(starts) != variant.core_periods:
+        raise MeasureError(f"{len(starts)} periods found, {variant.core_periods} expected")
     length = float(np.median(np.diff(starts)))
 
-    ends = np.array([plateau_ends(vectors, vdd, start, length) for start in starts])
+    ends = np.array([plateau_ends(vectors, vdd, start, length, variant.steps) for start in starts])
     figures = {"plateau_err_vdd": float(np.max(np.abs(ends[-1])))}
 
     # An end that has not converged reads as its whole span over the fit, so its row fails
     # rather than the bench.
     remaining = []
-    for column in ends[CORE_SETTLING:].T:
+    for column in ends[variant.core_settling:].T:
         try:
             remaining.append(remaining_error(column))
         except MeasureError:
             remaining.append(float(np.ptp(column)))
     figures["plateau_rem_vdd"] = max(remaining)
+
+    if variant.steps != 4:
+        up, down = settling(vectors, vdd, starts[-1], length, variant.steps)
+        figures["settle_min"] = min(up + down)
 
     supply_power = -vectors["vdd"] * vectors["ivdd"]
     figures["energy_pj"] = 1e12 * integral(time, supply_power, starts[-2], starts[-1])
@@ -464,9 +528,12 @@ def core_figures(vectors, vdd):
 # COMMAND LINE
 
 def main(argv):
-    benches = {"cycle": (cycle_figures, "cycle.raw"), "core": (core_figures, "core.raw")}
+    benches = {"cycle": (cycle_figures, FOUR_STEP, "cycle.raw"),
+               "core": (core_figures, FOUR_STEP, "core.raw"),
+               "cycle8": (cycle_figures, EIGHT_STEP, "cycle.raw"),
+               "core8": (core_figures, EIGHT_STEP, "core.raw")}
     if len(argv) != 2 or argv[1] not in benches:
-        print("usage: python3 -m pclk.measure cycle|core", file=sys.stderr)
+        print("usage: python3 -m pclk.measure cycle|core|cycle8|core8", file=sys.stderr)
         return 2
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -474,15 +541,15 @@ def main(argv):
     except (KeyError, ValueError):
         print("error: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
         return 1
-    compute, record = benches[argv[1]]
+    compute, variant, record = benches[argv[1]]
     try:
-        figures = compute(read_raw(os.path.join(folder, record)), vdd)
+        figures = compute(read_raw(os.path.join(folder, record)), vdd, variant)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if argv[1] == "cycle" and figures["steady_rem_pct"] > REMAINING_LIMIT_PCT:
+    if compute is cycle_figures and figures["steady_rem_pct"] > REMAINING_LIMIT_PCT:
         print(f"error: estimated remaining error {figures['steady_rem_pct']:.3g}% is over "
               f"{REMAINING_LIMIT_PCT}%", file=sys.stderr)
         return 1
