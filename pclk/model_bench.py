@@ -603,6 +603,7 @@ def main(argv):
                                     if 0 < step.level < n)
         for k, charge in enumerate(mapping["tank_charge"], 1):
             figures[f"tank{k}_charge_fc"] = charge * 1e15
+        figures["tank_charge_max_fc"] = max(abs(charge) for charge in mapping["tank_charge"]) * 1e15
     figures.update(result.figures())
 
     if check:

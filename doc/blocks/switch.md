@@ -56,7 +56,7 @@ Each chain has a first stage that every output shares, then one stage to an nMOS
 | `tau_s5_ns` | 5.82 | 8.91 | 3.91 | 20 |
 | `pc_hold_vdd` | 0.996 | 0.981 | 0.999 | 0.9 |
 
-At ss_cold the S3 recover step starts 0.3036 VDD from T2 and ends 0.0029 VDD from it, with T2 at 0.5355 VDD. The mean on-resistances run above the 390 and 640 ohm of the first budget because they include the tail of each step at the real tank levels, and S2 and S4 were narrowed until their settling came near its floor (doc/energy.md). The settling fractions are what the plateau depends on. Commands: `signoff sim signoff/pclk.toml switch_ron --corner CORNER` (2026-12-23, schematic).
+The switch budget is the settling of each step at ss_cold that the plateau budget assumes: at least 99.9% for S2 and S4 and at least 98.5% for S3. `switch_ron` at ss_cold reads 0.99945, 0.99951 and 0.99050, so the budget is met. At ss_cold the S3 recover step starts 0.3036 VDD from T2 and ends 0.0029 VDD from it, with T2 at 0.5355 VDD. The mean on-resistances run above the 390 and 640 ohm that the budget first came to, because they include the tail of each step at the real tank levels, and S2 and S4 were narrowed until their settling came near its floor (doc/energy.md). The plateau depends on the settling fractions, not on the mean resistance, so the fractions are held. Commands: `signoff sim signoff/pclk.toml switch_ron --corner CORNER` (2026-12-23, schematic).
 
 `driver_dead` drives the enables from sg13g2_inv_1 cells (the output stage of sg13g2_dfrbp_1) through 15 fF of wiring, with the drivers loading the real bank, tanks and load capacitor. A gate counts as on once it is 0.3 V past its rail. The dead time runs from the last outgoing gate leaving that level to the first incoming gate reaching it. Leakage is the mean driver supply current over 50 ns with every enable static, in hold and in wait. The drive energy is the driver supply's energy over one period.
 
