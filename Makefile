@@ -5,7 +5,7 @@ PYTHON ?= /usr/bin/python3
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all seq layout layout-plot test cycle sweep sizing signoff check clean
+.PHONY: all seq layout layout-plot test cycle cycle8 sweep variants sizing signoff check clean
 
 all: seq layout
 
@@ -28,7 +28,23 @@ build/seq/pclk_seq_cosim.vvp: rtl/pclk_seq.sv bench/seq/pclk_seq_cosim.sv
 	mkdir -p build/seq
 	iverilog -g2012 -s pclk_seq_cosim -o $@ bench/seq/pclk_seq_cosim.sv rtl/pclk_seq.sv
 
-seq: build/seq/pclk_seq.spice build/seq/pclk_seq_cosim.vvp
+# The 8-step variant's sequencer, in build/seq8 with its settings in flow/pclk8_seq and the
+# 4-step's track and global-route files.
+SEQ8_RESULTS := build/seq8/flow/results/ihp-sg13g2/pclk8_seq/base
+SEQ8_PORTS := clk rst_n wake en1 en2 en3 en4 en5 en6 en7 en8 en9 pre ready phase1 phase0
+
+build/seq8/flow/inputs.sha256: rtl/pclk8_seq.sv $(wildcard flow/pclk8_seq/*) flow/pclk_seq/fastroute.tcl \
+		flow/pclk_seq/make_tracks.tcl scripts/seq_flow.sh
+	scripts/seq_flow.sh run pclk8_seq
+
+build/seq8/pclk8_seq.spice: build/seq8/flow/inputs.sha256 scripts/seq_netlist.py
+	$(PYTHON) scripts/seq_netlist.py --spef $(SEQ8_RESULTS)/6_final.spef --ports "$(SEQ8_PORTS)" build/seq8/pclk8_seq.cdl $@
+
+build/seq8/pclk8_seq_cosim.vvp: rtl/pclk8_seq.sv bench/seq/pclk8_seq_cosim.sv
+	mkdir -p build/seq8
+	iverilog -g2012 -s pclk8_seq_cosim -o $@ bench/seq/pclk8_seq_cosim.sv rtl/pclk8_seq.sv
+
+seq: build/seq/pclk_seq.spice build/seq/pclk_seq_cosim.vvp build/seq8/pclk8_seq.spice build/seq8/pclk8_seq_cosim.vvp
 
 # CORE LAYOUT
 # KLayout draws the core from the kit's PCells; the GDS stays under build/.
@@ -62,6 +78,9 @@ test: seq
 cycle: seq layout
 	signoff sim signoff/pclk.toml cycle --corner tt --samples 0
 
+cycle8: seq
+	signoff sim signoff/pclk8.toml cycle8 --corner tt --samples 0
+
 # MODEL SWEEP
 # The model's parameters come from the block simulations of model_blocks at each corner, on the
 # extracted core; the table and plot in doc/ are generated here.
@@ -85,9 +104,27 @@ sizing: seq layout
 	signoff sim signoff/pclk.toml switch_ron --corner ss_cold --out build/sizing/switch_ron/ss_cold
 	$(PYTHON) -m pclk.sizing build/sizing doc/sizing.md
 
+# 4-STEP AND 8-STEP AT THE SAME TANK AREA
+# Block simulations of both chargers at tt and ff_hot, then the model against the load; the table
+# and plot in doc/ are generated here. The variant's transistor points come from a whole
+# signoff run of signoff/pclk8.toml when its record is there.
+VARIANT_CORNERS := tt ff_hot
+VARIANT_POINTS := $(wildcard build/variants/points.json)
+
+variants: seq layout
+	for corner in $(VARIANT_CORNERS); do \
+	    signoff sim signoff/pclk.toml model_blocks --corner $$corner --out build/variants/four/$$corner || exit 1; \
+	    signoff sim signoff/pclk8.toml model8_blocks --corner $$corner --out build/variants/eight/$$corner || exit 1; \
+	done
+	$(PYTHON) -m pclk.compare doc \
+	    $(foreach corner,$(VARIANT_CORNERS),build/variants/four/$(corner)/spec/model_blocks/$(corner)/model_parameters.json) \
+	    $(foreach corner,$(VARIANT_CORNERS),build/variants/eight/$(corner)/spec/model8_blocks/$(corner)/model_parameters.json) \
+	    $(VARIANT_POINTS)
+
 signoff: seq layout
 	signoff run signoff/pclk_core.toml
 	signoff run signoff/pclk.toml
+	signoff run signoff/pclk8.toml
 
 check: test signoff
 	cat signoff/pending

@@ -53,6 +53,7 @@ class Design:
     ideal: tuple                # tanks' steady levels with ideal switches, / VDD, T1 upward
     gates: tuple                # main gate of S1 to S(n+1) and whether it rises to close
     tank_drift: bool            # model each tank's drift while open as tank_charge
+    settled_vdd: float          # residual read as complete settling, / VDD
 
     @property
     def period(self):
@@ -70,14 +71,16 @@ class Design:
 FOUR_STEP = Design(4, "ip/pclk_power.spice", "pclk_power", "bench/pclk_enables.spice",
                    "pclk_enables", FIRST_START, TANK_F, (0.3028, 0.5352, 0.7676),
                    (("g1", True), ("g2", True), ("g3", True), ("g4b", False), ("g5b", False)),
-                   False)
-# T1 to T4 are nMOS-led and T5 to T7 pMOS-led.
+                   False, SETTLED_VDD)
+# T1 to T4 are nMOS-led and T5 to T7 pMOS-led. A settled step of the variant at ff_hot ends a
+# couple of microvolts past its tank, where the open switches' leakage flows through the closed
+# one, so its floor is 1e-5 VDD.
 EIGHT_STEP = Design(8, "ip/pclk8_power.spice", "pclk8_power", "bench/pclk8_enables.spice",
                     "pclk8_enables", 225e-9, 14.1e-12,
                     (0.196, 0.311, 0.426, 0.541, 0.656, 0.770, 0.885),
                     (("g1", True), ("g2", True), ("g3", True), ("g4", True), ("g5", True),
                      ("g6b", False), ("g7b", False), ("g8b", False), ("g9b", False)),
-                    True)
+                    True, 1e-5)
 
 
 def nodes(design):
@@ -382,8 +385,8 @@ def step_parameters(vectors, vdd, design=FOUR_STEP):
         last = value_at(time, vectors["pc"], end) - target(end)
         if abs(first) < 0.01 * vdd:
             raise MeasureError(f"the step from {begin * 1e9:.1f} ns starts at its target")
-        if abs(last) < SETTLED_VDD * vdd:
-            return SETTLED_VDD * vdd / abs(first)
+        if abs(last) < design.settled_vdd * vdd:
+            return design.settled_vdd * vdd / abs(first)
         if not 0.0 < last / first < 1.0:
             raise MeasureError(f"the step from {begin * 1e9:.1f} ns does not settle toward its target")
         return last / first

@@ -1,13 +1,33 @@
 #!/usr/bin/env bash
-# Usage: scripts/seq_flow.sh run|report   (run from the project root)
+# Usage: scripts/seq_flow.sh run|report [pclk_seq|pclk8_seq]   (run from the project root)
 set -euo pipefail
 
-work=build/seq/flow
-results=$work/results/ihp-sg13g2/pclk_seq/base
-logs=$work/logs/ihp-sg13g2/pclk_seq/base
-reports=$work/reports/ihp-sg13g2/pclk_seq/base
+design=${2:-pclk_seq}
+
+# DESIGNS
+# The 8-step variant shares the 4-step's track and global-route settings.
+case "$design" in
+    pclk_seq)
+        build=build/seq
+        inputs=(rtl/pclk_seq.sv flow/pclk_seq/*)
+        enables="en1 en2 en3 en4 en5 pre"
+        ;;
+    pclk8_seq)
+        build=build/seq8
+        inputs=(rtl/pclk8_seq.sv flow/pclk8_seq/* flow/pclk_seq/fastroute.tcl flow/pclk_seq/make_tracks.tcl)
+        enables="en1 en2 en3 en4 en5 en6 en7 en8 en9 pre"
+        ;;
+    *)
+        echo "usage: $0 run|report [pclk_seq|pclk8_seq]" >&2
+        exit 2
+        ;;
+esac
+
+work=$build/flow
+results=$work/results/ihp-sg13g2/$design/base
+logs=$work/logs/ihp-sg13g2/$design/base
+reports=$work/reports/ihp-sg13g2/$design/base
 stamp=$work/inputs.sha256
-inputs=(rtl/pclk_seq.sv flow/pclk_seq/*)
 
 fail() {
     echo "seq_flow: $*" >&2
@@ -18,12 +38,12 @@ fail() {
 run_flow() {
     local root=$PWD hashes
     hashes=$(sha256sum "${inputs[@]}")
-    rm -rf "$work" build/seq/pclk_seq.v build/seq/pclk_seq.cdl
+    rm -rf "$work" "$build/$design.v" "$build/$design.cdl"
     mkdir -p "$work"
 
     # Yosys's abc can hang under a long TMPDIR, so the flow gets /tmp.
     if ! (cd "$work" && TMPDIR=/tmp make -f "${FLOW_HOME:?FLOW_HOME is not set}/Makefile" \
-            DESIGN_CONFIG="$root/flow/pclk_seq/config.mk" WORK_HOME=. FLOW_VARIANT=base NUM_CORES=2) \
+            DESIGN_CONFIG="$root/flow/$design/config.mk" WORK_HOME=. FLOW_VARIANT=base NUM_CORES=2) \
             > "$work/flow.log" 2>&1; then
         tail -n 40 "$work/flow.log" >&2
         fail "the flow failed, see $work/flow.log"
@@ -33,10 +53,10 @@ run_flow() {
     # written again from the final database with every instance. write_cdl leaves out fill alone.
     masters=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
     printf 'read_db %s\nwrite_verilog %s\nwrite_cdl -masters %s %s\n' "$results/6_final.odb" \
-        build/seq/pclk_seq.v "$masters" build/seq/pclk_seq.cdl > "$work/write_netlist.tcl"
+        "$build/$design.v" "$masters" "$build/$design.cdl" > "$work/write_netlist.tcl"
     if ! openroad -no_init -threads 1 -exit "$work/write_netlist.tcl" > "$work/write_netlist.log" 2>&1; then
         cat "$work/write_netlist.log" >&2
-        fail "cannot write build/seq/pclk_seq.v and build/seq/pclk_seq.cdl"
+        fail "cannot write $build/$design.v and $build/$design.cdl"
     fi
 
     echo "$hashes" > "$stamp"
@@ -57,7 +77,7 @@ report() {
 
     [[ -f $stamp ]] || fail "no flow results in $work, run make seq"
     if ! sha256sum "${inputs[@]}" | diff -q - "$stamp" > /dev/null; then
-        fail "the results in $work are stale against rtl/pclk_seq.sv or flow/pclk_seq, run make seq"
+        fail "the results in $work are stale against rtl/$design.sv or flow/$design, run make seq"
     fi
     for file in "$results/6_final.odb" "$results/6_final.spef" "$logs/5_2_route.log" "$reports/5_route_drc.rpt"; do
         [[ -f $file ]] || fail "$file is missing"
@@ -75,8 +95,8 @@ report() {
     for corner in slow_1p08V_125C fast_1p32V_m40C; do
         log=$out/sta_${corner%%_*}.log
         if ! SEQ_FLOW_DB=$results/6_final.odb SEQ_FLOW_SPEF=$results/6_final.spef \
-                SEQ_FLOW_LIB=$lib/sg13g2_stdcell_$corner.lib SEQ_FLOW_SDC=flow/pclk_seq/constraint.sdc \
-                openroad -no_init -threads 1 -exit scripts/seq_flow_sta.tcl > "$log" 2>&1; then
+                SEQ_FLOW_LIB=$lib/sg13g2_stdcell_$corner.lib SEQ_FLOW_SDC=flow/$design/constraint.sdc \
+                SEQ_FLOW_ENABLES=$enables openroad -no_init -threads 1 -exit scripts/seq_flow_sta.tcl > "$log" 2>&1; then
             cat "$log" >&2
             fail "timing at $corner failed"
         fi
@@ -109,7 +129,7 @@ case ${1:-} in
     run) run_flow ;;
     report) report ;;
     *)
-        echo "usage: $0 run|report" >&2
+        echo "usage: $0 run|report [pclk_seq|pclk8_seq]" >&2
         exit 2
         ;;
 esac

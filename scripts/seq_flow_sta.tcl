@@ -39,7 +39,7 @@ puts [format "hold_slack_ns = %.4f" [sta::worst_slack -min]]
 # ENABLE SKEW
 # Clock arrival at each flip-flop that drives an enable, through its output buffer alone.
 set arrivals {}
-foreach port {en1 en2 en3 en4 en5 pre} {
+foreach port $::env(SEQ_FLOW_ENABLES) {
   set sources [get_fanin -to [get_ports $port] -startpoints_only -only_cells -flat]
   if {[llength $sources] != 1} {
     error "$port is driven from [llength $sources] start points, not one flip-flop"

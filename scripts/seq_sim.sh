@@ -1,32 +1,42 @@
 #!/usr/bin/env bash
-# Usage: scripts/seq_sim.sh bench|reset|gates   (run from the project root)
+# Usage: scripts/seq_sim.sh bench|reset|gates [pclk_seq|pclk8_seq]   (run from the project root)
 set -euo pipefail
 
 mode=${1:-}
-out=${SIGNOFF_DIR:-build/seq/sim}   # signoff gives each run its own folder
+design=${2:-pclk_seq}
+
+case "$design" in
+    pclk_seq) build=build/seq ;;
+    pclk8_seq) build=build/seq8 ;;
+    *)
+        echo "usage: $0 bench|reset|gates [pclk_seq|pclk8_seq]" >&2
+        exit 2
+        ;;
+esac
+out=${SIGNOFF_DIR:-$build/sim}   # signoff gives each run its own folder
 mkdir -p "$out"
 
 case "$mode" in
     bench|reset)
-        sources=(rtl/pclk_seq.sv)
+        sources=(rtl/$design.sv)
         ;;
     gates)
         cells=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-        if [[ ! -f build/seq/pclk_seq.v ]]; then
-            echo "seq_sim: build/seq/pclk_seq.v is missing, run make seq" >&2
+        if [[ ! -f $build/$design.v ]]; then
+            echo "seq_sim: $build/$design.v is missing, run make seq" >&2
             exit 1
         fi
-        sources=(build/seq/pclk_seq.v "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v")
+        sources=("$build/$design.v" "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v")
         ;;
     *)
-        echo "usage: $0 bench|reset|gates" >&2
+        echo "usage: $0 bench|reset|gates [pclk_seq|pclk8_seq]" >&2
         exit 2
         ;;
 esac
 
 # COMPILE
-image=$out/pclk_seq_$mode.vvp
-if ! iverilog -g2012 -gspecify -o "$image" -s pclk_seq_tb bench/seq/pclk_seq_tb.sv "${sources[@]}" \
+image=$out/${design}_$mode.vvp
+if ! iverilog -g2012 -gspecify -o "$image" -s ${design}_tb bench/seq/${design}_tb.sv "${sources[@]}" \
         > "$out/compile_$mode.log" 2>&1; then
     cat "$out/compile_$mode.log" >&2
     echo "seq_sim: compile failed" >&2

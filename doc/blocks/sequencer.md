@@ -147,3 +147,76 @@ The two netlists give the same figures at tt apart from CPU time, which moves wi
 Without the ramp the flow's netlist found no operating point at ss_cold. Dynamic gmin, true gmin and source stepping failed with every node at NaN, and the transient fallback stopped with a time step too small at `clk`, although the Yosys netlist before the flow converged in the same deck (doc/failures.md).
 
 The flow's netlist costs about 3.5 times as much as the Yosys netlist that the flow replaced (96 cells, estimated wire loads), which read 68.3, 68.7 and 66.7 s a period at tt, ss_cold and ff_hot on 2026-12-22 with the same schedule. Over the first 600 ns at tt outside signoff, the flow's netlist took 4255 time points against 2916 and 74 ms a point against 59 ms. The clock tree and the port buffers add edges at staggered times after every clock edge, but we have not traced which nodes force the extra points. The CPU figure gates nothing, but it is many times what the whole `cycle` bench spends a period (doc/cpu.md), and most of the transistors are evaluated at every time point although they only switch at clock edges. On the Yosys netlist we also ran the first 800 ns of this deck at tt outside signoff. With ngspice's default trapezoidal method and `reltol` it cost 37 s per 400 ns, and 24 s with the time step allowed to grow to 2.5 ns between edges. Both cost more than the whole `cycle` bench, so it uses the fallback in which the flip-flops run in `d_cosim` under Icarus and only the output cells stay transistors (README, "Sequencer in the benches").
+
+## 8-step variant
+
+The 8-step variant's sequencer (`rtl/pclk8_seq.sv`, module `pclk8_seq`) runs the 4-step's logic at 32 counts a period, one step per cycle of the same 40 MHz clock, so a period is 800 ns. The reset and wake synchronisers, the precharge timer (76 cycles of `pre`, then one gap cycle with `pre` low), the latched sleep request, `en1` high in sleep and precharge, and the outputs registered from the next state are all as above. The count is 5 bits wide and the outputs are `en1` to `en9`.
+
+The variant is a sibling file rather than a step-count parameter of `rtl/pclk_seq.sv`. One module cannot carry the 4-step's ports `en1` to `en5` and the variant's `en1` to `en9` without changing the 4-step's ports, and the 4-step's RTL and netlist stay as they are. The two files share no code.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `clk`, `rst_n`, `wake` | in | as in the 4-step |
+| `en1` to `en9` | out | one-hot switch enables, high closes SK (S2 to S8 join T1 to T7 to `pc`, S9 joins `vdd`) |
+| `pre`, `ready` | out | as in the 4-step |
+| `phase1`, `phase0` | out | c[4:3], 00 evaluate, 01 hold, 10 recover, 11 wait |
+
+### Schedule
+
+| c | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 to 15 | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 to 31 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Enable high | `en2` | `en3` | `en4` | `en5` | `en6` | `en7` | `en8` | `en9` | `en8` | `en7` | `en6` | `en5` | `en4` | `en3` | `en2` | `en1` |
+| `pc` joined to | T1 | T2 | T3 | T4 | T5 | T6 | T7 | `vdd` | T7 | T6 | T5 | T4 | T3 | T2 | T1 | ground |
+
+The phase is c[4:3], so c = 0 to 7 is evaluate, 8 to 15 hold, 16 to 23 recover and 24 to 31 wait. The flow's netlist holds 33 flip-flops.
+
+### Sleep contract
+
+A falling synchronised `wake` sets the stop request, and the sequencer sleeps on the edge after c = 31. The worst case is a `wake` that falls just after the edge that starts c = 30. It reaches the synchroniser's output on the edge into c = 0, too late for the period that ends there, so the whole next period runs and sleep follows 34 edges after `wake` fell. A `wake` that falls in the last preset cycle or in the gap cycle reaches the synchroniser after cycling has begun, and sleep follows 33 cycles after `pre` falls.
+
+The system must keep `clk` running for at least 40 cycles after `wake` falls before it holds the clock. The 4-step's bound of 24 cycles is too short here: held after 24 cycles the sequencer can freeze mid-period with a tank switch closed and `ready` high.
+
+| Worst case, `scripts/seq_sim.sh bench pclk8_seq` | Cycles |
+|---|---|
+| sleep after `wake` falls (2 ns after the edge that starts c = 30) | 33.92 |
+| sleep after `pre` falls (`wake` falling in the last preset cycle) | 33.00 |
+
+### Verification
+
+`bench/seq/pclk8_seq_tb.sv` follows the 4-step's testbench, with its own cycle model compared with all 13 outputs at every falling clock edge. It checks the schedule, phase and `ready` over several periods, the preset width, the gap cycle, the latched stop request and the asynchronous reset at every count, in precharge (cycles 0, 37, 74 and 75), in the gap cycle and in sleep. For the sleep contract, `wake` falls 2 ns after and 2 ns before the rising edge in every count 0 to 31 and in every precharge cycle including the gap. The testbench then runs `clk` for exactly 40 rising edges, holds it low for 20 cycles, and requires sleep (`en1` alone, `pre` and `ready` low, phase 11) with no output moving during the hold. It also requires that a cycling sequencer enters sleep from the wait phase. On an edited copy of the testbench, a bound of 33 edges failed 4 checks (c = 30 and precharge cycle 75, both offsets) and 34 passed.
+
+| Command | Result |
+|---|---|
+| `scripts/seq_sim.sh bench pclk8_seq` | failures = 0 (43414 checks) |
+| `scripts/seq_sim.sh reset pclk8_seq` | unknown_outputs = 0 |
+| `scripts/seq_sim.sh gates pclk8_seq` | failures = 0, unknown_outputs = 0 |
+
+The `gates` mode runs both tests on `build/seq8/pclk8_seq.v` as for the 4-step.
+
+The planted fault `seq8_down_skip` (`tests/faults/seq8_down_skip.patch`) sets the down ramp's shift offset to 15, so c = 16 closes T6, T7 is skipped on the way down, and S1 closes at c = 22. signoff expects the row seq8_bench to fail. With the patch applied to a copy of the project, `scripts/seq_sim.sh bench pclk8_seq` read failures = 1582.
+
+### Place and route
+
+`scripts/seq_sim.sh` and `scripts/seq_flow.sh` take the design as an optional second argument (`pclk_seq` by default). `make seq` runs `scripts/seq_flow.sh run pclk8_seq`, which works in `build/seq8/flow` with the settings in `flow/pclk8_seq/` and writes `build/seq8/pclk8_seq.v` and `.cdl`. `config.mk` differs from the 4-step's only in the design, and `constraint.sdc` only in `current_design`. The variant uses the 4-step's `make_tracks.tcl` and `fastroute.tcl` from `flow/pclk_seq/`, and their hashes are in the variant's stamp. `scripts/seq_netlist.py` writes `build/seq8/pclk8_seq.spice` with the RTL's port order (the Makefile's `SEQ8_PORTS`). The timing report is the 4-step's, with the enable skew taken over the flip-flops of `en1` to `en9` and `pre`.
+
+| Figure | Value | Command |
+|---|---|---|
+| Cells, fill left out | 159 | `scripts/seq_flow.sh report pclk8_seq` (`cell_count`) |
+| Cell area | 2950.2 um2 | same (`cell_area_um2`) |
+| Core and die area | 8535 um2 and 16748 um2 | `make seq` (the flow's `6_report.json`) |
+| Detailed-route DRC violations | 0 | `scripts/seq_flow.sh report pclk8_seq` (`violations`) |
+| Setup slack, slow and fast | 3.819 ns and 4.361 ns | same |
+| Hold slack, slow and fast | 0.434 ns and 0.152 ns | same |
+| Clock skew between the ten enable flip-flops, fast (slow) | 3.44 ps (3.51 ps) | same (`enable_skew_ps`) |
+
+As in the 4-step, the output budget sets the worst setup slack.
+
+### Stand-in for the whole-macro bench
+
+`bench/pclk8_seq_cosim.spice` holds the subcircuit `pclk8_seq_cosim` with the ports of `pclk8_seq` and `vlogic vss`, built as the 4-step's stand-in. The RTL runs in d_cosim under Icarus through `bench/seq/pclk8_seq_cosim.sv` (compiled by `make seq` into `build/seq8/pclk8_seq_cosim.vvp`). The ten output flip-flops that drive the core (`en1` to `en9`, `pre`) are the kit's sg13g2_dfrbp_1 on transistors, and `ready` and the phase leave through sg13g2_buf_1. The deck that uses it defines the model:
+
+```
+.model seqvlog8 d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/seq8/pclk8_seq_cosim.vvp"] delay = 1n
+```
+
+A test deck at tt outside signoff ran reset, wake, the preset and two periods with 7 fF on each enable. It read 76 cycles of `pre`, the gap cycle, no schedule error in the 64 cycles sampled mid-cycle, sleep at the end of the period in which `wake` fell, and `en2` rising 0.30 ns after `clk`.
