@@ -133,3 +133,9 @@ Each failure met while building the macro, with its cause and fix.
   configuration at the same time, so one KLayout deleted the file while another loaded it. The
   same run had passed outside CI by chance. The Makefile now gives every KLayout run of a
   checkout its own temporary folder under `build/layout/tmp`.
+- **The variant's model bench stopped at ff_hot on a step that had settled.** `model8` read the
+  step to T1 as "does not settle toward its target": at the end of the step `pc` sat 1.8 uV above
+  T1, on the other side of the tank from where it started, because the open switches' leakage
+  flows through the closed one. The 4-step's floor of 1 uV for a settled step was too fine for
+  that offset. The variant's block simulation now reads a step that ends within 1e-5·VDD of its
+  tank as settled to exactly that, which bounds its settling from below.
