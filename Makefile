@@ -105,21 +105,23 @@ sizing: seq layout
 	$(PYTHON) -m pclk.sizing build/sizing doc/sizing.md
 
 # 4-STEP AND 8-STEP AT THE SAME TANK AREA
-# Block simulations of both chargers at tt and ff_hot, then the model against the load; the table
-# and plot in doc/ are generated here. The variant's transistor points come from a whole
-# signoff run of signoff/pclk8.toml when its record is there.
+# Block simulations of both chargers at tt and ff_hot, the variant's core at 20 pF, then the model
+# against the load; the table and plot in doc/ are generated here. The variant's transistor points
+# at 10 pF come from the cycle8 records of a whole signoff run of signoff/pclk8.toml, where there.
 VARIANT_CORNERS := tt ff_hot
-VARIANT_POINTS := $(wildcard build/variants/points.json)
+CYCLE8_LOGS := $(foreach corner,tt ss_cold ff_hot,$(wildcard build/signoff/pclk8/spec/cycle8/$(corner)/post.log))
 
 variants: seq layout
 	for corner in $(VARIANT_CORNERS); do \
 	    signoff sim signoff/pclk.toml model_blocks --corner $$corner --out build/variants/four/$$corner || exit 1; \
 	    signoff sim signoff/pclk8.toml model8_blocks --corner $$corner --out build/variants/eight/$$corner || exit 1; \
 	done
+	signoff sim signoff/pclk8.toml core8_cl20 --corner tt --samples 0 --out build/variants/cl20
 	$(PYTHON) -m pclk.compare doc \
 	    $(foreach corner,$(VARIANT_CORNERS),build/variants/four/$(corner)/spec/model_blocks/$(corner)/model_parameters.json) \
 	    $(foreach corner,$(VARIANT_CORNERS),build/variants/eight/$(corner)/spec/model8_blocks/$(corner)/model_parameters.json) \
-	    $(VARIANT_POINTS)
+	    $(foreach log,$(CYCLE8_LOGS),$(word 6,$(subst /, ,$(log)))=$(log)) \
+	    tt=build/variants/cl20/spec/core8_cl20/tt/post.log@20
 
 signoff: seq layout
 	signoff run signoff/pclk_core.toml

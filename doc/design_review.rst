@@ -392,3 +392,56 @@ before it was kept.
        11.64 um pitch, and the datasheet bounds the enables' wire mismatch at 40 fF.
      - ``driver_dead`` at ff_hot with 30 samples and extra wire on ``en3`` (0.311 ns at 40 fF,
        0.299 ns at 45 fF), doc/blocks/switch.md.
+   * - 36
+     - T5 at 0.66·VDD has about 0.62 V of pMOS drive at ss_cold with its well on ``vdd``.
+       Scaled from S4 it would be about 20 um and settle 52 to 71%, and at full size its drive
+       alone would take 3 to 5% at ff_hot. A rule of pMOS-led above mid-rail would also put T4
+       on a mid-rail pMOS.
+     - high
+     - T3 to T5 are sized at their own levels on ``switch8_ron`` at ss_cold: T3 and T4 are
+       nMOS-led (14 um at 0.13 um and 22 um at 0.35 um), T5 is pMOS-led (50 um at 0.13 um),
+       because T5 itself sags to about 0.58·VDD in its step. The drive budget is made chain by
+       chain from ``drive8_split``. The energy limit is 32% with a goal of 28%.
+     - ``switch8_ron`` and ``switch8_probe`` at ss_cold, ``drive8_split`` at ff_hot and ss_cold
+       (doc/blocks/switch8.md); ``energy8`` and ``energy8_goal`` at three corners.
+   * - 37
+     - The worst plateau end sits at T1 and T7 (floor 0.0713·VDD), while T4's own floor is
+       0.041. T4 at half width, 87% settled, still passes the 0.080 limit in the model, where the
+       same slip in the 4-step fails its row.
+     - high
+     - A settling row: every tank step in steady state settles at least 0.985, measured in the
+       whole-macro record (``settling8``) and in the model's short block simulation
+       (``settling8_blocks``).
+     - ``settling8`` and ``settling8_blocks`` at three corners, and the ``[[fault]]``
+       ``t4_half_width``, caught by ``settling8_blocks``.
+   * - 38
+     - Tank leakage at ff_hot. Copies of S3 at T3 and T4 would lose about 97 and 112 fC a period,
+       lower the 14.1 pF tanks by up to 0.027·VDD, move the worst plateau end to 0.080 to
+       0.085·VDD and add 0.9 points of energy.
+     - high
+     - Each tank's net leakage a period at ff_hot is held to 25 fC. S4 takes a short nMOS, which
+       leaks a seventh as much. T4's long nMOS still drained 66 fC, so an off pMOS from ``vdd``
+       returns it (T4 at -0.4 fC). The model's ``tank_charge`` is each tank's drift while its
+       switch is open, from the block simulation at the corner.
+     - ``switch8_leak`` at three corners (doc/blocks/switch8.md); the row ``tank8_charge`` on the
+       model's block simulation; ``cycle8``'s tank retention and the model against the
+       transistors at three corners.
+   * - 39
+     - The 4-step's sleep contract of 24 clock cycles after ``wake`` falls rests on a 16-count
+       period. With 32 counts the sequencer needs up to about 34 cycles, and with ``clk`` held at
+       24 it would freeze with T1 closed and ``ready`` high.
+     - medium
+     - The bound follows the step count: at least 40 cycles for the variant, stated in the
+       datasheet. The worst case read 33.92 cycles.
+     - ``seq8_bench``, with ``wake`` falling at every count and every preset cycle and ``clk``
+       held at the bound (doc/blocks/sequencer.md).
+   * - 40
+     - CPU. The whole-macro bench needs about 30 periods of 800 ns on about 1.5 times the
+       transistors, and a 30-sample dead-time run over whole periods at a 10 ps step would cost
+       60 to 120 CPU-minutes more.
+     - medium
+     - The dead-time bench limits the step only in 4 ns windows around the 16 transitions and is
+       a recorded run outside CI. ``cycle8`` runs 30 periods, since the preset at the steady-state
+       levels leaves little to converge. CPU is recorded bench by bench.
+     - ``driver8_dead`` at ff_hot with 30 samples (286 s) and at ss_cold (doc/blocks/switch8.md);
+       the clean-clone ``.ci/run`` with CPU-minutes per configuration (doc/cpu.md).

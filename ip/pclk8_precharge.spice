@@ -7,10 +7,11 @@ xinv2n on preb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xinv2p on preb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * HEADER AND FOOTER
-* The header is short and wide, so it leaks several times more than the footer and parks the open
-* ladder within 0.03 V of vdd where leakage matters. Every tap nMOS then has its gate below its
-* source, and only the pMOS switches leak, into their tanks.
-xhead top preb vdd vdd sg13_lv_pmos w=128u l=0.13u ng=16 as=24.48p ad=24.48p ps=148.1u pd=148.1u
+* The header is held on and the footer alone opens the ladder, which then sits at vdd and draws
+* only the footer's leakage. Every tap nMOS then has its gate below its source, and only the pMOS
+* switches leak, into their tanks. A ladder opened at both ends floated on leakage for tens of
+* microseconds after each preset, and at ff_hot its drift moved the energy of every period.
+xhead top vss vdd vdd sg13_lv_pmos w=128u l=0.13u ng=16 as=24.48p ad=24.48p ps=148.1u pd=148.1u
 xfoot bottom on vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.4p ad=3.4p ps=21.7u pd=21.7u
 
 * LADDER

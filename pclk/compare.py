@@ -1,10 +1,11 @@
 """The 4-step charger and its 8-step variant at the same tank area, by the charger model.
 
-    python3 -m pclk.compare OUT FOUR_TT FOUR_FF EIGHT_TT EIGHT_FF [POINTS]
+    python3 -m pclk.compare OUT FOUR_TT FOUR_FF EIGHT_TT EIGHT_FF [CORNER=LOG[@CL_PF] ...]
 
 Each of the four files is a model_parameters.json from a model_blocks or model8_blocks run at tt
-or ff_hot. POINTS, a JSON list of transistor figures ({"corner", "cl_pf", "energy_pj"}), puts
-the variant's transistor points on the plot. OUT receives variants.md and pclk_variants.png.
+or ff_hot. Each further argument puts one of the variant's transistor points on the plot: the
+post.log of a cycle8 run, which prints energy_pj and load_pf, or of a core bench with its load
+given after @ in pF. OUT receives variants.md and pclk_variants.png.
 """
 
 import json
@@ -38,17 +39,27 @@ def curves(params):
     return {load: figures(at_load(params, load * 1e-12 * params.cl / 10e-12)) for load in LOADS_PF}
 
 
-def read_points(path):
+def read_point(argument):
+    """Corner, load in pF and energy in pJ of one transistor run, from its printed figures."""
+    corner, _, rest = argument.partition("=")
+    path, _, load = rest.partition("@")
+    if not corner or not path:
+        raise ModelError(f"{argument!r}: a point is CORNER=LOG or CORNER=LOG@CL_PF")
+    figures = {}
     try:
         with open(path) as handle:
-            points = json.load(handle)
-    except (OSError, ValueError) as error:
+            for line in handle:
+                name, equals, value = line.partition(" = ")
+                if equals:
+                    figures[name.strip()] = value.strip()
+    except OSError as error:
         raise ModelError(f"cannot read {path}: {error}") from error
-    if not isinstance(points, list) or not all(
-            isinstance(point, dict) and {"corner", "cl_pf", "energy_pj"} <= set(point)
-            for point in points):
-        raise ModelError(f"{path}: a list of corner, cl_pf and energy_pj entries is needed")
-    return points
+    try:
+        energy = float(figures["energy_pj"])
+        load_pf = float(load) if load else float(figures["load_pf"])
+    except (KeyError, ValueError) as error:
+        raise ModelError(f"{path}: no energy_pj, or no load_pf and none given") from error
+    return {"corner": corner, "cl_pf": load_pf, "energy_pj": energy}
 
 
 # REPORT
@@ -137,13 +148,13 @@ def plot(path, chargers, sweeps, points):
 
 
 def main(argv):
-    if len(argv) not in (6, 7):
-        print("usage: python3 -m pclk.compare OUT FOUR_TT FOUR_FF EIGHT_TT EIGHT_FF [POINTS]",
-              file=sys.stderr)
+    if len(argv) < 6:
+        print("usage: python3 -m pclk.compare OUT FOUR_TT FOUR_FF EIGHT_TT EIGHT_FF "
+              "[CORNER=LOG[@CL_PF] ...]", file=sys.stderr)
         return 2
     out, paths = argv[1], argv[2:6]
     try:
-        points = read_points(argv[6]) if len(argv) == 7 else []
+        points = [read_point(argument) for argument in argv[6:]]
         loaded = [load_corner(path) for path in paths]
         chargers = [("4-step", loaded[0][0]), ("4-step", loaded[1][0]),
                     ("8-step", loaded[2][0]), ("8-step", loaded[3][0])]

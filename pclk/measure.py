@@ -30,6 +30,7 @@ class Variant:
     presets: tuple              # tank levels that the ladder's taps aim at, / VDD, T1 upward
     core_periods: int           # periods the core bench runs
     core_settling: int          # first periods of the core bench left out of the fit
+    fit_periods: int            # last periods before the power-down that the remaining error fits
 
     @property
     def tanks(self):
@@ -42,9 +43,11 @@ class Variant:
                 + ["pre", "wake", "a", "ab", "b", "bb", "y", "yb", "ncl", "qcl"])
 
 
-# The 8-step ladder's taps sit at the tanks' steady levels for ideal switches at CTT/CL = 9.9.
-FOUR_STEP = Variant(4, 30, 13, (0.25, 0.5, 0.75), 20, 8)
-EIGHT_STEP = Variant(8, 24, 7, (0.196, 0.311, 0.426, 0.541, 0.656, 0.770, 0.885), 10, 3)
+# The 8-step ladder's taps sit at the tanks' steady levels for ideal switches at CTT/CL = 9.9, so
+# its start-up moves the energy by only about 0.3% and the PFAL pattern's own scatter is of the
+# same size. Its fit therefore takes every period from the third, to see the decay it bounds.
+FOUR_STEP = Variant(4, 30, 13, (0.25, 0.5, 0.75), 20, 8, 21)
+EIGHT_STEP = Variant(8, 30, 7, (0.196, 0.311, 0.426, 0.541, 0.656, 0.770, 0.885), 10, 3, 28)
 STEADY_PERIOD = FOUR_STEP.steady_period
 CORE_PERIODS = FOUR_STEP.core_periods
 
@@ -189,7 +192,7 @@ def geometric_fit(values, ratio):
     return float(limit), float(amplitude), misfit
 
 
-def remaining_error(energies):
+def remaining_error(energies, fit_periods=None):
     """How far the last value is from its limit, by a geometric sequence fitted to the last values.
 
     The figure is the fitted decaying part at the last value, so the simulation's scatter from
@@ -197,7 +200,7 @@ def remaining_error(energies):
     ratio is searched over -0.999 to 0.999 and then refined; a ratio of CONVERGED_RATIO or more in
     size means the sequence has not converged.
     """
-    values = np.asarray(energies[-FIT_PERIODS:], dtype=float)
+    values = np.asarray(energies[-(fit_periods or FIT_PERIODS):], dtype=float)
     if len(values) < 5:
         raise MeasureError("five periods are needed to estimate the remaining error")
     scale = max(float(np.max(np.abs(values))), 1e-300)
@@ -388,7 +391,7 @@ def cycle_figures(vectors, vdd, variant=FOUR_STEP):
     if min(energy) <= 0.0:
         raise MeasureError("a period drew no energy from vdd")
     steady = energy[steady_period - 1]
-    remaining = 100.0 * remaining_error(energy[:steady_period]) / steady
+    remaining = 100.0 * remaining_error(energy[:steady_period], variant.fit_periods) / steady
 
     # Load capacitance, from the replica's charge once its ramp is over
     charge = charge_between(vectors, "qcl", time[0], starts[0])

@@ -40,9 +40,18 @@ def test_a_four_step_file_in_the_variant_place_fails(tmp_path):
     assert "8-step" in done.stderr
 
 
+def test_a_point_reads_its_log(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("energy_pct = 28.1\nenergy_pj = 4.05\nload_pf = 9.9994\n")
+    assert compare.read_point(f"tt={log}") == {"corner": "tt", "cl_pf": 9.9994, "energy_pj": 4.05}
+    assert compare.read_point(f"tt={log}@20")["cl_pf"] == 20.0
+
+
 def test_garbled_points_fail(tmp_path):
-    points = tmp_path / "points.json"
-    points.write_text('[{"corner": "tt", "cl_pf": 10}]')
-    done = run(str(tmp_path), FOUR, FOUR, FOUR, FOUR, str(points))
+    log = tmp_path / "post.log"
+    log.write_text("energy_pct = 28.1\n")
+    done = run(str(tmp_path), FOUR, FOUR, FOUR, FOUR, f"tt={log}")
     assert done.returncode == 1
-    assert "cl_pf and energy_pj" in done.stderr
+    assert "no energy_pj" in done.stderr
+    done = run(str(tmp_path), FOUR, FOUR, FOUR, FOUR, "tt")
+    assert done.returncode == 1

@@ -21,11 +21,11 @@ def figures(**settings):
 def test_energy_figures_have_known_answers():
     energy = lambda n: 3.6e-12 * (1.0 + 0.1 * 0.8 ** n)
     result = figures(energy=energy)
-    steady = energy(24)
+    steady = energy(30)
     assert result["energy_pct"] == pytest.approx(100 * steady / (LOAD * VDD ** 2), rel=2e-3)
     assert result["power_uw"] == pytest.approx(1e6 * steady / LENGTH, rel=2e-3)
     assert result["startup_err_pct"] == pytest.approx(100 * (energy(5) - steady) / steady, rel=1e-2)
-    assert result["wake_err_pct"] == pytest.approx(100 * abs(energy(25) - steady) / steady, rel=2e-2)
+    assert result["wake_err_pct"] == pytest.approx(100 * abs(energy(31) - steady) / steady, rel=2e-2)
 
 
 def test_the_four_step_reader_fails_on_an_eight_step_record():
@@ -116,3 +116,10 @@ def test_command_prints_the_settling(tmp_path):
     for name in ("energy_pct", "plateau_err_vdd", "settle_min", "settle_up_t1", "settle_down_t7",
                  "t7_retention_us", "startup_err_pct", "wake_err_pct", "high_min_vdd"):
         assert name in names
+
+
+def test_remaining_error_fits_from_the_third_period():
+    # a start-up decay at 0.86 a period under a small scatter of alternating sign
+    sequence = [4.0 * (1.0 + 0.003 * 0.86 ** n) + 2e-5 * (-1) ** n for n in range(30)]
+    left = measure.remaining_error(sequence, EIGHT.fit_periods)
+    assert left == pytest.approx(4.0 * 0.003 * 0.86 ** 29, rel=0.3)

@@ -27,6 +27,22 @@ a 40 MHz clock, one step per clock cycle, with a 10 pF load at 1.2 V.
 | Bench load | `bench/pclk_load.spice` |
 | Core layout, tanks included | `layout/pclk_core.py`, drawing `layout/switch.py`, `layout/driver.py`, `layout/precharge.py`, `layout/tanks.py` |
 
+The 8-step variant keeps the same tank area in seven tanks of 14.1 pF and steps `pc` in VDD/8,
+one step per 25 ns cycle of the same 40 MHz clock, so its ramps last 200 ns and its power-clock
+runs at 1.25 MHz. It is schematic, with junction areas and wire estimates, and is signed in its
+own configuration `signoff/pclk8.toml` against the project's own rows in
+`signoff/pclk8.limits.toml` (see "8-step variant" below).
+
+| Block, 8-step variant | File |
+|---|---|
+| Switch bank | `ip/pclk8_switch.spice` |
+| Tanks | `ip/pclk8_tanks.spice` |
+| Drivers | `ip/pclk8_driver.spice`, from the chain cells of `ip/pclk_chain.spice` |
+| Precharge | `ip/pclk8_precharge.spice` |
+| Core, power half and macro | `ip/pclk8_core.spice`, `ip/pclk8_power.spice`, `ip/pclk8_macro.spice` |
+| Sequencer | `rtl/pclk8_seq.sv`, placed and routed by the same script (`scripts/seq_flow.sh run pclk8_seq`, `flow/pclk8_seq/`) |
+| Whole-macro and core benches | `bench/pclk8_cycle.sp`, `bench/pclk8_core.sp`, with `bench/pclk8_enables.spice` and `bench/pclk8_seq_cosim.spice` |
+
 Block notes: `doc/blocks/`, with the drawn core in `doc/blocks/layout.md`. The design review's
 findings and what covers each: `doc/design_review.rst`. Runs at the crossing corners and the
 mismatch runs: `doc/crossings.md`. Design failures met on the way: `doc/failures.md`.
@@ -132,7 +148,8 @@ sequencer reaches sleep within that time from every state: from precharge in at 
 cycles (or, when `wake` falls in the last two cycles of the preset or in the gap cycle after
 it, at the end of the one period that then starts), and from cycling at the end of the current
 period. A `clk` held sooner can leave `pre` high, and the precharge ladder on, through the whole
-power-down.
+power-down. The 8-step variant's period is twice as long, so there `clk` must keep running for at
+least 40 cycles after `wake` falls (its bench reads at most 33.92).
 
 ## Tools
 
@@ -141,12 +158,20 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, Icarus Verilog, KLayout, Magic, Netgen
 NumPy and pytest (matplotlib for the plots), and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS
 from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending`.
 
+On this kind of machine the kit sits in /opt/pdk and the flow in /opt/orfs/flow, which the
+Makefile takes when `PDK_ROOT` and `FLOW_HOME` are unset. What the runs import from Python comes
+from Debian, in one command as root:
+
+    apt-get install -y make python3 python3-numpy python3-pytest python3-matplotlib
+
 ## Commands
 
-From the project's root, with the tools above on PATH and `$PDK_ROOT` and `$FLOW_HOME` set:
+From the project's root, with the tools above on PATH:
 
-    make check        # tests, then signoff run on both configurations, then the pending list
+    make check        # tests, then signoff run on the three configurations, then the pending list
     make cycle        # the whole-macro bench at typical, with its figures
+    make cycle8       # the 8-step variant's whole-macro bench at typical
+    make variants     # both chargers against the load by the model, doc/variants.md and its plot
     make sweep        # the model's sweep: block simulations at three corners, doc/sweep.md and its plot
     make test         # the sequencer's flow and netlist, then the Python tests
     make sizing       # switch widths on the model, held to measured settling and offsets; doc/sizing.md

@@ -139,3 +139,20 @@ Each failure met while building the macro, with its cause and fix.
   flows through the closed one. The 4-step's floor of 1 uV for a settled step was too fine for
   that offset. The variant's block simulation now reads a step that ends within 1e-5·VDD of its
   tank as settled to exactly that, which bounds its settling from below.
+- **The variant's whole-macro bench stopped at ff_hot.** With the 4-step's `xtrtol=3`, `cycle8`
+  ended with "timestep too small" at 2.56 us, in the first period's step to T3, just after the
+  preset, while tt and ss_cold ran through. The log named an internal node of one of the ladder's
+  rppd units. Short runs of the same deck to 3.2 us passed with `xtrtol` at 1 and at 5 and with
+  `reltol=1e-4`, which took 2.6 times the time points of 5. A whole run at 5 then stopped at
+  5.73 us, while 4 and 5 with `rshunt=1e12` ran through. The deck sets 5 with the ladder changed
+  as below, and its 30-period runs ran through at every corner.
+- **The variant's energy drifted at ff_hot.** The ladder was opened at both ends after each
+  preset and floated up to `vdd` on the header's leakage for tens of microseconds, and the pMOS
+  taps' leakage into T5 to T7 followed it. The fit then left 0.066% of the energy over the 24
+  periods, over the bench's 0.05%. The header is now held on, so the open ladder sits at `vdd`.
+- **The variant's fit read a flat record as not converged.** With the preset at the steady levels
+  the start-up moves the energy by about 0.3%, and the PFAL pattern's scatter is of the same
+  size, so over the 4-step's window of 21 periods the fit at ss_cold found a ratio of 0.999 and
+  failed. The last period before the power-down also read 0.01% low, because the PFAL inputs
+  stopped rising in its wait phase. The variant's fit now takes every period from the third, and
+  the input trapezoid runs once more after the 30th period.

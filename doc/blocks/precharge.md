@@ -74,7 +74,7 @@ The variant's precharge (`pclk8_precharge`) presets seven tanks of 14.1 pF while
 | Device | Type | W / L | Reason |
 |---|---|---|---|
 | `xr1_1` .. `xr8_7` | rppd | 3u / 2u, `xr1_1` 1.5u, `xr8_7` 1.82u | 1372 ohm a 7-unit segment at tt |
-| `xhead` | lv pMOS | 128u / 0.13u, ng=16 | 16 ohm at tt, leaks more than the footer |
+| `xhead` | lv pMOS | 128u / 0.13u, ng=16 | 16 ohm at tt, held on |
 | `xfoot` | lv nMOS | 16u / 0.13u, ng=4 | 39 ohm at tt, sets the sleep current |
 | `xs1`, `xs2` | lv nMOS | 4u / 0.13u | taps 1 and 2 |
 | `xs3` | lv nMOS | 16u / 0.5u | tap 3 |
@@ -85,11 +85,11 @@ The variant's precharge (`pclk8_precharge`) presets seven tanks of 14.1 pF while
 
 Seven tanks load one ladder of eight segments, so the slowest mode is no longer 1.71·Rseg·CT. An eigenvalue estimate of the ladder with the 12/7 bottom segment (not kept in the project) gives about 7.7·Rseg·CT, plus a few percent for the tap switches. At ss_cold with res and cap wcs that is 7.7 × 1490 Ω × 14.1 pF plus the switches, about 0.18 us, and the bench fits 0.195 us. The segments are therefore about half of the 4-step's, and the ladder draws 83 to 121 uA while `pre` is high. The switches add so little to τ that every device at the middle and upper taps is L=0.5u, the nMOS for its drive at mid-rail and the pMOS for its low leakage. T5 at 0.656·VDD is the weakest tap at ss_cold (2.3 kohm).
 
-The header and footer are sized against the tap shift. With 13 kohm of ladder at tt, every ohm left uncompensated moves the taps by 0.00008·VDD. We shortened `xr1_1` by 43 ohm and `xr8_7` by 16 ohm, near the middle of each switch's spread over the corners after scaling by the rppd sheet resistance. The footer sets the sleep current, so it stays at 16u. The header is a short-channel pMOS that leaks several times more than the footer, so the open ladder is parked within 0.03 V of `vdd` at every corner where leakage matters (0.17 V below it at ss_cold, where all leakage is in pA). Every tap nMOS then sits with its gate below its source, and only the long pMOS switches leak into their tanks. A floating ladder set by a header and footer of similar leakage was tried first, and it came within 0.1 V of `vdd` at ff_hot. We did not keep it, because small shifts in that balance would move it toward `vss`, where the long nMOS switches leak at about 26 nA/um.
+The header and footer are sized against the tap shift. With 13 kohm of ladder at tt, every ohm left uncompensated moves the taps by 0.00008·VDD. We shortened `xr1_1` by 43 ohm and `xr8_7` by 16 ohm, near the middle of each switch's spread over the corners after scaling by the rppd sheet resistance. The footer sets the sleep current, so it stays at 16u. The header is held on, and the footer alone opens the ladder, which then sits at `vdd`. Every tap nMOS then sits with its gate below its source, and only the long pMOS switches leak into their tanks. Two earlier forms opened the ladder at both ends. With a header and footer of similar leakage it floated within 0.1 V of `vdd` at ff_hot, and small shifts in that balance would move it toward `vss`, where the long nMOS switches leak at about 26 nA/um. With a header that leaks several times more than the footer it was parked within 0.03 V of `vdd`, but only after tens of microseconds. At ff_hot the whole-macro bench then read a drift of the energy over the 24 periods (0.066% left by the fit, over the bench's 0.05%), because the pMOS taps' leakage into T5 to T7 followed the ladder as it rose.
 
 ### Results
 
-All figures come from the schematic, from `signoff sim signoff/pclk8.toml precharge8 --corner CORNER --out build/signoff/precharge/precharge8_CORNER`. The bench drives `pre` as the 4-step's does and places each precharge on `pclk8_tanks` directly. Settling errors are |v(tk) − tap k| / VDD at 1.9 us after `pre` rises, against the taps of an unloaded copy at the same time. Tap errors are signed against (12 + 7k)/61. `tap_leak_max_fc` is the largest net charge of one tank over 800 ns, taken 0.5 us after the preset and in a copy whose tanks are held at the steady levels through 1 kohm with `pre` low. `sleep_na` is taken 20 us after `pre` falls.
+All figures come from the schematic, from `signoff sim signoff/pclk8.toml precharge8 --corner CORNER --out build/signoff/precharge/precharge8_CORNER` on the ladder opened at both ends, and the last two rows from `--out build/signoff/lead/pre8_CORNER` with the header held on (2026-12-23). Only those two rows moved. The bench drives `pre` as the 4-step's does and places each precharge on `pclk8_tanks` directly. Settling errors are |v(tk) − tap k| / VDD at 1.9 us after `pre` rises, against the taps of an unloaded copy at the same time. Tap errors are signed against (12 + 7k)/61. `tap_leak_max_fc` is the largest net charge of one tank over 800 ns, taken 0.5 us after the preset and in a copy whose tanks are held at the steady levels through 1 kohm with `pre` low. `sleep_na` is taken 20 us after `pre` falls.
 
 | Figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
@@ -101,23 +101,23 @@ All figures come from the schematic, from `signoff sim signoff/pclk8.toml precha
 | `r_head`, `r_foot` (ohm) | 20, 47 | 16, 39 | 12, 40 |
 | `r_seg` (ohm) | 1491 | 1372 | 1254 |
 | `r_sw1` .. `r_sw7` (kohm) | 0.34, 0.64, 0.28, 0.65, 2.28, 0.96, 1.30 | 0.24, 0.36, 0.22, 0.36, 0.75, 0.76, 1.15 | 0.21, 0.27, 0.21, 0.30, 0.45, 0.66, 1.07 |
-| `sleep_na` | 0.015 | 1.5 | 49 |
-| `tap_leak_max_fc` | 0.0002 | 0.019 | 1.9 (T6) |
+| `sleep_na`, header held on | 0.38 | 3.1 | 65.6 |
+| `tap_leak_max_fc`, header held on | 0.0004 | 0.042 | 2.9 (T6) |
 
-The two crossings were run once each with `--at`. At ss 1.08 V 85 C (`--corner ss_cold --at temp=85`) the tap errors run from +0.00033 at T1 to −0.00030 at T7, τ is 194 ns, `err_max_vdd` is 0.00007, `sleep_na` is 2.2 and `tap_leak_max_fc` is 0.13. At ff 1.08 V 85 C (`--corner ff_hot --at vdd=1.08`, with `vlogic` left at 1.32 V) the footer rises to 50 ohm and the tap errors run from +0.00076 at T1 to +0.00004 at T7, τ is 131 ns, `sleep_na` is 43 and `tap_leak_max_fc` is 2.0.
+The two crossings were run once each with `--at`, on the ladder opened at both ends. At ss 1.08 V 85 C (`--corner ss_cold --at temp=85`) the tap errors run from +0.00033 at T1 to −0.00030 at T7, τ is 194 ns, `err_max_vdd` is 0.00007, `sleep_na` is 2.2 and `tap_leak_max_fc` is 0.13. At ff 1.08 V 85 C (`--corner ff_hot --at vdd=1.08`, with `vlogic` left at 1.32 V) the footer rises to 50 ohm and the tap errors run from +0.00076 at T1 to +0.00004 at T7, τ is 131 ns, `sleep_na` is 43 and `tap_leak_max_fc` is 2.0.
 
-Every tank is within 0.00012·VDD of its tap at the end of `pre` at every corner and crossing, from empty and from full tanks. Between corners the taps move by about 0.0004·VDD at the three corners and by 0.0010·VDD over all five runs (T1, from −0.00025 at tt to +0.00076 at ff 1.08 V). The off pMOS switches move each tank by at most 1.9 fC a period at ff_hot against the aim of 5 fC, and they push charge into the tanks, against the direction of the switch bank's leakage. Segment mismatch was not simulated here.
+Every tank is within 0.00012·VDD of its tap at the end of `pre` at every corner and crossing, from empty and from full tanks. Between corners the taps move by about 0.0004·VDD at the three corners and by 0.0010·VDD over all five runs (T1, from −0.00025 at tt to +0.00076 at ff 1.08 V). The off pMOS switches move each tank by at most 2.9 fC a period at ff_hot against the aim of 5 fC, and they push charge into the tanks, against the direction of the switch bank's leakage. Segment mismatch was not simulated here.
 
 ### Steady-state levels
 
-The ideal-switch recursion at CTT/CL = 9.9 puts the tanks at 0.196, 0.311, 0.426, 0.541, 0.656, 0.770 and 0.885·VDD, and the taps sit at (12 + 7k)/61 of the supply. The charger model's steady-state levels at each corner, from the variant's block simulations, are still to be entered below. The difference between them and the taps sets how far the preset leaves start-up off steady state.
+The ideal-switch recursion at CTT/CL = 9.9 puts the tanks at 0.196, 0.311, 0.426, 0.541, 0.656, 0.770 and 0.885·VDD, and the taps sit at (12 + 7k)/61 of the supply. The charger model on the variant's block simulations at each corner gives the levels below (`model8` in `signoff run signoff/pclk8.toml`, 2026-12-23, schematic, with each tank's drift while open as `tank_charge`). They lie within 0.0016·VDD of the taps at every corner, so the preset leaves the fifth period 0.03 to 0.10% off steady state in the model and 0.01 to 0.05% in the whole-macro bench, against 4.7 to 5.3% for taps at k·VDD/8.
 
 | Tank | Ideal | Tap | Model tt | Model ss_cold | Model ff_hot |
 |---|---|---|---|---|---|
-| T1 | 0.196 | 0.1967 | | | |
-| T2 | 0.311 | 0.3115 | | | |
-| T3 | 0.426 | 0.4262 | | | |
-| T4 | 0.541 | 0.5410 | | | |
-| T5 | 0.656 | 0.6557 | | | |
-| T6 | 0.770 | 0.7705 | | | |
-| T7 | 0.885 | 0.8852 | | | |
+| T1 | 0.196 | 0.1967 | 0.1962 | 0.1970 | 0.1967 |
+| T2 | 0.311 | 0.3115 | 0.3110 | 0.3117 | 0.3116 |
+| T3 | 0.426 | 0.4262 | 0.4257 | 0.4256 | 0.4267 |
+| T4 | 0.541 | 0.5410 | 0.5405 | 0.5397 | 0.5419 |
+| T5 | 0.656 | 0.6557 | 0.6555 | 0.6559 | 0.6573 |
+| T6 | 0.770 | 0.7705 | 0.7704 | 0.7702 | 0.7718 |
+| T7 | 0.885 | 0.8852 | 0.8852 | 0.8848 | 0.8860 |

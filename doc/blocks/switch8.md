@@ -29,6 +29,7 @@ The short nMOS leaks least, and the long pMOS leaks least, so the two halves of 
 | xm4p | pMOS | 2 / 0.13 | 1 | kept small |
 | xm5n (S5, T4) | nMOS | 22 / 0.35 | 3 | `switch8_ron` ss_cold: recover step 98.97% |
 | xm5p | pMOS | 2 / 0.13 | 1 | kept small, fast corners |
+| xm5c (T4 from vdd, held off) | pMOS | 45 / 0.13 | 5 | `switch8_leak` ff_hot: returns xm5n's leakage, T4 at -0.4 fC |
 | xm6n (S6, T5) | nMOS | 2 / 0.35 | 1 | `switch8_leak` ff_hot: offsets part of xm6p's leakage |
 | xm6p | pMOS | 50 / 0.13 | 6 | `switch8_ron` ss_cold: evaluate step 98.92% |
 | xm7n (S7, T6) | nMOS | 1 / 0.13 | 1 | kept small |
@@ -93,7 +94,14 @@ The tanks end the period within 0.002·VDD of the steady levels at every corner.
 | T7 | +1.99 | +0.93 | +0.018 | +0.0001 |
 | `leak_max_fc` | 66.48 | | 1.444 | 0.0101 |
 
-T4 misses the 25 fC budget at ff_hot. Its nMOS at 0.35 um drains T4 in wait, when `pc` sits at vss and the gate at 0 V, and the probe above shows why neither length nor a wider pMOS fixes it: balancing 66 fC with the pMOS half would take about 160 um of pMOS at 0.13 um. The other six tanks are within budget.
+The table above is the bank without xm5c, where T4 missed the 25 fC budget at ff_hot. Its nMOS at 0.35 um drains T4 in wait, when `pc` sits at vss and the gate at 0 V, and the probe above shows why neither length nor a wider pMOS in the gate fixes it: balancing 66 fC with the pMOS half would take about 160 um of pMOS at 0.13 um, switched twice a period. We placed instead a pMOS from `vdd` to T4 with its gate on `vdd`, so it is always off and leaks into T4 through the whole period, with the full `vdd` − T4 across it. It costs no drive, and at the three corners its leakage follows the nMOS's, since both are subthreshold currents of off lv devices. A 20 um device between `pc` and T4, which would leak only in hold, returned 8 fC, and 40 um from `vdd` returned 58 fC.
+
+| Figure, bank with xm5c | ff_hot | tt | ss_cold |
+|---|---|---|---|
+| `leak_t4_fc` | -0.41 | -0.78 | -0.0076 |
+| `leak_max_fc` | 14.10 (T5) | 0.78 (T4) | 0.0076 (T4) |
+
+These three runs are `signoff sim signoff/pclk8.toml switch8_leak --corner CORNER --out build/signoff/lead/leak_v45_CORNER` (2026-12-23, schematic). Every tank is now within the budget at every corner. The charge that xm5c draws from `vdd` is in the supply energy of every whole-macro figure.
 
 ## Gate drive
 
