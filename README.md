@@ -82,7 +82,20 @@ names its run. In short, from `signoff run` of both configurations on merge comm
 | wake | first period after 100 us sleep, off steady state, % | at most 10 | 6.44 | 6.40 | 5.85 |
 | model | model against transistors, energy, % | at most 10 | 0.36 | 0.39 | 0.30 |
 
-These simulate the drawn leaf `pclk_core` as extracted (switch bank, drivers, precharge and the
+The 8-step variant's own rows, from `signoff sim signoff/pclk8.toml cycle8` at each corner on
+the schematic (doc/datasheet.md, "8-step variant", names the runs):
+
+| Row, 8-step variant | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| energy8 | supply energy per period, % of CL·VDD² | at most 32 (goal 28) | 28.13 | 26.93 | 31.35 |
+| plateau8 | worst plateau end from k·VDD/8, / VDD | at most 0.080 | 0.07162 | 0.07214 | 0.07263 |
+| settling8 | least settled part of a tank step | at least 0.985 | 0.99988 | 0.99155 | 0.99997 |
+| startup8 | fifth period off steady state, % | at most 5 (goal 1) | 0.054 | 0.038 | 0.170 |
+| wake8 | first period after a 100 us sleep, off steady state, % | at most 10 (goal 2) | 0.500 | 0.394 | 0.168 |
+| power8 | supply power, uW | at most 30, tt | 5.06 | | |
+| model8 | model against transistors, energy, % | at most 10 | 0.69 | 0.69 | 0.96 |
+
+These 4-step figures simulate the drawn leaf `pclk_core` as extracted (switch bank, drivers, precharge and the
 three tanks, doc/blocks/layout.md), with the load, the PFAL gates and the sequencer's output cells
 as schematics. The model splits the energy into charge sharing (30.51, 30.55 and 30.54%), gate
 drive (4.38, 3.71 and 5.51%) and leakage (0.004, 0.0003 and 0.21%). The stretch goal of 35% is

@@ -225,15 +225,113 @@ sizes (16.2 and 51.9 us at ff_hot, `signoff sim signoff/pclk.toml cycle --corner
 pMOS are narrower. The preset refills every tank on each wake, so the retention sets no figure of
 this design, but a wake without the preset would find T2 empty at ff_hot within a microsecond.
 
-## Model sweep and the 8-step variant
+## Model sweep
 
 `make sweep` (run on 2026-12-23 at commit b06e3f5) takes the model's parameters from
 `model_blocks` on the extracted core at each corner and sweeps 2 to 8 steps against tank ratios
-of 2 to 50 (doc/sweep.md, doc/model_sweep.png, both from the model). At the same total tank
-area the 8-step variant reads 31.7, 30.1 and 34.8% of CL·VDD² at tt, ss_cold and ff_hot, with
-the gate drive scaled by the number of switch closings as an estimate. Its worst plateau ends
-0.072 to 0.074·VDD from k·VDD/8, which misses the 0.06·VDD limit at every corner. With 99 pF
-split over seven tanks the ratio per step is too small, and even ideal switches give 0.071·VDD.
+of 2 to 50 (doc/sweep.md, doc/model_sweep.png, both from the model). Its 8-step line scales the
+4-step's switches and drive and holds the plateau to the 4-step's 0.06·VDD, which even ideal
+switches miss at seven tanks (0.071·VDD). The variant built on its own blocks, with its own
+limits, is described under "8-step variant" below.
+
+## 8-step variant
+
+The variant keeps the 4-step's tank area, 99 pF of cap_cmim, in seven tanks of 14.1 pF, and steps
+`pc` in VDD/8. One step still takes one 25 ns cycle of the 40 MHz clock, so a ramp lasts 200 ns
+and the power-clock runs at 1.25 MHz (32 counts). The count closes T1 to T7 at c = 0 to 6, S9 to
+`vdd` from c = 7 to 15, T7 to T1 at c = 16 to 22 and S1 from c = 23 to 31. The ladder presets the
+tanks to their steady levels with CTT/CL = 9.9 (0.196 to 0.885·VDD, taps at (12 + 7k)/61 of the
+supply), not to k·VDD/8. The variant is schematic, with junction areas in every device and the
+wire estimates of `pclk8_core` and `pclk8_power`. Its blocks are described in
+doc/blocks/switch8.md, doc/blocks/precharge.md and doc/blocks/sequencer.md.
+
+Its rows are the project's own, in `signoff/pclk8.toml` and `signoff/pclk8.limits.toml`, at the
+4-step's three corners. The whole-macro figures come from `cycle8`, which runs from empty tanks
+through reset, wake and the preset, 30 periods with the 16-vector pattern on periods 7 to 22, a
+100.4 us power-down with `clk` held, and wake and one more period. They were read in
+`signoff sim signoff/pclk8.toml cycle8 --corner CORNER --samples 0` on 2026-12-23 (schematic),
+on the design of commit e0f4fad but with the PFAL inputs stopping one period earlier, and the
+figures were computed from those records by that commit's measurement module. The mismatch row comes from
+`signoff sim signoff/pclk8.toml core8 --corner tt --samples 5`, the model rows from
+`signoff sim signoff/pclk8.toml model8 --corner CORNER`, and the sequencer rows from
+`seq8_flow`, all on the same design.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| energy8, function8_typ | supply energy per period, % of CL·VDD² | at most 32 | 28.13 | 26.93 | 31.35 | schematic |
+| energy8_goal (gates nothing) | same | at most 28 | 28.13 | 26.93 | 31.35 | schematic, met at ss_cold, missed at tt, ff_hot |
+| power8 | supply power, uW | at most 30, tt only | 5.06 | (4.32) | (6.15) | schematic |
+| plateau8 | worst plateau end from k·VDD/8, / VDD | at most 0.080 | 0.07162 | 0.07214 | 0.07263 | schematic |
+| plateau8_mismatch | same, steady-state core, five samples at tt | at most 0.080 | 0.07156 to 0.07158 | | | schematic, `core8` |
+| settling8 | least settled part of a tank step | at least 0.985 | 0.99988 | 0.99155 | 0.99997 | schematic |
+| startup8 (goal 1) | fifth period off steady state, % | at most 5 | 0.054 | 0.038 | 0.170 | schematic |
+| wake8 (goal 2) | first period after the power-down, off steady state, % | at most 10 | 0.500 | 0.394 | 0.168 | schematic |
+| pfal8_pattern, pattern8_typ | wrong PFAL outputs in 16 vectors | 0 | 0 | 0 | 0 | schematic |
+| pfal8_high | lowest high PFAL output in hold, / VDD | at least 0.85 | 0.9983 | 0.9911 | 0.9999 | schematic |
+| model8 | model against transistors, energy, % | at most 10 | 0.69 | 0.69 | 0.96 | model and schematic, `model8` |
+| tank8_charge | largest drift of a tank a period while open, fC | at most 25 | 0.73 | 0.01 | 16.57 | schematic, `model8` |
+| settling8_blocks | least settled step in the model's block run | at least 0.985 | 0.99995 | 0.99070 | 0.99995 | schematic, `model8` |
+| seq8_route, seq8_setup, seq8_hold | violations; worst slack, slow and fast, 5% derate, ns | 0; at least 0 | 0; 3.819, 0.152 | | | flow |
+
+Of the energy, the model puts 19.86, 19.92, 19.73% in charge sharing at tt, ss_cold and ff_hot (19.8% for
+ideal switches would be the floor, against the 4-step's 30.3%), 8.43, 7.21, 10.39% in gate drive and 0.035, 0.003, 1.379% in
+leakage (`model8`). The gate drive is the variant's largest loss after charge sharing: at ff_hot
+the nine chains draw 1.60 pJ a period, 10.2% of CL·VDD², of which the switch gates take 0.73 pJ
+and S5 and S6 together 44% (`drive8_split`, doc/blocks/switch8.md). The leakage at ff_hot
+includes the off pMOS that returns T4's leakage from `vdd`.
+
+### Tank retention in sleep
+
+In sleep S1 grounds `pc` and each tank holds its charge across its open switch. The figure is the
+time from the end of the last period until the tank has moved 0.01·VDD, and "at least" marks a
+tank that held through the whole 100.4 us power-down (`cycle8`, as above).
+
+| Tank | tt, us | ss_cold, us | ff_hot, us |
+|---|---|---|---|
+| T1 | at least 100.4 | at least 100.4 | 54.99 |
+| T2 | at least 100.4 | at least 100.4 | 26.43 |
+| T3 | at least 100.4 | at least 100.4 | 6.83 |
+| T4 | 30.52 | at least 100.4 | 0.79 |
+| T5 | at least 100.4 | at least 100.4 | 10.00 |
+| T6 | at least 100.4 | at least 100.4 | 80.18 |
+| T7 | at least 100.4 | at least 100.4 | at least 100.4 |
+
+The preset refills every tank on each wake, so retention sets no row.
+
+### Sleep contract
+
+After `wake` falls, `clk` must run for at least 40 cycles before it is held, against 24 for the
+4-step. The sequencer finishes the period it is in, and its bench reads at most 33.92 cycles
+from `wake` falling (2 ns after the edge that starts c = 30) and 33.0 cycles from the end of the
+preset (`seq8_bench`, doc/blocks/sequencer.md).
+
+### Which variant to take
+
+The plot and doc/variants.md come from `make variants` (2026-12-23): the charger model on each
+variant's own block simulations at tt and ff_hot, the extracted 4-step leaf and the schematic
+variant, with the load varied and everything else kept, the ladder's taps included. The points
+are the variant's transistors: `cycle8` at 10 pF at every corner, and `core8_cl20` at 20 pF at tt
+(8.599 pJ against 8.647 pJ in the model).
+
+![energy per period against the load at the same tank area](pclk_variants.png)
+
+| At 10 pF, model | tt | ff_hot |
+|---|---|---|
+| 4-step, 100 ns ramps, 400 ns period, pJ (%) | 5.025 (34.90) | 5.687 (36.25) |
+| 4-step, 200 ns ramps, 800 ns period, pJ (%) | 5.026 (34.90) | 5.720 (36.46) |
+| 8-step, 200 ns ramps, 800 ns period, pJ (%) | 4.078 (28.32) | 4.941 (31.50) |
+
+Start-up and wake against the load, and the energy from 5 to 30 pF, are tabled in doc/variants.md.
+
+- At 10 pF the variant draws 19% and 13% less energy a period than the 4-step at tt and ff_hot, and
+  its period is twice as long, so its power is less than half.
+- At equal period (the 4-step at 200 ns ramps), the 4-step gains almost nothing, because its
+  switches already settle in 25 ns, so the comparison holds at equal period too.
+- The variant's gate drive and leakage are fixed costs a period, so at 5 pF and ff_hot the two
+  draw the same (3.11 and 3.13 pJ), and only at smaller loads does the 4-step draw less.
+- The taps fit 10 pF. Start-up and wake grow with the distance from 10 pF on either side, and at
+  20 pF the first period after a preset is about 6% off in the model. A larger core that runs at
+  another load should move the taps with it (the ideal levels follow from the recursion).
 
 ## Use in a system
 
@@ -250,9 +348,10 @@ split over seven tanks the ratio per step is too small, and even ideal switches 
 - `rst_n` may be asserted at any time and is released synchronously. After reset the macro
   sleeps with `pc` grounded through S1 and the tanks floating.
 - A power-down shorter than about 20 us costs more than it saves (see above).
+- The 8-step variant needs `clk` for at least 40 cycles after `wake` falls (see its section).
 
 ## Open items
 
-The stretch goal of 35% is missed at ff_hot (36.39%). The precharge's first tap exceeds its budget
-at two crossings, and the mean on-resistance of S2, S3 and S4 exceeds its first budget at ss_cold
-and X3 while their settling is met. Each stands in `signoff/pending` with its reason.
+The stretch goal of 35% is missed at ff_hot (36.39%), and the precharge's first tap exceeds its
+budget at two crossings. The 8-step variant's energy goal of 28% is missed at tt and ff_hot. Each
+stands in `signoff/pending` with its reason.
