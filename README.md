@@ -192,10 +192,11 @@ From the project's root, with the tools above on PATH:
     make layout-plot  # redraws doc/pclk_core_layout.png from that GDS
 
 `make check` is the test command that CI calls through `.ci/run`, which first installs what it
-needs. The last `.ci/run` on a clean clone with an empty HOME (2026-12-23, commit 72c5ec1, on the
-8-core AMD EPYC development host) took 10.9 minutes of wall time and 56.6 CPU-minutes (user and
-system), and ended SIGNOFF PASS for `pclk_core` and `pclk` with the figures above. Its `cycle`
-runs cost 7.3 to 8.8 s of CPU a period, eight at once (doc/cpu.md has other hosts).
+needs. The last `.ci/run` on a clean clone with an empty HOME (2026-12-23, commit e0f4fad, on the
+8-core AMD EPYC development host) took 31.2 minutes of wall time and 121.2 CPU-minutes (user and
+system), and ended SIGNOFF PASS for `pclk_core`, `pclk` and `pclk8`, the 4-step's with the figures
+above. Its `cycle8` runs cost 19.8 to 28.4 s of CPU a period (doc/cpu.md). The later commits
+change the docs and the pending list only.
 `make cycle` alone took 6.6 minutes from a fresh clone on the development host, the flow and
 the layout included, with no output until its figures, `make sizing` for about 10 minutes, and `make sweep` for about 3 minutes after the flow (2 minutes) and the layout.
 `python3 scripts/datasheet_plots.py build/signoff/pclk doc` redraws the datasheet's plots from the

@@ -104,3 +104,13 @@ The runs were made with
 and the variants through a working configuration that includes `signoff/pclk.toml` and adds a bench for each copy of the deck. The five mismatch samples of attempt 6 at tt (`--samples 5 -j 3`) ran three at a time beside other work and read 14.7 to 15.7 s a period, energies of 36.43% to 36.45% and worst plateau ends of 0.05591 to 0.05595 VDD, and none stopped. Those of attempt 5 ran in the CI run. The three corners ran side by side on an otherwise quiet machine. X2, X5 and the trtol 5 row at ss_cold ran beside the eight cycle runs of a CI run.
 
 The committed deck is attempt 5, which halves the cost. Attempt 6 (trtol 5) would save about another quarter, but it has not been through a CI run, and the whole CI run is inside its budget without it. What remains is at the clock edges: about 40 of the 55 points of a cycle sit in the breakpoint clusters of the clock and of the sequencer's bridges, where the flip-flops switch. A clock drawn as a smooth wave by a B-source, which sets no breakpoints, stopped with "timestep too small" at 2.9 us on a short run at tt, so it was dropped.
+
+## 8-step variant
+
+The clean-clone `.ci/run` of commit e0f4fad (2026-12-23, empty HOME, the 8-core AMD EPYC development host, with one `make variants` run beside it for its first five minutes) exited 0 in 31.2 minutes of wall time and 121.2 CPU-minutes (user 7185 s, system 86 s), with SIGNOFF PASS for `pclk_core`, `pclk` and `pclk8`. The run of 72c5ec1 without the variant took 56.6 CPU-minutes, so the variant's configuration, its sequencer flow and its tests add about 65 CPU-minutes, inside the 75 allowed.
+
+| Bench of `pclk8` in that run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `cycle8`, CPU s (s a period, 37.2 periods) | 753.6 (20.26) | 736.9 (19.81) | 1055.8 (28.38) |
+
+`cycle8` is the variant's largest cost, about 42 of its CPU-minutes. The five `core8` mismatch samples took 80 to 86 s each and `model8` about 3 minutes a corner in `signoff sim` runs of the same day. In the same CI run the 4-step's `cycle` read 9.6 s a period at tt.
