@@ -8,14 +8,12 @@ post.log of a cycle8 run, which prints energy_pj and load_pf, or of a core bench
 given after @ in pF. OUT receives variants.md and pclk_variants.png.
 """
 
-import json
 import os
 import sys
 from dataclasses import replace
 
-import numpy as np
 
-from pclk.model import ModelError, read_mapping, simulate
+from pclk.model import ModelError, simulate
 from pclk.sweep import load_corner
 
 LOADS_PF = [5, 7.5, 10, 12.5, 15, 20, 25, 30]
@@ -70,6 +68,13 @@ def table(rows, header):
     return lines
 
 
+def load_table(chargers, sweeps, unit, cell):
+    """One row a load, one column a charger and corner."""
+    header = ["CL, pF"] + [f"{name} {corner}{unit}" for name, corner in chargers]
+    rows = [[f"{load:g}"] + [cell(sweeps[key][load]) for key in chargers] for load in LOADS_PF]
+    return table(rows, header)
+
+
 def markdown(sources, chargers, sweeps):
     lines = [
         "# 4-step and 8-step chargers at the same tank area",
@@ -85,27 +90,12 @@ def markdown(sources, chargers, sweeps):
         "## Energy per period",
         "",
     ]
-    header = ["CL, pF"] + [f"{name} {corner}, pJ (%)" for name, corner in chargers]
-    rows = []
-    for load in LOADS_PF:
-        row = [f"{load:g}"]
-        for key in chargers:
-            values = sweeps[key][load]
-            row.append(f"{values['energy_pj']:.3f} ({values['energy_pct']:.1f})")
-        rows.append(row)
-    lines += table(rows, header)
-
+    lines += load_table(chargers, sweeps, ", pJ (%)",
+                        lambda values: f"{values['energy_pj']:.3f} ({values['energy_pct']:.1f})")
     lines += ["", "## Start-up and wake", "",
               "Fifth period after the preset, and first period after a preset, off steady state, %.", ""]
-    header = ["CL, pF"] + [f"{name} {corner}" for name, corner in chargers]
-    rows = []
-    for load in LOADS_PF:
-        row = [f"{load:g}"]
-        for key in chargers:
-            values = sweeps[key][load]
-            row.append(f"{values['startup_err_pct']:.2f} / {values['wake_err_pct']:.2f}")
-        rows.append(row)
-    lines += table(rows, header)
+    lines += load_table(chargers, sweeps, "",
+                        lambda values: f"{values['startup_err_pct']:.2f} / {values['wake_err_pct']:.2f}")
     return lines
 
 
