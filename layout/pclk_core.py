@@ -9,8 +9,6 @@ import precharge
 import switch
 import tanks
 
-OUTPUT = "build/layout/pclk_core.gds"
-
 # FLOORPLAN, um
 # The tank array fills the left side. The drivers sit at the bottom right with the enables on the
 # leaf's lower edge, the switch bank above them and the precharge above the bank, so the gate nets
@@ -28,9 +26,21 @@ BUS_WIDTH = 3.0
 CORE_CLEAR = 3.0            # from the last bus to the core
 VSS_BRIDGE = 4.0            # Metal5 from the bottom plate to the vss strap
 EDGE_CLEAR = 1.5            # from the pre riser to the leaf's right edge
-GATES = ["g1", "g2", "g2b", "g3", "g3b", "g4", "g4b", "g5b"]
-TANKS = ["t1", "t2", "t3"]
-ENABLES = ["en1", "en2", "en3", "en4", "en5"]
+
+PLAN = {
+    "name": "pclk_core",
+    "prefix": "pclk",       # of the block cells
+    "arrangement": "stack",
+    "array": tanks.ARRAY,
+    "chains": driver.CHAINS,
+    "switches": switch.DEVICES,
+    "precharge": precharge.DEVICES,
+    "ladder": precharge.LADDER,
+    "tracks": precharge.TRACKS,
+    "gates": ["g1", "g2", "g2b", "g3", "g3b", "g4", "g4b", "g5b"],
+    "tanks": ["t1", "t2", "t3"],
+    "enables": ["en1", "en2", "en3", "en4", "en5"],
+}
 
 
 def moved(ports, dx, dy):
@@ -106,19 +116,24 @@ def strap(cell, x, rails, bottom, top):
             draw.via(cell, x, (y1 + y2) / 2, "Metal3", "Metal5", columns=2, rows=2)
 
 
-def main():
+def assemble(plan):
+    """Draws the blocks from the plan's tables, joins them and writes build/layout/NAME.gds."""
     layout = draw.new_layout()
-    core = layout.create_cell("pclk_core")
+    core = layout.create_cell(plan["name"])
+    prefix = plan["prefix"]
+    gates, tank_nets, enables = plan["gates"], plan["tanks"], plan["enables"]
 
-    array, array_ports = tanks.draw(layout)
-    drivers, driver_ports = driver.draw(layout)
-    bank, bank_ports = switch.draw(layout)
-    ladder, ladder_ports = precharge.draw(layout)
+    array, array_ports = tanks.draw(layout, plan["array"], f"{prefix}_tanks")
+    drivers, driver_ports = driver.draw(layout, plan["chains"], f"{prefix}_driver")
+    bank, bank_ports = switch.draw(layout, plan["switches"], f"{prefix}_switch")
+    targets = {net: (bank_ports[net][0][1] + bank_ports[net][0][3]) / 2 for net in tank_nets}
+    ladder, ladder_ports = precharge.draw(layout, plan["precharge"], plan["ladder"], plan["tracks"],
+                                          targets, f"{prefix}_precharge")
 
     # PLACEMENT
     array_right = array.dbbox().right
     buses = {net: array_right + BUS_CLEAR + BUS_WIDTH / 2 + index * BUS_PITCH
-             for index, net in enumerate(tanks.TANKS)}
+             for index, net in enumerate(plan["array"]["tanks"])}
     core_x = max(buses.values()) + BUS_WIDTH / 2 + CORE_CLEAR
     driver_width = drivers.dbbox().width()
     bank_x = core_x + (driver_width - bank.dbbox().width()) / 2
@@ -134,22 +149,22 @@ def main():
     ladder_ports = moved(ladder_ports, ladder_x, ladder_y)
 
     # GATE NETS
-    channel(core, GATES, {net: driver_ports[net][0] for net in GATES},
-            {net: bank_ports[net][0] for net in GATES},
+    channel(core, gates, {net: driver_ports[net][0] for net in gates},
+            {net: bank_ports[net][0] for net in gates},
             drivers.dbbox().height(), bank_y, (0.3, 0.3), TRACK_PITCH, 0.3)
 
     # TANK NETS
     # The tank nets carry the steps' charge, so they get wide tracks and TopMetal1 buses. Each
     # bus rises from its track to its own row's joint. The bottom row's bus sits nearest the
     # array, so no joint crosses another tank's bus.
-    tank_levels = channel(core, TANKS, {net: bank_ports[net][-1] for net in TANKS},
-                          {net: ladder_ports[net][0] for net in TANKS},
+    tank_levels = channel(core, tank_nets, {net: bank_ports[net][-1] for net in tank_nets},
+                          {net: ladder_ports[net][0] for net in tank_nets},
                           bank_y + bank.dbbox().height(), ladder_y, (1.2, 0.6), TANK_PITCH,
                           TANK_TRACK, reach=buses)
-    for net in tanks.TANKS:
+    for net in plan["array"]["tanks"]:
         x, y = buses[net], tank_levels[net]
         joint = array_ports[net][0]
-        if net == tanks.TANKS[0]:
+        if net == plan["array"]["tanks"][0]:
             joint_y = min(max(y, joint[2] + BUS_WIDTH), joint[4] - BUS_WIDTH)
         else:
             joint_y = centre(joint)[1]
@@ -173,7 +188,7 @@ def main():
     # PINS
     # pre comes down beside the enables at their own pitch, so the six control pins share the
     # lower edge. pc runs straight from the bank to the right edge.
-    en_x = [centre(driver_ports[net][0])[0] for net in ENABLES]
+    en_x = [centre(driver_ports[net][0])[0] for net in enables]
     pre_x = en_x[-1] + (en_x[-1] - en_x[-2])
     edge_x = pre_x + EDGE_CLEAR
     _, pre_x1, pre_y1, _, pre_y2 = ladder_ports["pre"][0]
@@ -186,15 +201,19 @@ def main():
     _, pc_x1, pc_y1, _, pc_y2 = bank_ports["pc"][0]
     draw.rect(core, "Metal2", pc_x1, pc_y1, edge_x, pc_y2)
 
-    for net in ENABLES:
+    for net in enables:
         draw.label(core, net, "Metal2", *centre(driver_ports[net][0]))
     draw.label(core, "pre", "Metal2", pre_x, 0.5)
     draw.label(core, "pc", "Metal2", edge_x - 0.5, (pc_y1 + pc_y2) / 2)
-    for net in TANKS:
+    for net in tank_nets:
         draw.label(core, net, "TopMetal1", buses[net], tank_levels[net])
 
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
+    output = os.path.join("build", "layout", f"{plan['name']}.gds")
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    layout.write(output)
+    box = core.dbbox()
+    print(f"{plan['name']}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
 
 
-main()
+if __name__ == "__main__":
+    assemble(PLAN)

@@ -25,17 +25,19 @@ DEVICES = [
 ]
 
 # LADDER
-# Left to right between the dummies, all of w=2u and with their upper ends aligned.
-SEGMENT_WIDTH = "2u"
-DUMMY_LENGTH = "22.4u"
-SEGMENTS = [
-    # name, l,        lower end, upper end
-    ("xr1", "21.79u", "bottom",  "tap1"),
-    ("xr2", "22.4u",  "tap2",    "tap1"),
-    ("xr3", "22.4u",  "tap2",    "tap3"),
-    ("xr4", "21.82u", "top",     "tap3"),
-]
-SEGMENT_PITCH = 3.0
+# Left to right between the dummies, all of one width and with their upper ends aligned.
+LADDER = {
+    "width": "2u",
+    "dummy": "22.4u",       # length of the dummy at each end
+    "pitch": 3.0,
+    "segments": [
+        # name, l,        lower end, upper end
+        ("xr1", "21.79u", "bottom",  "tap1"),
+        ("xr2", "22.4u",  "tap2",    "tap1"),
+        ("xr3", "22.4u",  "tap2",    "tap3"),
+        ("xr4", "21.82u", "top",     "tap3"),
+    ],
+}
 
 # FLOORPLAN, um
 GAP_SAME = 0.8
@@ -67,8 +69,22 @@ def bank_tanks():
     """x of the switch bank's tank ports, which the tank lines meet when this cell is placed
     straight above the bank with the left edges aligned."""
     layout = drawing.new_layout()
-    _, ports = switch.draw(layout)
+    _, ports = switch.draw(layout, switch.DEVICES)
     return {net: (ports[net][0][1] + ports[net][0][3]) / 2 for net in ("t1", "t2", "t3")}
+
+
+def runs(placed, net_of):
+    """Neighbouring devices that share a net, as lists of devices, by net."""
+    found = {}
+    previous = None
+    for device in placed:
+        net = net_of(device)
+        if net == previous:
+            found[net][-1].append(device)
+        else:
+            found.setdefault(net, []).append([device])
+        previous = net
+    return found
 
 
 def place(cell, entries, x, base):
@@ -106,7 +122,7 @@ def wire(cell, placed, rails, points):
                 drawing.rect(cell, "Metal1", x - 0.08, rails[net] + 0.05, x + 0.08, device["base"] + 0.1)
 
     # single drains rise from the strip itself, shared ones from the middle of a strap
-    drains = {}
+    shared = []
     for device in placed:
         strips = [x for x, net in device["strips"] if net == device["drain"]]
         if len(device["strips"]) == 2:
@@ -117,76 +133,91 @@ def wire(cell, placed, rails, points):
         y = device["base"] + sum(DRAIN_STRAP) / 2
         for x in strips:
             drawing.via(cell, x, y, "Metal1", "Metal2", rows=2)
-        drains.setdefault(device["drain"], []).extend((x, device["base"]) for x in strips)
-    for net, strips in drains.items():
-        xs = sorted(x for x, _ in strips)
-        base = strips[0][1]
-        drawing.rect(cell, "Metal2", xs[0] - 0.3, base + DRAIN_STRAP[0], xs[-1] + 0.3, base + DRAIN_STRAP[1])
-        x = xs[len(xs) // 2]
-        y = base + sum(DRAIN_STRAP) / 2
-        drawing.via(cell, x, y, "Metal2", "Metal3")
-        points[net].append((x, y))
+        shared.append(device)
+    for net, groups in runs(shared, lambda device: device["drain"]).items():
+        for group in groups:
+            xs = sorted(x for device in group for x, strip in device["strips"] if strip == net)
+            base = group[0]["base"]
+            drawing.rect(cell, "Metal2", xs[0] - 0.3, base + DRAIN_STRAP[0], xs[-1] + 0.3,
+                         base + DRAIN_STRAP[1])
+            x = xs[len(xs) // 2]
+            y = base + sum(DRAIN_STRAP) / 2
+            drawing.via(cell, x, y, "Metal2", "Metal3")
+            points[net].append((x, y))
 
 
-def draw(layout):
-    cell = layout.create_cell("pclk_precharge")
+def draw(layout, devices, ladder, tracks, targets=None, name="pclk_precharge"):
+    """targets gives the x at which each tank's line leaves the lower edge; without it each line
+    drops straight from the middle of its devices."""
+    cell = layout.create_cell(name)
     ports = {}
-    points = {net: [] for net in TRACKS}        # (x, y) where a net rises or drops to its track
+    points = {net: [] for net in tracks}        # (x, y) where a net rises or drops to its track
 
     # ROW
-    row = place(cell, [entry for entry in DEVICES if entry[8] == "row"], LEFT, ACTIVE)
+    row = place(cell, [entry for entry in devices if entry[8] == "row"], LEFT, ACTIVE)
     wire(cell, row, {"vss": VSS_RAIL[0], "vdd": VDD_RAIL[0]}, points)
     row_right = max(device["right"] for device in row)
     tallest = max(device["top"] for device in row)
 
     # TANK LINES
+    # One line for each run of neighbouring devices on one tank.
     tank_lines = []
-    targets = bank_tanks()
-    for tank in ("t1", "t2", "t3"):
-        strips = [x for device in row for x, net in device["strips"] if net == tank]
-        y = ACTIVE + sum(SOURCE_STRAP) / 2
-        for x in strips:
-            drawing.via(cell, x, y, "Metal1", "Metal2", rows=2)
-        left, right = min(strips) - 0.3, max(strips) + 0.3
-        drawing.rect(cell, "Metal2", left, ACTIVE + SOURCE_STRAP[0], right, ACTIVE + SOURCE_STRAP[1])
-        middle = (left + right) / 2
-        target = targets[tank]
-        drawing.rect(cell, "Metal2", middle - 0.3, JOG[0], middle + 0.3, ACTIVE + SOURCE_STRAP[1])
-        drawing.rect(cell, "Metal2", min(middle, target) - 0.3, JOG[0], max(middle, target) + 0.3, JOG[1])
-        drawing.rect(cell, "Metal2", target - 0.3, 0, target + 0.3, JOG[1])
-        ports[tank] = [("Metal2", target - 0.3, 0, target + 0.3, PORT_TOP)]
-        tank_lines.append((target, 0.3))
+    lines = runs(row, lambda device: device["source"])
+    for tank in [net for net in lines if net not in ("vss", "vdd")]:
+        for group in lines[tank]:
+            strips = [x for device in group for x, net in device["strips"] if net == tank]
+            y = ACTIVE + sum(SOURCE_STRAP) / 2
+            for x in strips:
+                drawing.via(cell, x, y, "Metal1", "Metal2", rows=2)
+            left, right = min(strips) - 0.3, max(strips) + 0.3
+            drawing.rect(cell, "Metal2", left, ACTIVE + SOURCE_STRAP[0], right, ACTIVE + SOURCE_STRAP[1])
+            middle = (left + right) / 2
+            target = targets[tank] if targets else middle
+            drawing.rect(cell, "Metal2", middle - 0.3, JOG[0], middle + 0.3, ACTIVE + SOURCE_STRAP[1])
+            drawing.rect(cell, "Metal2", min(middle, target) - 0.3, JOG[0], max(middle, target) + 0.3, JOG[1])
+            drawing.rect(cell, "Metal2", target - 0.3, 0, target + 0.3, JOG[1])
+            ports.setdefault(tank, []).append(("Metal2", target - 0.3, 0, target + 0.3, PORT_TOP))
+            tank_lines.append((target, 0.3))
 
     # LADDER
     track_base = tallest + 0.55 + 0.5
-    track_y = {net: track_base + index * TRACK_PITCH + TRACK_WIDTH / 2 for index, net in enumerate(TRACKS)}
-    lower_tie = track_base + len(TRACKS) * TRACK_PITCH + 0.3
+    track_y = {net: track_base + index * TRACK_PITCH + TRACK_WIDTH / 2 for index, net in enumerate(tracks)}
+    lower_tie = track_base + len(tracks) * TRACK_PITCH + 0.3
     lower_tie = (lower_tie, lower_tie + 1.0)
-    columns = [("dummy", DUMMY_LENGTH, "vss", "vss")] + SEGMENTS + [("dummy", DUMMY_LENGTH, "vss", "vss")]
+    dummy = ("dummy", ladder["dummy"], "vss", "vss")
+    columns = [dummy] + ladder["segments"] + [dummy]
+    unit = float(ladder["width"][:-1])
     longest = max(float(length[:-1]) for _, length, _, _ in columns)
     body_top = lower_tie[1] + 1.2 + longest
     ends = {}
     for index, (name, length, lower, upper) in enumerate(columns):
-        segment = drawing.device(layout, "rppd", w=SEGMENT_WIDTH, l=length, b=0)
-        x = LEFT + index * SEGMENT_PITCH
+        segment = drawing.device(layout, "rppd", w=ladder["width"], l=length, b=0)
+        x = LEFT + index * ladder["pitch"]
         value = float(length[:-1])
         drawing.place(cell, segment, x, body_top - value)
         ends.setdefault(lower, []).append((x, body_top - value - 0.43, body_top - value - 0.13))
         ends.setdefault(upper, []).append((x, body_top + 0.13, body_top + 0.43))
-    ladder_right = LEFT + (len(columns) - 1) * SEGMENT_PITCH + 2.0
+    ladder_right = LEFT + (len(columns) - 1) * ladder["pitch"] + unit
     upper_tie = (body_top + 1.0, body_top + 2.0)
 
-    # links between neighbouring ends of one net, and each net's drop to its track
+    # links between neighbouring ends of one net, and each tracked net's drop to its track
+    # A link between ends of unequal height covers both contacts.
     for net, contacts in ends.items():
         if net == "vss":
             continue
         contacts.sort()
         for (x1, low1, high1), (x2, low2, high2) in zip(contacts, contacts[1:]):
-            drawing.rect(cell, "Metal1", x1 + 0.02, max(low1, low2), x2 + 1.98, min(high1, high2))
+            if min(high1, high2) - max(low1, low2) > 0.29:
+                low, high = max(low1, low2), min(high1, high2)
+            else:
+                low, high = min(low1, low2), max(high1, high2)
+            drawing.rect(cell, "Metal1", x1 + 0.02, low, x2 + unit - 0.02, high)
+        if net not in points:
+            continue
         if len(contacts) == 2:
-            x = (contacts[0][0] + 2.0 + contacts[1][0]) / 2
+            x = (contacts[0][0] + unit + contacts[1][0]) / 2
         else:
-            x = contacts[0][0] + 1.0
+            x = contacts[0][0] + unit / 2
         y = (contacts[0][1] + contacts[0][2]) / 2
         riser_via(cell, x, y, "Metal1")
         points[net].append((x, y))
@@ -194,24 +225,29 @@ def draw(layout):
     # dummies: both ends to the substrate ties above and below the ladder
     for x, low, high in ends["vss"]:
         if low < body_top:
-            drawing.rect(cell, "Metal1", x + 0.5, lower_tie[0] + 0.1, x + 1.5, high)
+            drawing.rect(cell, "Metal1", x + 0.5, lower_tie[0] + 0.1, x + unit - 0.5, high)
         else:
-            drawing.rect(cell, "Metal1", x + 0.5, low, x + 1.5, upper_tie[1] - 0.1)
+            drawing.rect(cell, "Metal1", x + 0.5, low, x + unit - 0.5, upper_tie[1] - 0.1)
 
     # SIDE GROUP
     # Beside the ladder, on the lower tie, which is its vss rail.
-    side = place(cell, [entry for entry in DEVICES if entry[8] == "side"], ladder_right + 1.0,
+    side = place(cell, [entry for entry in devices if entry[8] == "side"], ladder_right + 1.0,
                  lower_tie[1] + 1.2)
     wire(cell, side, {"vss": lower_tie[0]}, points)
     side_right = max(device["right"] for device in side)
     width = max(row_right, side_right) + MARGIN + 0.6
 
     # TRACKS
+    # A gate held on vss has a track of its own, which ends on the vss riser at the left edge.
     for net, where in points.items():
         y = track_y[net]
         xs = [x for x, _ in where]
         right = width if net == "pre" else max(xs) + 0.2
-        drawing.rect(cell, "Metal2", min(xs) - 0.2, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+        left = min(xs) - 0.2
+        if net == "vss":
+            left = VSS_RISER[0]
+            drawing.via(cell, sum(VSS_RISER) / 2, y, "Metal2", "Metal3")
+        drawing.rect(cell, "Metal2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
         last = None
         for x, start in sorted(where):
             drawing.rect(cell, "Metal3", x - RISER_WIDTH / 2, min(start, y), x + RISER_WIDTH / 2,
@@ -258,4 +294,5 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    drawing.write_alone(draw, "pclk_precharge")
+    drawing.write_alone(lambda layout: draw(layout, DEVICES, LADDER, TRACKS, bank_tanks()),
+                        "pclk_precharge")

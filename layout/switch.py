@@ -6,7 +6,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw as drawing
 
 # DEVICES
-# Left to right in the order of the gate ports. S3's pMOS keeps a slot wide enough for 16u/0.35u ng=4.
+# Left to right in the order of the gate ports. A device whose other side is vdd is flipped, so its
+# supply diffusion lies on the right and rises straight to the vdd rail. An optional ninth field
+# names the net of the inner diffusions where it is not pc, and a gate on a tank net is tied to that
+# tank's strap instead of a port. S3's pMOS keeps a slot wide enough for 16u/0.35u ng=4.
 # S1's slot moves the rest of the bank right, so that no gate net's riser in the channel below
 # lands within one Metal3 space of its own other riser.
 DEVICES = [
@@ -20,7 +23,6 @@ DEVICES = [
     ("xm4p", "pmos", "28u", "0.13u", 4,  "g4b", "t3",       0),
     ("xm5",  "pmos", "4u",  "0.13u", 1,  "g5b", "vdd",      0),
 ]
-FLIPPED = {"xm5"}           # supply diffusion on the right, so it rises straight to the vdd rail
 
 # FLOORPLAN, um
 GAP_SAME = 0.8              # between devices of one type
@@ -31,8 +33,9 @@ VSS_RAIL = (1.0, 2.0)
 ACTIVE = 3.0                # bottom of every device's active area
 PC_STRAP = (3.3, 3.95)
 TANK_STRAP = (4.7, 6.3)
-VDD_RAIL = (12.3, 13.3)
+VDD_RAIL = (12.3, 13.3)      # lowest place of the vdd rail; a taller device pushes it up
 HEIGHT = 14.3
+RAIL_CLEAR = 1.0            # from the tallest active area to the vdd rail
 TANK_WIDTH = 1.2
 WELL_MARGIN = 0.41
 
@@ -98,35 +101,48 @@ def rail_vias(cell, y, x1, x2, keep_out, bottom="Metal1", top="Metal3", step=1.6
         x += step
 
 
-def draw(layout):
-    cell = layout.create_cell("pclk_switch")
+def draw(layout, devices, name="pclk_switch"):
+    cell = layout.create_cell(name)
 
     # PLACEMENT
     placed = []
     x = MARGIN
     previous = None
-    for name, kind, w, l, ng, gate, other, slot in DEVICES:
+    for label, kind, w, l, ng, gate, other, slot, *inner in devices:
+        inner = inner[0] if inner else "pc"
         device = drawing.device(layout, kind, model=f"sg13_lv_{kind}", w=w, l=l, ng=ng)
         strips, gates, active = fingers(device)
         if previous is not None:
             x += GAP_SAME if previous == kind else GAP_WELL
         x0 = x - active[0]
         drawing.place(cell, device, x0, ACTIVE - active[1])
-        nets = [other if index % 2 == 0 else "pc" for index in range(len(strips))]
-        if name in FLIPPED:
+        nets = [other if index % 2 == 0 else inner for index in range(len(strips))]
+        if other == "vdd":
             nets.reverse()
-        placed.append(dict(name=name, kind=kind, gate=gate, x0=x0, top=ACTIVE + active[3] - active[1],
-                           left=x, right=x + active[2] - active[0],
+        placed.append(dict(name=label, kind=kind, gate=gate, x0=x0, top=ACTIVE + active[3] - active[1],
+                           left=x, right=x + active[2] - active[0], slot=slot,
                            strips=[(x0 + strip, net) for strip, net in zip(strips, nets)],
                            gates=gates))
         x += max(active[2] - active[0], slot)
         previous = kind
     width = x + MARGIN + 0.4
+    tanks = []
+    for device in placed:
+        for _, net in device["strips"]:
+            if net not in ("pc", "vss", "vdd") and net not in tanks:
+                tanks.append(net)
+    rise = max(0.0, max(device["top"] for device in placed) + RAIL_CLEAR - VDD_RAIL[0])
+    vdd_rail = (VDD_RAIL[0] + rise, VDD_RAIL[1] + rise)
+    height = HEIGHT + rise
 
     # GATES
     ports = {}
     gate_lines = []
     for device in placed:
+        if device["gate"] in tanks:
+            centre, y = gate_bar(cell, device["gates"], device["x0"], ACTIVE, top="Metal3")
+            drawing.rect(cell, "Metal3", centre - 0.15, y - 0.145, centre + 0.15, TANK_STRAP[0] + 0.3)
+            continue
         centre, _ = gate_bar(cell, device["gates"], device["x0"], ACTIVE)
         drawing.rect(cell, "Metal2", centre - 0.15, 0, centre + 0.15, ACTIVE - 0.24)
         ports[device["gate"]] = [("Metal2", centre - 0.15, 0, centre + 0.15, PORT_TOP)]
@@ -143,7 +159,7 @@ def draw(layout):
     # TANK STRAPS
     tank_centre = sum(TANK_STRAP) / 2
     tank_lines = []
-    for tank in ("t1", "t2", "t3"):
+    for tank in tanks:
         strips = [x for device in placed for x, net in device["strips"] if net == tank]
         for x in strips:
             drawing.via(cell, x, tank_centre, "Metal1", "Metal3", rows=4)
@@ -152,13 +168,13 @@ def draw(layout):
             drawing.rect(cell, metal, left, TANK_STRAP[0], right, TANK_STRAP[1])
         centre = (left + right) / 2
         x1, x2 = centre - TANK_WIDTH / 2, centre + TANK_WIDTH / 2
-        drawing.rect(cell, "Metal2", x1, TANK_STRAP[0], x2, HEIGHT)
-        drawing.rect(cell, "Metal3", x1, TANK_STRAP[0], x2, VDD_RAIL[0] - 0.3)
-        drawing.rect(cell, "Metal3", x1, VDD_RAIL[1] + 0.3, x2, HEIGHT)
-        drawing.via(cell, centre, (VDD_RAIL[1] + 0.3 + HEIGHT) / 2, "Metal2", "Metal3", columns=2)
-        drawing.via(cell, centre, VDD_RAIL[0] - 0.7, "Metal2", "Metal3", columns=2, rows=2)
-        ports[tank] = [("Metal2", x1, VDD_RAIL[1] + 0.3, x2, HEIGHT),
-                       ("Metal3", x1, VDD_RAIL[1] + 0.3, x2, HEIGHT)]
+        drawing.rect(cell, "Metal2", x1, TANK_STRAP[0], x2, height)
+        drawing.rect(cell, "Metal3", x1, TANK_STRAP[0], x2, vdd_rail[0] - 0.3)
+        drawing.rect(cell, "Metal3", x1, vdd_rail[1] + 0.3, x2, height)
+        drawing.via(cell, centre, (vdd_rail[1] + 0.3 + height) / 2, "Metal2", "Metal3", columns=2)
+        drawing.via(cell, centre, vdd_rail[0] - 0.7, "Metal2", "Metal3", columns=2, rows=2)
+        ports[tank] = [("Metal2", x1, vdd_rail[1] + 0.3, x2, height),
+                       ("Metal3", x1, vdd_rail[1] + 0.3, x2, height)]
         tank_lines.append((centre, TANK_WIDTH / 2))
 
     # VSS RAIL AND SUBSTRATE TIE
@@ -170,22 +186,24 @@ def draw(layout):
     ports["vss"] = [("Metal3", 0, VSS_RAIL[0], width, VSS_RAIL[1])]
 
     # S1 source drops to the vss rail on Metal3, clear of the pc strap
-    for x, net in placed[0]["strips"]:
-        if net == "vss":
-            drawing.via(cell, x, PC_STRAP[1] + 0.6, "Metal1", "Metal3", rows=2)
-            drawing.rect(cell, "Metal2", x - 0.2, PC_STRAP[1] + 0.25, x + 0.2, PC_STRAP[1] + 0.95)
-            drawing.rect(cell, "Metal3", x - 0.3, VSS_RAIL[0], x + 0.3, PC_STRAP[1] + 0.91)
+    for device in placed:
+        for x, net in device["strips"]:
+            if net == "vss":
+                drawing.via(cell, x, PC_STRAP[1] + 0.6, "Metal1", "Metal3", rows=2)
+                drawing.rect(cell, "Metal2", x - 0.2, PC_STRAP[1] + 0.25, x + 0.2, PC_STRAP[1] + 0.95)
+                drawing.rect(cell, "Metal3", x - 0.3, VSS_RAIL[0], x + 0.3, PC_STRAP[1] + 0.91)
 
     # VDD RAIL AND WELL TIE
     tap = drawing.device(layout, "ntap1", w=f"{width - 2 * MARGIN:.2f}u", l="1u")
-    drawing.place(cell, tap, MARGIN, VDD_RAIL[0])
-    drawing.rect(cell, "Metal1", 0, VDD_RAIL[0] + 0.05, width, VDD_RAIL[1] - 0.05)
-    drawing.rect(cell, "Metal3", 0, VDD_RAIL[0], width, VDD_RAIL[1])
-    rail_vias(cell, sum(VDD_RAIL) / 2, MARGIN + 0.4, width - MARGIN - 0.4, tank_lines)
-    ports["vdd"] = [("Metal3", 0, VDD_RAIL[0], width, VDD_RAIL[1])]
-    for x, net in placed[-1]["strips"]:
-        if net == "vdd":
-            drawing.rect(cell, "Metal1", x - 0.08, ACTIVE, x + 0.08, VDD_RAIL[0] + 0.5)
+    drawing.place(cell, tap, MARGIN, vdd_rail[0])
+    drawing.rect(cell, "Metal1", 0, vdd_rail[0] + 0.05, width, vdd_rail[1] - 0.05)
+    drawing.rect(cell, "Metal3", 0, vdd_rail[0], width, vdd_rail[1])
+    rail_vias(cell, sum(vdd_rail) / 2, MARGIN + 0.4, width - MARGIN - 0.4, tank_lines)
+    ports["vdd"] = [("Metal3", 0, vdd_rail[0], width, vdd_rail[1])]
+    for device in placed:
+        for x, net in device["strips"]:
+            if net == "vdd":
+                drawing.rect(cell, "Metal1", x - 0.08, ACTIVE, x + 0.08, vdd_rail[0] + 0.5)
 
     # WELLS
     # One well column per run of pMOS, joined to the tie's well at the top.
@@ -193,8 +211,7 @@ def draw(layout):
     for index, device in enumerate(placed):
         if device["kind"] != "pmos":
             continue
-        slot = DEVICES[index][7]
-        right = max(device["right"], device["left"] + slot)
+        right = max(device["right"], device["left"] + device["slot"])
         if runs and runs[-1][2] == index - 1:
             runs[-1][1] = right
             runs[-1][2] = index
@@ -202,10 +219,10 @@ def draw(layout):
             runs.append([device["left"], right, index])
     for left, right, _ in runs:
         drawing.rect(cell, "NWell", left - WELL_MARGIN, ACTIVE - WELL_MARGIN,
-                     right + WELL_MARGIN, VDD_RAIL[0] + 0.3)
+                     right + WELL_MARGIN, vdd_rail[0] + 0.3)
 
     return cell, ports
 
 
 if __name__ == "__main__":
-    drawing.write_alone(draw, "pclk_switch")
+    drawing.write_alone(lambda layout: draw(layout, DEVICES), "pclk_switch")
