@@ -19,33 +19,4 @@ xprecharge pre t1 t2 t3 t4 t5 t6 t7 vdd vss pclk8_precharge
 * TANKS
 xtanks t1 t2 t3 t4 t5 t6 t7 vss pclk8_tanks
 
-* WIRE ESTIMATES
-* The variant is not drawn yet. The 4-step's extracted leaf has 15 fF of wiring on pc, taken at
-* 25 fF for a strip that meets nine switches, and 74 to 103 fF on each tank bus, taken at 100 fF.
-* Gate nets get 6 fF each, 40 um of Metal2 from the chain to the switch.
-cwpc pc vss 25f
-cwt1 t1 vss 100f
-cwt2 t2 vss 100f
-cwt3 t3 vss 100f
-cwt4 t4 vss 100f
-cwt5 t5 vss 100f
-cwt6 t6 vss 100f
-cwt7 t7 vss 100f
-cwg1 g1 vss 6f
-cwg2 g2 vss 6f
-cwg2b g2b vss 6f
-cwg3 g3 vss 6f
-cwg3b g3b vss 6f
-cwg4 g4 vss 6f
-cwg4b g4b vss 6f
-cwg5 g5 vss 6f
-cwg5b g5b vss 6f
-cwg6 g6 vss 6f
-cwg6b g6b vss 6f
-cwg7 g7 vss 6f
-cwg7b g7b vss 6f
-cwg8 g8 vss 6f
-cwg8b g8b vss 6f
-cwg9b g9b vss 6f
-
 .ends

@@ -188,7 +188,9 @@ def draw(layout, devices, ladder, tracks, targets=None, name="pclk_precharge"):
     columns = [dummy] + ladder["segments"] + [dummy]
     unit = float(ladder["width"][:-1])
     longest = max(float(length[:-1]) for _, length, _, _ in columns)
-    body_top = lower_tie[1] + 1.2 + longest
+    # A short ladder is raised so that the side group's gate risers stay under the upper tie.
+    side_finger = max(float(entry[2][:-1]) / entry[4] for entry in devices if entry[8] == "side")
+    body_top = lower_tie[1] + 1.2 + max(longest, side_finger + 1.0)
     ends = {}
     for index, (name, length, lower, upper) in enumerate(columns):
         segment = drawing.device(layout, "rppd", w=ladder["width"], l=length, b=0)
