@@ -68,10 +68,9 @@ rstep16 step16 0 1k
 * DRIVERS, BANK, PRECHARGE, TANKS AND LOAD
 * The drivers have their own supply source.
 vdriver vdrv 0 {vdd}
-xdrv en1 en2 en3 en4 en5 en6 en7 en8 en9 g1 g2 g2b g3 g3b g4 g4b g5
-+ g5b g6 g6b g7 g7b g8 g8b g9b vdrv 0 pclk8_driver
+xdrv en1 en2 en3 en4 en5 en6 en7 en8 en9 g1 g2 g3 g4 g5 g6b g7b g8b g9b vdrv 0 pclk8_driver
 vsupply vdd 0 {vdd}
-xsw pc t1 t2 t3 t4 t5 t6 t7 g1 g2 g2b g3 g3b g4 g4b g5 g5b g6 g6b g7 g7b g8 g8b g9b vdd 0 pclk8_switch
+xsw pc t1 t2 t3 t4 t5 t6 t7 g1 g2 g3 g4 g5 g6b g7b g8b g9b vdd 0 pclk8_switch
 vpre presrc 0 0
 rpre presrc pre 1k
 xprecharge pre t1 t2 t3 t4 t5 t6 t7 vdd 0 pclk8_precharge
@@ -94,25 +93,18 @@ cwt6 t6 0 100f
 cwt7 t7 0 100f
 cwg1 g1 0 6f
 cwg2 g2 0 6f
-cwg2b g2b 0 6f
 cwg3 g3 0 6f
-cwg3b g3b 0 6f
 cwg4 g4 0 6f
-cwg4b g4b 0 6f
 cwg5 g5 0 6f
-cwg5b g5b 0 6f
-cwg6 g6 0 6f
 cwg6b g6b 0 6f
-cwg7 g7 0 6f
 cwg7b g7b 0 6f
-cwg8 g8 0 6f
 cwg8b g8b 0 6f
 cwg9b g9b 0 6f
 
 .ic v(t1)={0.196*vdd} v(t2)={0.311*vdd} v(t3)={0.426*vdd} v(t4)={0.541*vdd} v(t5)={0.656*vdd} v(t6)={0.77*vdd} v(t7)={0.885*vdd} v(pc)=0
 
 .option method=gear reltol=1e-4
-.save v(vdrv) v(g1) v(g2) v(g2b) v(g3) v(g3b) v(g4) v(g4b) v(g5) v(g5b) v(g6) v(g6b) v(g7) v(g7b) v(g8) v(g8b) v(g9b)
+.save v(vdrv) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6b) v(g7b) v(g8b) v(g9b)
 
 .control
 tran 1n 810n
@@ -123,163 +115,121 @@ let full_n = 0.9*supply
 let full_p = 0.1*supply
 
 * DEAD TIME AT EACH TRANSITION
-* A gate counts as on once it is 0.3 V past its rail, so the dead time runs from the last
-* outgoing gate leaving that level to the first incoming gate reaching it. close is the time from
-* the enable edge until every incoming gate is within 10% of its rail.
+* A gate counts as on once it is 0.3 V past its rail, so the dead time runs from the outgoing
+* gate leaving that level to the incoming gate reaching it. close is the time from the enable
+* edge until the incoming gate is within 10% of its rail.
 
 * S1 TO S2
-meas tran off1_n when v(g1)=$&level_n fall=1 td=224n
-meas tran on1_n when v(g2)=$&level_n rise=1 td=224n
-meas tran full1_n when v(g2)=$&full_n rise=1 td=224n
-meas tran on1_p when v(g2b)=$&level_p fall=1 td=224n
-meas tran full1_p when v(g2b)=$&full_p fall=1 td=224n
-let dead_1_s1_s2 = ((on1_n+on1_p-abs(on1_n-on1_p))/2 - off1_n)*1e9
-let close_1_s2_ns = ((full1_n+full1_p+abs(full1_n-full1_p))/2 - 225n)*1e9
+meas tran off1 when v(g1)=$&level_n fall=1 td=224n
+meas tran on1 when v(g2)=$&level_n rise=1 td=224n
+meas tran full1 when v(g2)=$&full_n rise=1 td=224n
+let dead_1_s1_s2 = (on1 - off1)*1e9
+let close_1_s2_ns = (full1 - 225n)*1e9
 
 * S2 TO S3
-meas tran off2_n when v(g2)=$&level_n fall=1 td=249n
-meas tran off2_p when v(g2b)=$&level_p rise=1 td=249n
-meas tran on2_n when v(g3)=$&level_n rise=1 td=249n
-meas tran full2_n when v(g3)=$&full_n rise=1 td=249n
-meas tran on2_p when v(g3b)=$&level_p fall=1 td=249n
-meas tran full2_p when v(g3b)=$&full_p fall=1 td=249n
-let dead_2_s2_s3 = ((on2_n+on2_p-abs(on2_n-on2_p))/2 - (off2_n+off2_p+abs(off2_n-off2_p))/2)*1e9
-let close_2_s3_ns = ((full2_n+full2_p+abs(full2_n-full2_p))/2 - 250n)*1e9
+meas tran off2 when v(g2)=$&level_n fall=1 td=249n
+meas tran on2 when v(g3)=$&level_n rise=1 td=249n
+meas tran full2 when v(g3)=$&full_n rise=1 td=249n
+let dead_2_s2_s3 = (on2 - off2)*1e9
+let close_2_s3_ns = (full2 - 250n)*1e9
 
 * S3 TO S4
-meas tran off3_n when v(g3)=$&level_n fall=1 td=274n
-meas tran off3_p when v(g3b)=$&level_p rise=1 td=274n
-meas tran on3_n when v(g4)=$&level_n rise=1 td=274n
-meas tran full3_n when v(g4)=$&full_n rise=1 td=274n
-meas tran on3_p when v(g4b)=$&level_p fall=1 td=274n
-meas tran full3_p when v(g4b)=$&full_p fall=1 td=274n
-let dead_3_s3_s4 = ((on3_n+on3_p-abs(on3_n-on3_p))/2 - (off3_n+off3_p+abs(off3_n-off3_p))/2)*1e9
-let close_3_s4_ns = ((full3_n+full3_p+abs(full3_n-full3_p))/2 - 275n)*1e9
+meas tran off3 when v(g3)=$&level_n fall=1 td=274n
+meas tran on3 when v(g4)=$&level_n rise=1 td=274n
+meas tran full3 when v(g4)=$&full_n rise=1 td=274n
+let dead_3_s3_s4 = (on3 - off3)*1e9
+let close_3_s4_ns = (full3 - 275n)*1e9
 
 * S4 TO S5
-meas tran off4_n when v(g4)=$&level_n fall=1 td=299n
-meas tran off4_p when v(g4b)=$&level_p rise=1 td=299n
-meas tran on4_n when v(g5)=$&level_n rise=1 td=299n
-meas tran full4_n when v(g5)=$&full_n rise=1 td=299n
-meas tran on4_p when v(g5b)=$&level_p fall=1 td=299n
-meas tran full4_p when v(g5b)=$&full_p fall=1 td=299n
-let dead_4_s4_s5 = ((on4_n+on4_p-abs(on4_n-on4_p))/2 - (off4_n+off4_p+abs(off4_n-off4_p))/2)*1e9
-let close_4_s5_ns = ((full4_n+full4_p+abs(full4_n-full4_p))/2 - 300n)*1e9
+meas tran off4 when v(g4)=$&level_n fall=1 td=299n
+meas tran on4 when v(g5)=$&level_n rise=1 td=299n
+meas tran full4 when v(g5)=$&full_n rise=1 td=299n
+let dead_4_s4_s5 = (on4 - off4)*1e9
+let close_4_s5_ns = (full4 - 300n)*1e9
 
 * S5 TO S6
-meas tran off5_n when v(g5)=$&level_n fall=1 td=324n
-meas tran off5_p when v(g5b)=$&level_p rise=1 td=324n
-meas tran on5_n when v(g6)=$&level_n rise=1 td=324n
-meas tran full5_n when v(g6)=$&full_n rise=1 td=324n
-meas tran on5_p when v(g6b)=$&level_p fall=1 td=324n
-meas tran full5_p when v(g6b)=$&full_p fall=1 td=324n
-let dead_5_s5_s6 = ((on5_n+on5_p-abs(on5_n-on5_p))/2 - (off5_n+off5_p+abs(off5_n-off5_p))/2)*1e9
-let close_5_s6_ns = ((full5_n+full5_p+abs(full5_n-full5_p))/2 - 325n)*1e9
+meas tran off5 when v(g5)=$&level_n fall=1 td=324n
+meas tran on5 when v(g6b)=$&level_p fall=1 td=324n
+meas tran full5 when v(g6b)=$&full_p fall=1 td=324n
+let dead_5_s5_s6 = (on5 - off5)*1e9
+let close_5_s6_ns = (full5 - 325n)*1e9
 
 * S6 TO S7
-meas tran off6_n when v(g6)=$&level_n fall=1 td=349n
-meas tran off6_p when v(g6b)=$&level_p rise=1 td=349n
-meas tran on6_n when v(g7)=$&level_n rise=1 td=349n
-meas tran full6_n when v(g7)=$&full_n rise=1 td=349n
-meas tran on6_p when v(g7b)=$&level_p fall=1 td=349n
-meas tran full6_p when v(g7b)=$&full_p fall=1 td=349n
-let dead_6_s6_s7 = ((on6_n+on6_p-abs(on6_n-on6_p))/2 - (off6_n+off6_p+abs(off6_n-off6_p))/2)*1e9
-let close_6_s7_ns = ((full6_n+full6_p+abs(full6_n-full6_p))/2 - 350n)*1e9
+meas tran off6 when v(g6b)=$&level_p rise=1 td=349n
+meas tran on6 when v(g7b)=$&level_p fall=1 td=349n
+meas tran full6 when v(g7b)=$&full_p fall=1 td=349n
+let dead_6_s6_s7 = (on6 - off6)*1e9
+let close_6_s7_ns = (full6 - 350n)*1e9
 
 * S7 TO S8
-meas tran off7_n when v(g7)=$&level_n fall=1 td=374n
-meas tran off7_p when v(g7b)=$&level_p rise=1 td=374n
-meas tran on7_n when v(g8)=$&level_n rise=1 td=374n
-meas tran full7_n when v(g8)=$&full_n rise=1 td=374n
-meas tran on7_p when v(g8b)=$&level_p fall=1 td=374n
-meas tran full7_p when v(g8b)=$&full_p fall=1 td=374n
-let dead_7_s7_s8 = ((on7_n+on7_p-abs(on7_n-on7_p))/2 - (off7_n+off7_p+abs(off7_n-off7_p))/2)*1e9
-let close_7_s8_ns = ((full7_n+full7_p+abs(full7_n-full7_p))/2 - 375n)*1e9
+meas tran off7 when v(g7b)=$&level_p rise=1 td=374n
+meas tran on7 when v(g8b)=$&level_p fall=1 td=374n
+meas tran full7 when v(g8b)=$&full_p fall=1 td=374n
+let dead_7_s7_s8 = (on7 - off7)*1e9
+let close_7_s8_ns = (full7 - 375n)*1e9
 
 * S8 TO S9
-meas tran off8_n when v(g8)=$&level_n fall=1 td=399n
-meas tran off8_p when v(g8b)=$&level_p rise=1 td=399n
-meas tran on8_p when v(g9b)=$&level_p fall=1 td=399n
-meas tran full8_p when v(g9b)=$&full_p fall=1 td=399n
-let dead_8_s8_s9 = (on8_p - (off8_n+off8_p+abs(off8_n-off8_p))/2)*1e9
-let close_8_s9_ns = (full8_p - 400n)*1e9
+meas tran off8 when v(g8b)=$&level_p rise=1 td=399n
+meas tran on8 when v(g9b)=$&level_p fall=1 td=399n
+meas tran full8 when v(g9b)=$&full_p fall=1 td=399n
+let dead_8_s8_s9 = (on8 - off8)*1e9
+let close_8_s9_ns = (full8 - 400n)*1e9
 
 * S9 TO S8
-meas tran off9_p when v(g9b)=$&level_p rise=1 td=624n
-meas tran on9_n when v(g8)=$&level_n rise=1 td=624n
-meas tran full9_n when v(g8)=$&full_n rise=1 td=624n
-meas tran on9_p when v(g8b)=$&level_p fall=1 td=624n
-meas tran full9_p when v(g8b)=$&full_p fall=1 td=624n
-let dead_9_s9_s8 = ((on9_n+on9_p-abs(on9_n-on9_p))/2 - off9_p)*1e9
-let close_9_s8_ns = ((full9_n+full9_p+abs(full9_n-full9_p))/2 - 625n)*1e9
+meas tran off9 when v(g9b)=$&level_p rise=1 td=624n
+meas tran on9 when v(g8b)=$&level_p fall=1 td=624n
+meas tran full9 when v(g8b)=$&full_p fall=1 td=624n
+let dead_9_s9_s8 = (on9 - off9)*1e9
+let close_9_s8_ns = (full9 - 625n)*1e9
 
 * S8 TO S7
-meas tran off10_n when v(g8)=$&level_n fall=1 td=649n
-meas tran off10_p when v(g8b)=$&level_p rise=1 td=649n
-meas tran on10_n when v(g7)=$&level_n rise=1 td=649n
-meas tran full10_n when v(g7)=$&full_n rise=1 td=649n
-meas tran on10_p when v(g7b)=$&level_p fall=1 td=649n
-meas tran full10_p when v(g7b)=$&full_p fall=1 td=649n
-let dead_10_s8_s7 = ((on10_n+on10_p-abs(on10_n-on10_p))/2 - (off10_n+off10_p+abs(off10_n-off10_p))/2)*1e9
-let close_10_s7_ns = ((full10_n+full10_p+abs(full10_n-full10_p))/2 - 650n)*1e9
+meas tran off10 when v(g8b)=$&level_p rise=1 td=649n
+meas tran on10 when v(g7b)=$&level_p fall=1 td=649n
+meas tran full10 when v(g7b)=$&full_p fall=1 td=649n
+let dead_10_s8_s7 = (on10 - off10)*1e9
+let close_10_s7_ns = (full10 - 650n)*1e9
 
 * S7 TO S6
-meas tran off11_n when v(g7)=$&level_n fall=1 td=674n
-meas tran off11_p when v(g7b)=$&level_p rise=1 td=674n
-meas tran on11_n when v(g6)=$&level_n rise=1 td=674n
-meas tran full11_n when v(g6)=$&full_n rise=1 td=674n
-meas tran on11_p when v(g6b)=$&level_p fall=1 td=674n
-meas tran full11_p when v(g6b)=$&full_p fall=1 td=674n
-let dead_11_s7_s6 = ((on11_n+on11_p-abs(on11_n-on11_p))/2 - (off11_n+off11_p+abs(off11_n-off11_p))/2)*1e9
-let close_11_s6_ns = ((full11_n+full11_p+abs(full11_n-full11_p))/2 - 675n)*1e9
+meas tran off11 when v(g7b)=$&level_p rise=1 td=674n
+meas tran on11 when v(g6b)=$&level_p fall=1 td=674n
+meas tran full11 when v(g6b)=$&full_p fall=1 td=674n
+let dead_11_s7_s6 = (on11 - off11)*1e9
+let close_11_s6_ns = (full11 - 675n)*1e9
 
 * S6 TO S5
-meas tran off12_n when v(g6)=$&level_n fall=1 td=699n
-meas tran off12_p when v(g6b)=$&level_p rise=1 td=699n
-meas tran on12_n when v(g5)=$&level_n rise=1 td=699n
-meas tran full12_n when v(g5)=$&full_n rise=1 td=699n
-meas tran on12_p when v(g5b)=$&level_p fall=1 td=699n
-meas tran full12_p when v(g5b)=$&full_p fall=1 td=699n
-let dead_12_s6_s5 = ((on12_n+on12_p-abs(on12_n-on12_p))/2 - (off12_n+off12_p+abs(off12_n-off12_p))/2)*1e9
-let close_12_s5_ns = ((full12_n+full12_p+abs(full12_n-full12_p))/2 - 700n)*1e9
+meas tran off12 when v(g6b)=$&level_p rise=1 td=699n
+meas tran on12 when v(g5)=$&level_n rise=1 td=699n
+meas tran full12 when v(g5)=$&full_n rise=1 td=699n
+let dead_12_s6_s5 = (on12 - off12)*1e9
+let close_12_s5_ns = (full12 - 700n)*1e9
 
 * S5 TO S4
-meas tran off13_n when v(g5)=$&level_n fall=1 td=724n
-meas tran off13_p when v(g5b)=$&level_p rise=1 td=724n
-meas tran on13_n when v(g4)=$&level_n rise=1 td=724n
-meas tran full13_n when v(g4)=$&full_n rise=1 td=724n
-meas tran on13_p when v(g4b)=$&level_p fall=1 td=724n
-meas tran full13_p when v(g4b)=$&full_p fall=1 td=724n
-let dead_13_s5_s4 = ((on13_n+on13_p-abs(on13_n-on13_p))/2 - (off13_n+off13_p+abs(off13_n-off13_p))/2)*1e9
-let close_13_s4_ns = ((full13_n+full13_p+abs(full13_n-full13_p))/2 - 725n)*1e9
+meas tran off13 when v(g5)=$&level_n fall=1 td=724n
+meas tran on13 when v(g4)=$&level_n rise=1 td=724n
+meas tran full13 when v(g4)=$&full_n rise=1 td=724n
+let dead_13_s5_s4 = (on13 - off13)*1e9
+let close_13_s4_ns = (full13 - 725n)*1e9
 
 * S4 TO S3
-meas tran off14_n when v(g4)=$&level_n fall=1 td=749n
-meas tran off14_p when v(g4b)=$&level_p rise=1 td=749n
-meas tran on14_n when v(g3)=$&level_n rise=1 td=749n
-meas tran full14_n when v(g3)=$&full_n rise=1 td=749n
-meas tran on14_p when v(g3b)=$&level_p fall=1 td=749n
-meas tran full14_p when v(g3b)=$&full_p fall=1 td=749n
-let dead_14_s4_s3 = ((on14_n+on14_p-abs(on14_n-on14_p))/2 - (off14_n+off14_p+abs(off14_n-off14_p))/2)*1e9
-let close_14_s3_ns = ((full14_n+full14_p+abs(full14_n-full14_p))/2 - 750n)*1e9
+meas tran off14 when v(g4)=$&level_n fall=1 td=749n
+meas tran on14 when v(g3)=$&level_n rise=1 td=749n
+meas tran full14 when v(g3)=$&full_n rise=1 td=749n
+let dead_14_s4_s3 = (on14 - off14)*1e9
+let close_14_s3_ns = (full14 - 750n)*1e9
 
 * S3 TO S2
-meas tran off15_n when v(g3)=$&level_n fall=1 td=774n
-meas tran off15_p when v(g3b)=$&level_p rise=1 td=774n
-meas tran on15_n when v(g2)=$&level_n rise=1 td=774n
-meas tran full15_n when v(g2)=$&full_n rise=1 td=774n
-meas tran on15_p when v(g2b)=$&level_p fall=1 td=774n
-meas tran full15_p when v(g2b)=$&full_p fall=1 td=774n
-let dead_15_s3_s2 = ((on15_n+on15_p-abs(on15_n-on15_p))/2 - (off15_n+off15_p+abs(off15_n-off15_p))/2)*1e9
-let close_15_s2_ns = ((full15_n+full15_p+abs(full15_n-full15_p))/2 - 775n)*1e9
+meas tran off15 when v(g3)=$&level_n fall=1 td=774n
+meas tran on15 when v(g2)=$&level_n rise=1 td=774n
+meas tran full15 when v(g2)=$&full_n rise=1 td=774n
+let dead_15_s3_s2 = (on15 - off15)*1e9
+let close_15_s2_ns = (full15 - 775n)*1e9
 
 * S2 TO S1
-meas tran off16_n when v(g2)=$&level_n fall=1 td=799n
-meas tran off16_p when v(g2b)=$&level_p rise=1 td=799n
-meas tran on16_n when v(g1)=$&level_n rise=1 td=799n
-meas tran full16_n when v(g1)=$&full_n rise=1 td=799n
-let dead_16_s2_s1 = (on16_n - (off16_n+off16_p+abs(off16_n-off16_p))/2)*1e9
-let close_16_s1_ns = (full16_n - 800n)*1e9
+meas tran off16 when v(g2)=$&level_n fall=1 td=799n
+meas tran on16 when v(g1)=$&level_n rise=1 td=799n
+meas tran full16 when v(g1)=$&full_n rise=1 td=799n
+let dead_16_s2_s1 = (on16 - off16)*1e9
+let close_16_s1_ns = (full16 - 800n)*1e9
 
 let dead_list = vector(16)
 let dead_list[0] = dead_1_s1_s2

@@ -39,8 +39,7 @@ vtap7 p7 0 {level7*vdd}
 
 * EVERY SWITCH OPEN
 vgn gn 0 0
-xsw pc t1 t2 t3 t4 t5 t6 t7 gn gn vdd gn vdd gn vdd gn vdd gn vdd gn vdd gn vdd vdd vdd gn
-+ pclk8_switch
+xsw pc t1 t2 t3 t4 t5 t6 t7 gn gn gn gn gn vdd vdd vdd vdd vdd gn pclk8_switch
 
 * PRECHARGE OFF
 vpre presrc 0 0

@@ -6,12 +6,10 @@
 .subckt pclk8_core pc t1 t2 t3 t4 t5 t6 t7 en1 en2 en3 en4 en5 en6 en7 en8 en9 pre vdd vss
 
 * DRIVERS
-xdriver en1 en2 en3 en4 en5 en6 en7 en8 en9 g1 g2 g2b g3 g3b g4 g4b g5 g5b g6 g6b g7 g7b g8 g8b
-+ g9b vdd vss pclk8_driver
+xdriver en1 en2 en3 en4 en5 en6 en7 en8 en9 g1 g2 g3 g4 g5 g6b g7b g8b g9b vdd vss pclk8_driver
 
 * SWITCH BANK
-xswitch pc t1 t2 t3 t4 t5 t6 t7 g1 g2 g2b g3 g3b g4 g4b g5 g5b g6 g6b g7 g7b g8 g8b g9b vdd vss
-+ pclk8_switch
+xswitch pc t1 t2 t3 t4 t5 t6 t7 g1 g2 g3 g4 g5 g6b g7b g8b g9b vdd vss pclk8_switch
 
 * TANK PRECHARGE
 xprecharge pre t1 t2 t3 t4 t5 t6 t7 vdd vss pclk8_precharge
@@ -33,18 +31,11 @@ cwt6 t6 vss 100f
 cwt7 t7 vss 100f
 cwg1 g1 vss 6f
 cwg2 g2 vss 6f
-cwg2b g2b vss 6f
 cwg3 g3 vss 6f
-cwg3b g3b vss 6f
 cwg4 g4 vss 6f
-cwg4b g4b vss 6f
 cwg5 g5 vss 6f
-cwg5b g5b vss 6f
-cwg6 g6 vss 6f
 cwg6b g6b vss 6f
-cwg7 g7 vss 6f
 cwg7b g7b vss 6f
-cwg8 g8 vss 6f
 cwg8b g8b vss 6f
 cwg9b g9b vss 6f
 
