@@ -59,17 +59,23 @@ build/layout/pclk_core.gds: $(LAYOUT_SOURCES)
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/pclk_core.py
 
+# The 8-step variant's leaf, drawn by the same functions from its own tables.
+build/layout/pclk8_core.gds: $(LAYOUT_SOURCES) layout/pclk8_core.py
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/pclk8_core.py
+
 # The LEF abstract keeps the pins and hides the rest; Magic reads the GDS with the kit's layers kept.
-build/layout/pclk_core.lef: build/layout/pclk_core.gds layout/lef.tcl
+build/layout/%.lef: build/layout/%.gds layout/lef.tcl
 	rm -f $@
-	LEF_GDS=$< LEF_OUT=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lef.tcl > build/layout/lef.log
+	LEF_GDS=$< LEF_OUT=$@ LEF_CELL=$* magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lef.tcl > build/layout/$*_lef.log
 	test -s $@
 
-layout: build/layout/pclk_core.gds build/layout/pclk_core.lef
+layout: build/layout/pclk_core.gds build/layout/pclk_core.lef build/layout/pclk8_core.gds build/layout/pclk8_core.lef
 
-# The committed picture of the layout is generated here.
-layout-plot: build/layout/pclk_core.gds layout/plot.py
+# The committed pictures of the two leaves are generated here.
+layout-plot: build/layout/pclk_core.gds build/layout/pclk8_core.gds layout/plot.py
 	$(KLAYOUT) -rd gds=build/layout/pclk_core.gds -rd png=doc/pclk_core_layout.png -r layout/plot.py
+	$(KLAYOUT) -rd gds=build/layout/pclk8_core.gds -rd png=doc/pclk8_core_layout.png -rd width=760 -rd height=320 -r layout/plot.py
 
 # TESTS AND RUNS
 test: seq

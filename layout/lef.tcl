@@ -3,7 +3,7 @@ if {[catch {
 drc off
 gds readonly true
 gds read $::env(LEF_GDS)
-load pclk_core
+load $::env(LEF_CELL)
 select top cell
 port makeall
 lef write $::env(LEF_OUT) -hide

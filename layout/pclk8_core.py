@@ -7,18 +7,19 @@ import pclk_core
 
 # SWITCH BANK
 # Left to right in the order of the gate ports, as in the 4-step's table. xm5r returns T4's
-# leakage from vdd: an nMOS held off with its gate and source on T4.
+# leakage from vdd: an nMOS held off with its gate and source on T4. xm7's slot keeps T6's strap
+# one Metal2 space from the wider port of T7, which has a single strip.
 SWITCHES = [
     # name,  kind,   w,      l,       ng, gate,  other side, slot um, inner side
     ("xm1",  "nmos", "2u",   "0.13u", 1,  "g1",  "vss",      1.35),
     ("xm2",  "nmos", "3.5u", "0.13u", 1,  "g2",  "t1",       0),
-    ("xm3",  "nmos", "4u",   "0.13u", 1,  "g3",  "t2",       0),
+    ("xm3",  "nmos", "5u",   "0.13u", 1,  "g3",  "t2",       0),
     ("xm4",  "nmos", "14u",  "0.13u", 2,  "g4",  "t3",       0),
-    ("xm5",  "nmos", "24u",  "0.35u", 3,  "g5",  "t4",       0),
+    ("xm5",  "nmos", "22u",  "0.35u", 3,  "g5",  "t4",       0),
     ("xm5r", "nmos", "50u",  "0.35u", 5,  "t4",  "vdd",      0,       "t4"),
-    ("xm6",  "pmos", "55u",  "0.13u", 6,  "g6b", "t5",       0),
-    ("xm7",  "pmos", "12u",  "0.13u", 2,  "g7b", "t6",       0),
-    ("xm8",  "pmos", "6u",   "0.13u", 1,  "g8b", "t7",       0),
+    ("xm6",  "pmos", "50u",  "0.13u", 6,  "g6b", "t5",       0),
+    ("xm7",  "pmos", "13u",  "0.13u", 2,  "g7b", "t6",       1.4),
+    ("xm8",  "pmos", "9.5u", "0.13u", 1,  "g8b", "t7",       0),
     ("xm9",  "pmos", "4u",   "0.13u", 1,  "g9b", "vdd",      0),
 ]
 
@@ -40,12 +41,12 @@ def chain_p(index, wcp, wcn, lcn=0.13, wbp=0.3, lbp=0.13):
 CHAINS = [
     chain_n(1, 1.0, 0.3, 0.5),
     chain_n(2, 0.6, 0.3),
-    chain_n(3, 0.65, 0.3),
+    chain_n(3, 0.8, 0.3),
     chain_n(4, 1.4, 0.4),
-    chain_n(5, 3.3, 0.9),
-    chain_p(6, 5.5, 0.6, 0.25),
-    chain_p(7, 1.3, 0.3),
-    chain_p(8, 0.8, 0.3),
+    chain_n(5, 3.0, 0.8),
+    chain_p(6, 5.0, 0.6, 0.25),
+    chain_p(7, 1.4, 0.3),
+    chain_p(8, 1.2, 0.3),
     chain_p(9, 2.0, 0.3, 0.5),
 ]
 

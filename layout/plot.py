@@ -2,8 +2,8 @@ import os
 
 import pya
 
-WIDTH = 760
-HEIGHT = 460
+WIDTH = int(globals().get("width", 760))      # pixels, or as given by -rd
+HEIGHT = int(globals().get("height", 460))
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)

@@ -127,6 +127,8 @@ def wire(cell, placed, rails, points):
         strips = [x for x, net in device["strips"] if net == device["drain"]]
         if len(device["strips"]) == 2:
             y = device["base"] + min(0.25, (device["top"] - device["base"]) / 2)
+            if device["source"] not in rails:
+                y = device["base"] + sum(DRAIN_STRAP) / 2     # clear of the source's strap
             riser_via(cell, strips[0], y, "Metal1")
             points[device["drain"]].append((strips[0], y))
             continue

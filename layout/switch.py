@@ -141,6 +141,7 @@ def draw(layout, devices, name="pclk_switch"):
     for device in placed:
         if device["gate"] in tanks:
             centre, y = gate_bar(cell, device["gates"], device["x0"], ACTIVE, top="Metal3")
+            drawing.rect(cell, "Metal2", centre - 0.145, y - 0.25, centre + 0.145, y + 0.25)
             drawing.rect(cell, "Metal3", centre - 0.15, y - 0.145, centre + 0.15, TANK_STRAP[0] + 0.3)
             continue
         centre, _ = gate_bar(cell, device["gates"], device["x0"], ACTIVE)
