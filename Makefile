@@ -84,7 +84,7 @@ test: seq
 cycle: seq layout
 	signoff sim signoff/pclk.toml cycle --corner tt --samples 0
 
-cycle8: seq
+cycle8: seq layout
 	signoff sim signoff/pclk8.toml cycle8 --corner tt --samples 0
 
 # MODEL SWEEP
@@ -132,6 +132,7 @@ variants: seq layout
 signoff: seq layout
 	signoff run signoff/pclk_core.toml
 	signoff run signoff/pclk.toml
+	signoff run signoff/pclk8_core.toml
 	signoff run signoff/pclk8.toml
 
 check: test signoff

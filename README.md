@@ -29,9 +29,11 @@ a 40 MHz clock, one step per clock cycle, with a 10 pF load at 1.2 V.
 
 The 8-step variant keeps the same tank area in seven tanks of 14.1 pF and steps `pc` in VDD/8,
 one step per 25 ns cycle of the same 40 MHz clock, so its ramps last 200 ns and its power-clock
-runs at 1.25 MHz. It is schematic, with junction areas and wire estimates, and is signed in its
-own configuration `signoff/pclk8.toml` against the project's own rows in
-`signoff/pclk8.limits.toml` (see "8-step variant" below).
+runs at 1.25 MHz. Its power half is drawn as one leaf, `pclk8_core`, by the same layout functions
+from its own tables (`layout/pclk8_core.py`), and the benches simulate its extraction. It is signed
+in its own configurations `signoff/pclk8_core.toml` (the leaf alone) and `signoff/pclk8.toml`
+against the project's own rows in `signoff/pclk8_core.limits.toml` and `signoff/pclk8.limits.toml`
+(see "8-step variant" below).
 
 | Block, 8-step variant | File |
 |---|---|
@@ -181,7 +183,7 @@ from Debian, in one command as root:
 
 From the project's root, with the tools above on PATH:
 
-    make check        # tests, then signoff run on the three configurations, then the pending list
+    make check        # tests, then signoff run on the four configurations, then the pending list
     make cycle        # the whole-macro bench at typical, with its figures
     make cycle8       # the 8-step variant's whole-macro bench at typical
     make variants     # both chargers against the load by the model, doc/variants.md and its plot
