@@ -156,3 +156,17 @@ Each failure met while building the macro, with its cause and fix.
   failed. The last period before the power-down also read 0.01% low, because the PFAL inputs
   stopped rising in its wait phase. The variant's fit now takes every period from the third, and
   the input trapezoid runs once more after the 30th period.
+- **The variant's first leaf shorted its tank ports.** LVS read `t1` shorted to `t2` and `t4` to
+  `t5`, `t6` and `t7`. The assembly handed the precharge the bank's tank ports as the x where its
+  tank lines leave, which suits the 4-step's stack, where the precharge sits above the bank. In the
+  strip the bank is 200 um away, so every jog ran across the other lines. The precharge now gets
+  those targets only in the stack arrangement, and its lines drop straight otherwise.
+- **The precharge's `on` net was shorted to `vss`.** The 4-step's ladder is 22 um tall, so the
+  footer and the inverters beside it sit under the tie above the ladder. The variant's units are
+  2 um long, and the footer's gate riser crossed that tie's Metal3 rail. The ladder is now raised
+  to clear the tallest device beside it, which leaves the 4-step's GDS as it was.
+- **DRC on the variant's bank.** Three errors: the via that ties xm5r's gate to T4 had too little
+  Metal2 (M2.d), now padded; T6's strap sat 0.20 um from T7's port, which is wider than its
+  single-strip strap (M2.b, M3.b), now kept apart by xm7's slot of 1.4 um; and in the precharge a
+  single-finger tap switch's drain via stood 0.065 um from its own tank strap (M2.b), now raised to
+  the drain strap's height on every device whose source is a tank.

@@ -2,6 +2,8 @@
 
 The core (switch bank, gate drivers, tank precharge and the three tanks) is drawn as one leaf cell, `pclk_core`, by KLayout Python from the kit's SG13_dev PCells, so it holds the whole power half. Only the load stays schematic. `make layout` runs `layout/pclk_core.py`, which draws each block from its own file and joins them, writes `build/layout/pclk_core.gds` and then the LEF abstract `build/layout/pclk_core.lef`; neither is committed. `make layout-plot` redraws `doc/pclk_core_layout.png` from the GDS.
 
+Each block's draw function takes its table as an argument: the switch devices (`switch.DEVICES`), the driver chains (`driver.CHAINS`), the precharge devices, ladder and tracks (`precharge.DEVICES`, `precharge.LADDER`, `precharge.TRACKS`) and the tank array (`tanks.ARRAY`). `assemble()` in `layout/pclk_core.py` places and joins the blocks from a floorplan table (`PLAN`). The 8-step variant's leaf `pclk8_core` is drawn by the same functions from the tables in `layout/pclk8_core.py` (see the last section).
+
 ![Core layout](../pclk_core_layout.png)
 
 ## Floorplan
@@ -52,3 +54,60 @@ The figures come from `signoff run signoff/pclk_core.toml` and `signoff run sign
 ## Layout abstract
 
 The LEF abstract is written by Magic from the GDS (`gds readonly true`, then `lef write -hide`), so it keeps the pins and covers the rest of each layer with obstructions. The configurations list it in the core's `lef` key, and `signoff run` checks that each pin lies on its own net's metal and that all metal is under a pin or an obstruction. Every label is made a port before the abstract is written, because a GDS label alone gives Magic no pin.
+
+## Shared functions and the 4-step's GDS
+
+The block functions took their tables as arguments, and the 4-step's assembly became a function of its floorplan table, with the 4-step's tables unchanged. Every new case is a parameter that the 4-step leaves at its old value (the tank array in columns, the precharge's tank lines without a jog, a gate tied to its tank, a strip floorplan), so the 4-step's GDS must not move. We checked this by an XOR in KLayout of `build/layout/pclk_core.gds` on this branch against the GDS built by the same Makefile from commit 1e7cf37, the scripts before the change:
+
+    git archive 1e7cf37 | tar -x -C build/landed && make -C build/landed build/layout/pclk_core.gds
+    $PYTHON_EXE -c "
+    import sys, pya
+    a, b = pya.Layout(), pya.Layout(); a.read(sys.argv[1]); b.read(sys.argv[2])
+    keys = {(i.layer, i.datatype) for l in (a, b) for i in l.layer_infos()}
+    region = lambda l, k: pya.Region(l.top_cell().begin_shapes_rec(l.layer(*k)))
+    texts = lambda l, k: sorted(str(i.shape().text.transformed(i.trans())) for i in l.top_cell().begin_shapes_rec(l.layer(*k)).each() if i.shape().is_text())
+    print('differing shapes', sum((region(a, k) ^ region(b, k)).count() for k in keys), 'differing label layers', sum(texts(a, k) != texts(b, k) for k in keys))
+    " build/layout/pclk_core.gds build/landed/build/layout/pclk_core.gds
+
+It printed `differing shapes 0 differing label layers 0`, and the LEF abstract written from it is the same file. `signoff run signoff/pclk_core.toml --only drc,lvs` on this branch passed both (zero DRC errors, LVS matched).
+
+The 4-step's layout faults were rebased onto the shared functions. Each patched GDS was built with the new scripts and XORed in the same way against the GDS that the old patch gives with the scripts of 1e7cf37: zero differing shapes for `s2_well_on_tank`, `tank_joint_short`, `s3_min_length` and `s3_finger_width`. Outside CI we then ran the catching check on the patched copies: `signoff run signoff/pclk_core.toml --only lvs` failed for `s2_well_on_tank` (a pMOS body on `t1`) and for `tank_joint_short` (6 cap_cmim in the layout, 3 in the schematic), and `signoff sim signoff/pclk_core.toml core --corner ss_cold` of `s3_min_length` read a worst plateau end of 0.07466·VDD, over the 0.06 of `core_plateau`. `s3_finger_width` was not simulated here; its patched GDS equals the old one, so `model_plateau` sees the same layout as before.
+
+## 8-step variant
+
+The variant's power half is one leaf, `pclk8_core`, drawn by `layout/pclk8_core.py`, which holds the variant's tables and calls `assemble()` with a strip floorplan. One tank a row, as in the 4-step, would give an array of 140 by 489 um, so the fourteen 68.61 um units stand in two rows of seven, each tank a column of two stacked units joined on TopMetal1, with every bottom plate on one `vss` Metal5 plate. The bank, the nine chains and the precharge lie in a strip under the array's long side.
+
+![8-step core layout](../pclk8_core_layout.png)
+
+| Block | Size (um) | Place |
+|---|---|---|
+| Tanks | 488.67 x 139.62 | top, T1 to T7 from left to right |
+| Gate drivers | 100.80 x 15.10 | lower right, enables on the lower edge |
+| Switch bank | 26.41 x 16.00 | right-aligned above the drivers |
+| Precharge | 260.26 x 30.98 | left, mirrored, its top level with the bank's |
+| Core | 488.67 x 199.22 (97,353 um²) | |
+
+The leaf is 2.5% over the 95,000 um² of the floorplan estimate. The strip is 59.6 um tall: the drivers, the 8 um gate channel, the bank, a Metal4 `vdd` bar and the tank channel of seven 1.2 um Metal4 tracks at 2 um pitch.
+
+- The bank's devices stand in the order of the gate ports (S1 to S9), with xm5r, T4's leakage return, beside S5 and its gate tied to T4's strap. Every drain on `pc` sits on one Metal2 strip, which leaves the bank 1.5 um from the leaf's right edge.
+- The nine chains are drawn by the 4-step's chain function from the variant's chain table. Chains 1 to 5 have the first stage and the f stage, chains 6 to 9 the first stage and the b and c stages.
+- The 61 ladder units (w = 3 um, l = 2 um) stand in one row at a 4 um pitch with a dummy at each end. Neighbours join at alternate ends, and each tap drops to its track from a link between two equal units. The shortened units xr1_1 and xr8_7 are at the two ends of the row, as in the schematic.
+- Each tank's track runs under the array from its ports on the bank and the precharge to its own column, where a 3 um TopMetal1 drop comes down from the column's first unit. T5's two tap switches stand on either side of T4's pair, so T5 has two lines into the channel.
+- The `vss` straps of the two groups rise to the array's bottom plate. The `vdd` straps end on the Metal4 bar.
+
+| Pin | Layer | Place |
+|---|---|---|
+| `pre`, `en1` to `en9` | Metal2 | lower edge, in that order from left to right at an 11.2 um pitch, `pre` at x = 378.48 um |
+| `pc` | Metal2 | right edge, y = 26.40 to 27.05 um |
+| `t1` to `t7` | TopMetal1 | inside, on each column's drop where it meets its track |
+| `vdd`, `vss` | Metal5 | the supply straps, two each |
+
+`signoff run signoff/pclk8_core.toml --only drc,lvs,pex,lef` on this branch passed: zero errors in the kit's DRC on one thread, LVS matched by netgen, capacitance-only extraction, and the LEF abstract (`build/layout/pclk8_core.lef`, written by Magic as for the 4-step) checked against the GDS. The wiring in that extraction, summed over the capacitors that touch each net, coupling included:
+
+| Net | `pc` | `t1` | `t2` | `t3` | `t4` | `t5` | `t6` | `t7` |
+|---|---|---|---|---|---|---|---|---|
+| Wiring, fF | 20.7 | 96.0 | 117.9 | 119.1 | 126.8 | 127.9 | 122.1 | 100.1 |
+
+The schematic carried 25 fF on `pc` and 100 fF on each tank before the drawing replaced those estimates. `signoff/pclk8.toml` now lists the leaf with its layout and LEF, so every bench of the variant simulates the extraction, and `ip/pclk8_power.spice` keeps its estimates for the control wires.
+
+`signoff/pclk8_core.toml` is of kind analog and holds one row on the leaf alone, `core8_plateau` (worst plateau end of `core8`, at most 0.080·VDD), in the project's own `signoff/pclk8_core.limits.toml` with the 4-step's three corners. Its planted fault `t4_tap_on_t5` gives T4's tap pMOS T5 as its source in the precharge table, which LVS must refuse.
