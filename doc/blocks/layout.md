@@ -111,3 +111,16 @@ The leaf is 2.5% over the 95,000 um² of the floorplan estimate. The strip is 59
 The schematic carried 25 fF on `pc` and 100 fF on each tank before the drawing replaced those estimates. `signoff/pclk8.toml` now lists the leaf with its layout and LEF, so every bench of the variant simulates the extraction, and `ip/pclk8_power.spice` keeps its estimates for the control wires.
 
 `signoff/pclk8_core.toml` is of kind analog and holds one row on the leaf alone, `core8_plateau` (worst plateau end of `core8`, at most 0.080·VDD), in the project's own `signoff/pclk8_core.limits.toml` with the 4-step's three corners. Its planted fault `t4_tap_on_t5` gives T4's tap pMOS T5 as its source in the precharge table, which LVS must refuse.
+
+We ran the variant's benches on the extracted leaf with `signoff sim` outside CI, on this branch:
+
+| Figure, extracted leaf, schematic load | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| worst plateau end, `core8_plateau` (at most 0.080), / VDD | 0.07131 | 0.07213 | 0.07251 |
+| least settled step in `core8` | 0.99998 | 0.98923 | 0.99996 |
+| energy per period in `core8`, pJ | 3.713 | 3.217 | 4.442 |
+| least settled step, `settling8_blocks` (at least 0.985) | 0.99995 | 0.98949 | not run |
+
+The first three rows come from `signoff sim signoff/pclk8_core.toml core8 --corner CORNER --samples 0` (tt from `signoff/pclk8.toml`, the same deck), the last from `signoff sim signoff/pclk8.toml model8_blocks --corner CORNER`, whose other rows (`model8_plateau`, `model8_tanks`, `tank8_charge`) were met at both corners. `cycle8` and the block benches were not rerun on the extraction here.
+
+The variant's circuit fault `t4_half_width` now halves xm5 in `ip/pclk8_switch.spice` and in the layout's table together, with `build = "make layout"`, because a patch of the schematic alone is simulated nowhere once the leaf is listed with its layout. On a patched copy after `make layout`, `signoff sim signoff/pclk8.toml model8_blocks --corner ss_cold` read `settling8_blocks` at 0.8447, under its 0.985, while `model8_plateau` stayed met at 0.0756·VDD. The planted layout fault `t4_tap_on_t5` was checked the same way: `signoff run signoff/pclk8_core.toml --only drc,lvs` on the patched copy passed DRC and failed LVS (T4 lacks a pMOS source, T5 has one more).
