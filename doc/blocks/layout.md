@@ -102,7 +102,7 @@ The leaf is 2.5% over the 95,000 um² of the floorplan estimate. The strip is 59
 | `t1` to `t7` | TopMetal1 | inside, on each column's drop where it meets its track |
 | `vdd`, `vss` | Metal5 | the supply straps, two each |
 
-`signoff run signoff/pclk8_core.toml --only drc,lvs,pex,lef` on this branch passed: zero errors in the kit's DRC on one thread, LVS matched by netgen, capacitance-only extraction, and the LEF abstract (`build/layout/pclk8_core.lef`, written by Magic as for the 4-step) checked against the GDS. The wiring in that extraction, summed over the capacitors that touch each net, coupling included:
+`signoff run signoff/pclk8_core.toml -j 2` on this branch gave SIGNOFF PASS, with `core8_plateau` met at the three corners and `t4_tap_on_t5` caught. Its checks on the leaf: zero errors in the kit's DRC on one thread, LVS matched by netgen, capacitance-only extraction, and the LEF abstract (`build/layout/pclk8_core.lef`, written by Magic as for the 4-step) checked against the GDS. The wiring in that extraction, summed over the capacitors that touch each net, coupling included:
 
 | Net | `pc` | `t1` | `t2` | `t3` | `t4` | `t5` | `t6` | `t7` |
 |---|---|---|---|---|---|---|---|---|
