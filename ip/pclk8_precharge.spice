@@ -11,14 +11,18 @@ xinv2p on preb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * only the footer's leakage. Every tap nMOS then has its gate below its source, and only the pMOS
 * switches leak, into their tanks. A ladder opened at both ends floated on leakage for tens of
 * microseconds after each preset, and at ff_hot its drift moved the energy of every period.
+* The footer is a stack of two, because the parked ladder puts the whole supply across it. At
+* ff_hot one 16u device drew about 57 nA in sleep and the stack about 24 nA; a stack of two 32u
+* devices kept the footer's 40 ohm but still drew about 38 nA.
 xhead top vss vdd vdd sg13_lv_pmos w=128u l=0.13u ng=16 as=24.48p ad=24.48p ps=148.1u pd=148.1u
-xfoot bottom on vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.4p ad=3.4p ps=21.7u pd=21.7u
+xfoot1 foot on vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xfoot2 bottom on foot vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * LADDER
 * 61 units of 196 ohm at tt, 12 in the bottom segment and 7 in every other, which puts tap k at
 * (12 + 7k)/61 of the supply, the tanks' own steady levels. xr1_1 and xr8_7 are shorter by about
-* 43 ohm and 16 ohm, the footer and the header near the middle of their spread over the corners.
-xr1_1 n1_1 bottom vss rppd w=3u l=1.5u
+* 84 ohm and 16 ohm, the footer and the header near the middle of their spread over the corners.
+xr1_1 n1_1 bottom vss rppd w=3u l=1.02u
 xr1_2 n1_2 n1_1 vss rppd w=3u l=2u
 xr1_3 n1_3 n1_2 vss rppd w=3u l=2u
 xr1_4 n1_4 n1_3 vss rppd w=3u l=2u
