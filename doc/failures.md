@@ -156,3 +156,13 @@ Each failure met while building the macro, with its cause and fix.
   failed. The last period before the power-down also read 0.01% low, because the PFAL inputs
   stopped rising in its wait phase. The variant's fit now takes every period from the third, and
   the input trapezoid runs once more after the 30th period.
+- **The 8-step variant's S5 and S6 fell short of settling once alone.** With the transmission
+  gates' minor halves removed at the landed widths, `switch8_ron` at ss_cold read 98.87% for T4's
+  recover step and 98.79% for T5's evaluate step, under the 99.0% aim. At the start of those steps
+  the minor halves had still carried a few percent of the current. S5 went from 22 to 23 um and S6
+  from 50 to 53 um, which gives 99.15% and 99.06%.
+- **The 8-step variant's dead time shrank with one-device chains.** Without the second path of a
+  transmission-gate chain, the first stage drives one stage only, so its slow edge came sooner,
+  and `driver8_dead` at ff_hot read 0.315 ns from S3 to S2 with no mismatch, too close to 0.3 ns
+  for a mismatch run. The slow stacks of chains 2 to 4, 7 and 8 are now 0.18 um long, and the
+  shortest dead time is 0.382 ns.
