@@ -73,9 +73,9 @@ The variant's precharge (`pclk8_precharge`) presets seven tanks of 14.1 pF while
 
 | Device | Type | W / L | Reason |
 |---|---|---|---|
-| `xr1_1` .. `xr8_7` | rppd | 3u / 2u, `xr1_1` 1.5u, `xr8_7` 1.82u | 1372 ohm a 7-unit segment at tt |
+| `xr1_1` .. `xr8_7` | rppd | 3u / 2u, `xr1_1` 1.02u, `xr8_7` 1.82u | 1372 ohm a 7-unit segment at tt |
 | `xhead` | lv pMOS | 128u / 0.13u, ng=16 | 16 ohm at tt, held on |
-| `xfoot` | lv nMOS | 16u / 0.13u, ng=4 | 39 ohm at tt, sets the sleep current |
+| `xfoot1`, `xfoot2` | lv nMOS, stacked | 16u / 0.13u, ng=4, each | 79 ohm at tt, sets the sleep current |
 | `xs1`, `xs2` | lv nMOS | 4u / 0.13u | taps 1 and 2 |
 | `xs3` | lv nMOS | 16u / 0.5u | tap 3 |
 | `xs4n`, `xs4p` | TG | 16u / 0.5u and 4u / 0.5u | tap 4, nMOS-led |
@@ -85,7 +85,7 @@ The variant's precharge (`pclk8_precharge`) presets seven tanks of 14.1 pF while
 
 Seven tanks load one ladder of eight segments, so the slowest mode is no longer 1.71·Rseg·CT. An eigenvalue estimate of the ladder with the 12/7 bottom segment (not kept in the project) gives about 7.7·Rseg·CT, plus a few percent for the tap switches. At ss_cold with res and cap wcs that is 7.7 × 1490 Ω × 14.1 pF plus the switches, about 0.18 us, and the bench fits 0.195 us. The segments are therefore about half of the 4-step's, and the ladder draws 83 to 121 uA while `pre` is high. The switches add so little to τ that every device at the middle and upper taps is L=0.5u, the nMOS for its drive at mid-rail and the pMOS for its low leakage. T5 at 0.656·VDD is the weakest tap at ss_cold (2.3 kohm).
 
-The header and footer are sized against the tap shift. With 13 kohm of ladder at tt, every ohm left uncompensated moves the taps by 0.00008·VDD. We shortened `xr1_1` by 43 ohm and `xr8_7` by 16 ohm, near the middle of each switch's spread over the corners after scaling by the rppd sheet resistance. The footer sets the sleep current, so it stays at 16u. The header is held on, and the footer alone opens the ladder, which then sits at `vdd`. Every tap nMOS then sits with its gate below its source, and only the long pMOS switches leak into their tanks. Two earlier forms opened the ladder at both ends. With a header and footer of similar leakage it floated within 0.1 V of `vdd` at ff_hot, and small shifts in that balance would move it toward `vss`, where the long nMOS switches leak at about 26 nA/um. With a header that leaks several times more than the footer it was parked within 0.03 V of `vdd`, but only after tens of microseconds. At ff_hot the whole-macro bench then read a drift of the energy over the 24 periods (0.066% left by the fit, over the bench's 0.05%), because the pMOS taps' leakage into T5 to T7 followed the ladder as it rose.
+The header and footer are sized against the tap shift. With 13 kohm of ladder at tt, every ohm left uncompensated moves the taps by 0.00008·VDD. We shortened `xr1_1` by 43 ohm and `xr8_7` by 16 ohm, near the middle of each switch's spread over the corners after scaling by the rppd sheet resistance. The footer sets the sleep current, so it stays at 16u. It has since become a stack of two 16u devices, with `xr1_1` shortened by about 84 ohm, which halves the sleep current at ff_hot (doc/blocks/switch8.md, Sleep current, has the figures of that change). The header is held on, and the footer alone opens the ladder, which then sits at `vdd`. Every tap nMOS then sits with its gate below its source, and only the long pMOS switches leak into their tanks. Two earlier forms opened the ladder at both ends. With a header and footer of similar leakage it floated within 0.1 V of `vdd` at ff_hot, and small shifts in that balance would move it toward `vss`, where the long nMOS switches leak at about 26 nA/um. With a header that leaks several times more than the footer it was parked within 0.03 V of `vdd`, but only after tens of microseconds. At ff_hot the whole-macro bench then read a drift of the energy over the 24 periods (0.066% left by the fit, over the bench's 0.05%), because the pMOS taps' leakage into T5 to T7 followed the ladder as it rose.
 
 ### Results
 
