@@ -13,13 +13,13 @@ SWITCHES = [
     # name,  kind,   w,      l,       ng, gate,  other side, slot um, inner side
     ("xm1",  "nmos", "2u",   "0.13u", 1,  "g1",  "vss",      1.35),
     ("xm2",  "nmos", "3.5u", "0.13u", 1,  "g2",  "t1",       0),
-    ("xm3",  "nmos", "5u",   "0.13u", 1,  "g3",  "t2",       0),
+    ("xm3",  "nmos", "4.2u", "0.13u", 1,  "g3",  "t2",       0),
     ("xm4",  "nmos", "14u",  "0.13u", 2,  "g4",  "t3",       0),
-    ("xm5",  "nmos", "22u",  "0.35u", 3,  "g5",  "t4",       0),
-    ("xm5r", "nmos", "50u",  "0.35u", 5,  "t4",  "vdd",      0,       "t4"),
-    ("xm6",  "pmos", "50u",  "0.13u", 6,  "g6b", "t5",       0),
-    ("xm7",  "pmos", "13u",  "0.13u", 2,  "g7b", "t6",       1.4),
-    ("xm8",  "pmos", "9.5u", "0.13u", 1,  "g8b", "t7",       0),
+    ("xm5",  "nmos", "23u",  "0.35u", 3,  "g5",  "t4",       0),
+    ("xm5r", "nmos", "56u",  "0.35u", 6,  "t4",  "vdd",      0,       "t4"),
+    ("xm6",  "pmos", "53u",  "0.13u", 6,  "g6b", "t5",       0),
+    ("xm7",  "pmos", "12u",  "0.13u", 2,  "g7b", "t6",       1.4),
+    ("xm8",  "pmos", "6u",   "0.13u", 1,  "g8b", "t7",       0),
     ("xm9",  "pmos", "4u",   "0.13u", 1,  "g9b", "vdd",      0),
 ]
 
@@ -40,19 +40,19 @@ def chain_p(index, wcp, wcn, lcn=0.13, wbp=0.3, lbp=0.13):
 
 CHAINS = [
     chain_n(1, 1.0, 0.3, 0.5),
-    chain_n(2, 0.6, 0.3),
-    chain_n(3, 0.8, 0.3),
-    chain_n(4, 1.4, 0.4),
-    chain_n(5, 3.0, 0.8),
-    chain_p(6, 5.0, 0.6, 0.25),
-    chain_p(7, 1.4, 0.3),
-    chain_p(8, 1.2, 0.3),
+    chain_n(2, 0.6, 0.3, 0.18),
+    chain_n(3, 0.65, 0.3, 0.18),
+    chain_n(4, 1.4, 0.4, 0.18),
+    chain_n(5, 3.2, 0.85),
+    chain_p(6, 5.3, 0.6, 0.25),
+    chain_p(7, 1.3, 0.3, lbp=0.18),
+    chain_p(8, 0.8, 0.3, lbp=0.18),
     chain_p(9, 2.0, 0.3, 0.5),
 ]
 
 # PRECHARGE
 # T4's pair stands across the well edge, so its tank line is one. T5's two devices each have
-# their own line, which the channel joins.
+# their own line, which the channel joins. The footer is a stack of two, joined on a track.
 PRECHARGE = [
     # name,    kind,   w,      l,       ng, gate,   source, drain,    group
     ("xs1",    "nmos", "4u",   "0.13u", 1,  "on",   "t1",   "tap1",   "row"),
@@ -67,18 +67,19 @@ PRECHARGE = [
     ("xhead",  "pmos", "128u", "0.13u", 16, "vss",  "vdd",  "top",    "row"),
     ("xinv2p", "pmos", "1u",   "0.5u",  1,  "preb", "vdd",  "on",     "row"),
     ("xinv1p", "pmos", "1u",   "0.13u", 1,  "pre",  "vdd",  "preb",   "row"),
-    ("xfoot",  "nmos", "16u",  "0.13u", 4,  "on",   "vss",  "bottom", "side"),
+    ("xfoot1", "nmos", "16u",  "0.13u", 4,  "on",   "vss",  "foot",   "side"),
+    ("xfoot2", "nmos", "16u",  "0.13u", 4,  "on",   "foot", "bottom", "side"),
     ("xinv2n", "nmos", "1u",   "0.13u", 1,  "preb", "vss",  "on",     "side"),
     ("xinv1n", "nmos", "0.5u", "0.13u", 1,  "pre",  "vss",  "preb",   "side"),
 ]
-TRACKS = ["pre", "on", "preb", "vss", "bottom", "tap1", "tap2", "tap3", "tap4", "tap5", "tap6",
+TRACKS = ["pre", "on", "preb", "vss", "foot", "bottom", "tap1", "tap2", "tap3", "tap4", "tap5", "tap6",
           "tap7", "top"]
 
 # LADDER
 # 61 matched units in one row, 12 below tap 1 and 7 in every other segment. Neighbours join at
 # alternate ends, so each unit's ends are named in turn. xr1_1 and xr8_7 are the shortened ends.
 SEGMENTS = [12, 7, 7, 7, 7, 7, 7, 7]
-SHORTENED = {"xr1_1": "1.5u", "xr8_7": "1.82u"}
+SHORTENED = {"xr1_1": "1.02u", "xr8_7": "1.82u"}
 
 
 def ladder_units():

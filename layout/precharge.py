@@ -136,6 +136,20 @@ def wire(cell, placed, rails, points):
         for x in strips:
             drawing.via(cell, x, y, "Metal1", "Metal2", rows=2)
         shared.append(device)
+    # a source on a track, such as the middle of a stacked pair, rises from a strap of its own
+    for device in placed:
+        if device["source"] not in points or device["source"] in rails:
+            continue
+        xs = [x for x, net in device["strips"] if net == device["source"]]
+        y = device["base"] + sum(SOURCE_STRAP) / 2
+        for x in xs:
+            drawing.via(cell, x, y, "Metal1", "Metal2", rows=2)
+        drawing.rect(cell, "Metal2", xs[0] - 0.3, device["base"] + SOURCE_STRAP[0], xs[-1] + 0.3,
+                     device["base"] + SOURCE_STRAP[1])
+        x = xs[len(xs) // 2]
+        drawing.via(cell, x, y, "Metal2", "Metal3")
+        points[device["source"]].append((x, y))
+
     for net, groups in runs(shared, lambda device: device["drain"]).items():
         for group in groups:
             xs = sorted(x for device in group for x, strip in device["strips"] if strip == net)
