@@ -180,3 +180,8 @@ Each failure met while building the macro, with its cause and fix.
   single-strip strap (M2.b, M3.b), now kept apart by xm7's slot of 1.4 um; and in the precharge a
   single-finger tap switch's drain via stood 0.065 um from its own tank strap (M2.b), now raised to
   the drain strap's height on every device whose source is a tank.
+- **The stacked footer's first drawing shorted `pre` to `vss`.** The middle node of the footer's
+  stack needs a track, so a source on a track got a strap and a riser of its own. `vss` is a track
+  in the variant too, for the header's gate, and the inverters beside the ladder then raised their
+  `vss` sources to it, next to their `pre` gates (DRC and LVS both failed). A source on a rail is
+  now left to its rail.

@@ -82,45 +82,46 @@ The variant's power half is one leaf, `pclk8_core`, drawn by `layout/pclk8_core.
 | Block | Size (um) | Place |
 |---|---|---|
 | Tanks | 488.67 x 139.62 | top, T1 to T7 from left to right |
-| Gate drivers | 100.80 x 15.10 | lower right, enables on the lower edge |
-| Switch bank | 26.41 x 16.00 | right-aligned above the drivers |
-| Precharge | 260.26 x 30.98 | left, mirrored, its top level with the bank's |
-| Core | 488.67 x 199.22 (97,353 um²) | |
+| Gate drivers | 101.70 x 15.60 | lower right, enables on the lower edge |
+| Switch bank | 27.14 x 15.33 | right-aligned above the drivers |
+| Precharge | 263.40 x 31.58 | left, mirrored, its top level with the bank's |
+| Core | 488.67 x 199.05 (97,270 um²) | |
 
-The leaf is 2.5% over the 95,000 um² of the floorplan estimate. The strip is 59.6 um tall: the drivers, the 8 um gate channel, the bank, a Metal4 `vdd` bar and the tank channel of seven 1.2 um Metal4 tracks at 2 um pitch.
+The leaf is 2.4% over the 95,000 um² of the floorplan estimate. The strip is 59.4 um tall: the drivers, the 8 um gate channel, the bank, a Metal4 `vdd` bar and the tank channel of seven 1.2 um Metal4 tracks at 2 um pitch.
 
 - The bank's devices stand in the order of the gate ports (S1 to S9), with xm5r, T4's leakage return, beside S5 and its gate tied to T4's strap. Every drain on `pc` sits on one Metal2 strip, which leaves the bank 1.5 um from the leaf's right edge.
 - The nine chains are drawn by the 4-step's chain function from the variant's chain table. Chains 1 to 5 have the first stage and the f stage, chains 6 to 9 the first stage and the b and c stages.
+- The ladder's footer is a stack of two nMOS beside the ladder, joined on a track of its own (`foot`), as the precharge's other nets are.
 - The 61 ladder units (w = 3 um, l = 2 um) stand in one row at a 4 um pitch with a dummy at each end. Neighbours join at alternate ends, and each tap drops to its track from a link between two equal units. The shortened units xr1_1 and xr8_7 are at the two ends of the row, as in the schematic.
 - Each tank's track runs under the array from its ports on the bank and the precharge to its own column, where a 3 um TopMetal1 drop comes down from the column's first unit. T5's two tap switches stand on either side of T4's pair, so T5 has two lines into the channel.
 - The `vss` straps of the two groups rise to the array's bottom plate. The `vdd` straps end on the Metal4 bar.
 
 | Pin | Layer | Place |
 |---|---|---|
-| `pre`, `en1` to `en9` | Metal2 | lower edge, in that order from left to right at an 11.2 um pitch, `pre` at x = 378.48 um |
-| `pc` | Metal2 | right edge, y = 26.40 to 27.05 um |
+| `pre`, `en1` to `en9` | Metal2 | lower edge, in that order from left to right at an 11.3 um pitch, `pre` at x = 377.48 um |
+| `pc` | Metal2 | right edge, y = 26.90 to 27.55 um |
 | `t1` to `t7` | TopMetal1 | inside, on each column's drop where it meets its track |
 | `vdd`, `vss` | Metal5 | the supply straps, two each |
 
-`signoff run signoff/pclk8_core.toml -j 2` on this branch gave SIGNOFF PASS, with `core8_plateau` met at the three corners and `t4_tap_on_t5` caught. Its checks on the leaf: zero errors in the kit's DRC on one thread, LVS matched by netgen, capacitance-only extraction, and the LEF abstract (`build/layout/pclk8_core.lef`, written by Magic as for the 4-step) checked against the GDS. The wiring in that extraction, summed over the capacitors that touch each net, coupling included:
+`signoff run signoff/pclk8_core.toml -j 1` on this branch gave SIGNOFF PASS, with `core8_plateau` met at the three corners and `t4_tap_on_t5` caught. Its checks on the leaf: zero errors in the kit's DRC on one thread, LVS matched by netgen, capacitance-only extraction, and the LEF abstract (`build/layout/pclk8_core.lef`, written by Magic as for the 4-step) checked against the GDS. The wiring in that extraction, summed over the capacitors that touch each net, coupling included:
 
 | Net | `pc` | `t1` | `t2` | `t3` | `t4` | `t5` | `t6` | `t7` |
 |---|---|---|---|---|---|---|---|---|
-| Wiring, fF | 20.7 | 96.0 | 117.9 | 119.1 | 126.8 | 127.9 | 122.1 | 100.1 |
+| Wiring, fF | 20.4 | 95.6 | 117.4 | 118.9 | 127.4 | 128.1 | 121.7 | 99.3 |
 
 The schematic carried 25 fF on `pc` and 100 fF on each tank before the drawing replaced those estimates. `signoff/pclk8.toml` now lists the leaf with its layout and LEF, so every bench of the variant simulates the extraction, and `ip/pclk8_power.spice` keeps its estimates for the control wires.
 
 `signoff/pclk8_core.toml` is of kind analog and holds one row on the leaf alone, `core8_plateau` (worst plateau end of `core8`, at most 0.080·VDD), in the project's own `signoff/pclk8_core.limits.toml` with the 4-step's three corners. Its planted fault `t4_tap_on_t5` gives T4's tap pMOS T5 as its source in the precharge table, which LVS must refuse.
 
-We ran the variant's benches on the extracted leaf with `signoff sim` outside CI, on this branch:
+The variant's benches ran on the extracted leaf outside CI, on this branch:
 
 | Figure, extracted leaf, schematic load | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| worst plateau end, `core8_plateau` (at most 0.080), / VDD | 0.07131 | 0.07213 | 0.07251 |
-| least settled step in `core8` | 0.99998 | 0.98923 | 0.99996 |
-| energy per period in `core8`, pJ | 3.713 | 3.217 | 4.442 |
-| least settled step, `settling8_blocks` (at least 0.985) | 0.99995 | 0.98949 | not run |
+| worst plateau end, `core8_plateau` (at most 0.080), / VDD | 0.07123 | 0.07238 | 0.07257 |
+| least settled step in `core8` | 0.99981 | 0.99098 | 0.99996 |
+| energy per period in `core8`, pJ | 3.718 | 3.224 | 4.419 |
+| least settled step, `settling8_blocks` (at least 0.985) | 0.99980 | 0.99067 | not run |
 
-The first three rows come from `signoff sim signoff/pclk8_core.toml core8 --corner CORNER --samples 0` (tt from `signoff/pclk8.toml`, the same deck), the last from `signoff sim signoff/pclk8.toml model8_blocks --corner CORNER`, whose other rows (`model8_plateau`, `model8_tanks`, `tank8_charge`) were met at both corners. `cycle8` and the block benches were not rerun on the extraction here.
+The first three rows come from `signoff run signoff/pclk8_core.toml -j 1`, the last from `signoff sim signoff/pclk8.toml model8_blocks --corner CORNER`, whose other rows (`model8_plateau`, `model8_tanks`, `tank8_charge`) were met at both corners. `signoff sim signoff/pclk8.toml core8 --corner tt --samples 0` runs the same deck through the variant's configuration and read the same 0.07123·VDD at tt. `cycle8` and the block benches were not rerun on the extraction here.
 
-The variant's circuit fault `t4_half_width` now halves xm5 in `ip/pclk8_switch.spice` and in the layout's table together, with `build = "make layout"`, because a patch of the schematic alone is simulated nowhere once the leaf is listed with its layout. On a patched copy after `make layout`, `signoff sim signoff/pclk8.toml model8_blocks --corner ss_cold` read `settling8_blocks` at 0.8447, under its 0.985, while `model8_plateau` stayed met at 0.0756·VDD. The planted layout fault `t4_tap_on_t5` was checked the same way: `signoff run signoff/pclk8_core.toml --only drc,lvs` on the patched copy passed DRC and failed LVS (T4 lacks a pMOS source, T5 has one more).
+The variant's circuit fault `t4_half_width` now halves xm5 in `ip/pclk8_switch.spice` and in the layout's table together, with `build = "make layout"`, because a patch of the schematic alone is simulated nowhere once the leaf is listed with its layout. On a patched copy after `make layout`, `signoff sim signoff/pclk8.toml model8_blocks --corner ss_cold` read `settling8_blocks` at 0.8588, under its 0.985, while `model8_plateau` stayed met at 0.0757·VDD. The planted layout fault `t4_tap_on_t5` was checked the same way: `signoff run signoff/pclk8_core.toml --only drc,lvs` on the patched copy passed DRC and failed LVS (T4 lacks a pMOS source, T5 has one more).
