@@ -66,7 +66,7 @@ The first stage (1 um pMOS, 0.3/1 um stack) and the middle stage's 0.5 um nMOS a
 | T7 evaluate | 0.99930 | 0.99933 | 0.99048 |
 | `settle_min` | 0.98916 | 0.98794 | 0.99048 |
 
-The middle column is the commit that removed the minor halves (cf1b5f0), the right one the sizes above with the return at 53 um, which does not move the steps. Without its nMOS, S6 settled 98.79% and needed 53 um for 99.06%; without its pMOS, S5 settled 98.87% and needed 23 um. At the end of the period the tanks sit within 0.0012·VDD of their steady levels, `pc` is at 0.990·VDD when hold starts, and S9's time constant is 8.2 ns.
+The middle column is the commit that removed the minor halves (cf1b5f0), the right one the sizes above (`--out build/signoff/sw8/ron_ss5`, this branch). Without its nMOS, S6 settled 98.79% and needed 53 um for 99.06%; without its pMOS, S5 settled 98.87% and needed 23 um. At the end of the period the tanks sit within 0.0012·VDD of their steady levels, `pc` is at 0.990·VDD when hold starts, and S9's time constant is 8.2 ns.
 
 ## Tank leakage
 
@@ -124,6 +124,31 @@ CL is 9.00 pF at ff_hot and 11.00 pF at ss_cold, from the bench's load replica. 
 
 The gate charges count both closings of S2 to S8. The chains' own energy is now 0.56 pJ of the 1.22 at ff_hot, and of that about 0.17 pJ is the 6 fF wire estimates (sixteen charges a period). The idle leakage of one driver is 29 nA at ff_hot. Nothing further was tried on the chains.
 
+## Energy
+
+The whole-macro record was run once at each corner on this branch, on the schematic, after every change above: `signoff sim signoff/pclk8.toml cycle8 --corner CORNER --samples 0 --out build/signoff/sw8/cycle8_CORNER`.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `energy_pct`, transmission gates (landed) | 28.13 | 26.93 | 31.35 |
+| Plan's estimate, one-device switches trimmed | about 26.0 | about 25.0 | about 28.9 |
+| `energy_pct`, this branch | 26.15 | 25.22 | 28.73 |
+| `plateau_err_vdd` | 0.0714 | 0.0723 | 0.0732 |
+| `settle_min` | 0.99987 | 0.99264 | 0.99991 |
+| `startup_err_pct` | 0.052 | 0.002 | 0.340 |
+| `wake_err_pct` | 0.44 | 0.16 | 0.12 |
+| `sleep_na` | 5.58 | 0.488 | 314 |
+| CPU (s) | 706 | 716 | 1000 |
+
+The goal of 28% is met at tt and ss_cold and missed at ff_hot by 0.73 points. Every row of the variant holds at the three corners. `model8_blocks`, `signoff sim signoff/pclk8.toml model8_blocks --corner CORNER --out build/signoff/sw8/mb_CORNER`, reads:
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `settling8_blocks` (`settle_min`, at least 0.985) | 0.99979 | 0.99075 | 0.99995 |
+| `tank8_charge` (`tank_charge_max_fc`, at most 25 fC) | 0.22 | 0.006 | 21.8 |
+| `model8_plateau` (`plateau_err_vdd`, at most 0.080) | 0.0712 | 0.0724 | 0.0721 |
+| `model8_tanks` (`tank_err_pct`, at most 3%) | 1.61 | 1.47 | 1.78 |
+
 ## Dead time
 
 `driver8_dead` drives the enables of `bench/pclk8_enables.spice` into one driver on the bank, precharge, tanks and load, for one period from the steady levels. Sixteen pulse sources set a breakpoint every 10 ps for 4 ns from 0.5 ns before each transition, so the steps are short only there. A gate counts as on once it is 0.3 V past its rail, and the dead time runs from the outgoing gate leaving that level to the incoming gate reaching it. S5 to S6 is the one transition between device types, and it is among the longest (1.20 ns at ss_cold), because S6's chain has one stage more.
@@ -139,9 +164,20 @@ At ff_hot without the 0.18 um stacks the shortest dead times were S3 to S2 at 0.
 
 In sleep the sequencer holds `en1` high and every other enable and `pre` low, so S1 grounds `pc`, the ladder is parked at `vdd` behind its held header, and every tank floats on its open switch. `sleep8` (`bench/pclk8_sleep.sp`) holds the tanks at their steady levels, as at the start of a power-down, and reads the mean supply current of the whole core and, beside it, of each block on its own supply. Two copies of the bank differ only in T4, which in the second sits at that copy's `vdd`, so its return has nothing across it, and the difference of the two supplies is the return's draw. Each precharge tap has its own source, which gives the taps' leakage, and the rest of the precharge's supply is the footer's (the enable inverters add little). The 4-step's `sleep` bench (`bench/sleep.sp`, `signoff/pclk.toml`) does the same on its extracted leaf for the total and its blocks' schematics for the split.
 
-SLEEPTABLE
+| Source (nA) | 8-step, ss_cold | 8-step, tt | 8-step, ff_hot | 4-step, ss_cold | 4-step, tt | 4-step, ff_hot |
+|---|---|---|---|---|---|---|
+| T4's return | 0.010 | 1.63 | 90.2 | | | |
+| Drivers, idle | 0.109 | 1.20 | 35.1 | 0.071 | 0.82 | 25.5 |
+| Footer, with the header and the enable inverters | 0.374 | 2.46 | 23.9 | 0.009 | 0.38 | 21.6 |
+| Precharge taps, into the tanks | 0.0007 | 0.11 | 8.3 | 0.0002 | 0.002 | 2.0 |
+| Open switches, S9 or S5 and the wells | 0.0006 | 0.16 | 14.8 | 0.0005 | 0.15 | 14.3 |
+| Sum of the blocks | 0.494 | 5.57 | 172.3 | 0.081 | 1.36 | 63.3 |
+| Whole core | 0.476 | 5.42 | 171.1 | 0.073 | 1.30 | 62.9 |
+| Whole macro, mean over a 100 us power-down | 0.488 | 5.58 | 314 | 0.08 | 1.26 | 65.6 |
 
-The return is now the largest part at ff_hot, because it draws through the whole power-down what S5 drains in wait. S5 drains T4 for the whole of it, so T4 sags in sleep, and the return slows that sag by about the wait-phase share. The footer was a single 16 um device, which held the whole supply while the ladder was parked and drew about 57 nA at ff_hot. A stack of two 32 um devices kept its 40 ohm and drew about 38 nA. A stack of two 16 um devices draws 24 nA at 80 ohm, and is the one kept, with the bottom segment's short unit `xr1_1` shortened to 1.02 um so that the taps stay centred over the corners:
+The 8-step columns are `signoff sim signoff/pclk8.toml sleep8 --corner CORNER --out build/signoff/sw8/sleep8_CORNER` on the schematic, the 4-step ones `signoff sim signoff/pclk.toml sleep --corner CORNER --out build/signoff/sw8/sleep4_CORNER`, whose whole core is the extracted leaf and whose split is on the blocks' schematics. The last row is `sleep_na` of `cycle8` on this branch (schematic) and of `cycle` in the datasheet (extracted leaf).
+
+The return is the largest part at ff_hot, and it grows through a power-down. S5 drains T4 for the whole of it, while the return was sized for the wait phase alone, so T4 sags. As T4 falls, the return's source falls with it, its body effect goes, and its leakage rises until it meets S5's. In the `cycle8` record at ff_hot T4 goes from 0.711 V to 0.433 V within about 60 us and stays there, and the supply current from `vdd` rises from 186 nA between 1 and 3 us into the power-down to 330 nA, so the mean over the 100 us power-down is 314 nA against the 242 nA of the pMOS return. The whole macro's figure therefore rose by 72 nA at ff_hot even with the footer's 33 nA taken out. A return that stops growing as T4 sags is not done. The wake row is not moved by it (0.12% at ff_hot). The footer was a single 16 um device, which held the whole supply while the ladder was parked and drew about 57 nA at ff_hot. A stack of two 32 um devices kept its 40 ohm and drew about 38 nA. A stack of two 16 um devices draws 24 nA at 80 ohm, and is the one kept, with the bottom segment's short unit `xr1_1` shortened to 1.02 um so that the taps stay centred over the corners:
 
 | `precharge8`, footer of two 16 um devices | ss_cold | tt | ff_hot |
 |---|---|---|---|
