@@ -66,6 +66,8 @@ The first stage (1 um pMOS, 0.3/1 um stack) and the middle stage's 0.5 um nMOS a
 | T7 evaluate | 0.99930 | 0.99933 | 0.99048 |
 | `settle_min` | 0.98916 | 0.98794 | 0.99048 |
 
+The planted fault `t4_half_width` halves S5. On a patched copy, `signoff sim signoff/pclk8.toml model8_blocks --corner ss_cold` reads `settle_min` 0.860 against the row's 0.985, where the design reads 0.991.
+
 The middle column is the commit that removed the minor halves (cf1b5f0), the right one the sizes above (`--out build/signoff/sw8/ron_ss5`, this branch). Without its nMOS, S6 settled 98.79% and needed 53 um for 99.06%; without its pMOS, S5 settled 98.87% and needed 23 um. At the end of the period the tanks sit within 0.0012·VDD of their steady levels, `pc` is at 0.990·VDD when hold starts, and S9's time constant is 8.2 ns.
 
 ## Tank leakage
@@ -155,10 +157,11 @@ The goal of 28% is met at tt and ss_cold and missed at ff_hot by 0.73 points. Ev
 
 | Run | `dead_min_ns` | `dead_max_ns` |
 |---|---|---|
+| `signoff sim signoff/pclk8.toml driver8_dead --corner ff_hot --samples 30 -j 1 --out build/signoff/sw8/dead_ff_s30` | 0.372 (sample 20, S3 to S2), mean 0.383, standard deviation 0.006 | 0.732 |
 | `signoff sim signoff/pclk8.toml driver8_dead --corner ff_hot --samples 0 --out build/signoff/sw8/dead_ff4` | 0.382 (S3 to S2) | 0.704 |
 | `signoff sim signoff/pclk8.toml driver8_dead --corner ss_cold --samples 0 --out build/signoff/sw8/dead_ss4` | 0.533 (S3 to S2) | 1.198 (S5 to S6) |
 
-At ff_hot without the 0.18 um stacks the shortest dead times were S3 to S2 at 0.315 ns, S4 to S3 at 0.328 ns, S2 to S3 at 0.329 ns and S7 to S8 at 0.335 ns. The slowest full close at ss_cold is S1's, 2.89 ns after its enable's edge, and among S2 to S8 S6's, 2.58 ns.
+Both meet their limits (at least 0.3 ns at ff_hot, at most 2 ns at ss_cold). The mismatch run draws the kit's mismatch models with fixed seeds, and every one of its 30 samples has its shortest dead time at S3 to S2. At ff_hot without the 0.18 um stacks the shortest dead times were S3 to S2 at 0.315 ns, S4 to S3 at 0.328 ns, S2 to S3 at 0.329 ns and S7 to S8 at 0.335 ns. The slowest full close at ss_cold is S1's, 2.89 ns after its enable's edge, and among S2 to S8 S6's, 2.58 ns.
 
 ## Sleep current
 
