@@ -75,11 +75,17 @@ layout-plot: build/layout/pclk_core.gds layout/plot.py
 test: seq
 	$(PYTHON) -m pytest -q tests
 
+# Each whole-macro run prints nothing until its figures, so it first says what runs, for how long and
+# where ngspice's log is. The times were measured on the 8-core AMD EPYC host of doc/cpu.md.
 cycle: seq layout
-	signoff sim signoff/pclk.toml cycle --corner tt --samples 0
+	@echo "cycle: the 4-step's whole-macro bench at tt, about 6 minutes on an 8-core AMD EPYC host;"
+	@echo "ngspice's log is build/signoff/cycle/spec/cycle/tt/run.log, and the figures follow at the end."
+	signoff sim signoff/pclk.toml cycle --corner tt --samples 0 --out build/signoff/cycle
 
 cycle8: seq
-	signoff sim signoff/pclk8.toml cycle8 --corner tt --samples 0
+	@echo "cycle8: the 8-step variant's whole-macro bench at tt, about 14 minutes on an 8-core AMD EPYC host;"
+	@echo "ngspice's log is build/signoff/cycle8/spec/cycle8/tt/run.log, and the figures follow at the end."
+	signoff sim signoff/pclk8.toml cycle8 --corner tt --samples 0 --out build/signoff/cycle8
 
 # MODEL SWEEP
 # The model's parameters come from the block simulations of model_blocks at each corner, on the
@@ -123,10 +129,39 @@ variants: seq layout
 	    $(foreach log,$(CYCLE8_LOGS),$(word 6,$(subst /, ,$(log)))=$(log)) \
 	    tt=build/variants/cl20/spec/core8_cl20/tt/post.log@20
 
+# SIGN-OFF
+# Each entry of SIGNOFF_RUNS is CONFIGURATIONS:CORES and runs beside the others on its own share of the
+# 8 cores, so the shares add up to 8. Configurations joined by + run one after another on one share.
+# The shares follow the bench times in the CPU note, so that the longest chain of runs is shortest.
+# Each configuration writes its output to build/signoff/NAME.log, and the logs are printed whole, in
+# this order, once every run has ended. An interrupt stops the runs, and any failed run fails the target.
+SIGNOFF_RUNS := pclk_core:1 pclk:3 pclk8:4
+SIGNOFF_NAMES := $(subst +, ,$(foreach run,$(SIGNOFF_RUNS),$(firstword $(subst :, ,$(run)))))
+
 signoff: seq layout
-	signoff run signoff/pclk_core.toml
-	signoff run signoff/pclk.toml
-	signoff run signoff/pclk8.toml
+	@mkdir -p build/signoff
+	@rm -f $(foreach name,$(SIGNOFF_NAMES),build/signoff/$(name).log)
+	@echo "signoff run side by side, configurations:cores $(SIGNOFF_RUNS); logs in build/signoff/NAME.log"
+	@pids=""; \
+	trap 'kill $$pids 2>/dev/null' INT TERM; \
+	for run in $(SIGNOFF_RUNS); do \
+	    ( trap 'kill $$child 2>/dev/null; exit 1' TERM; \
+	      status=0; \
+	      for name in $$(echo $${run%%:*} | tr + ' '); do \
+	          signoff run signoff/$$name.toml -j $${run##*:} > build/signoff/$$name.log 2>&1 & \
+	          child=$$!; \
+	          wait $$child || { echo "error: signoff run signoff/$$name.toml failed" >> build/signoff/$$name.log; status=1; }; \
+	      done; \
+	      exit $$status ) & \
+	    pids="$$pids $$!"; \
+	done; \
+	failed=0; \
+	for pid in $$pids; do wait $$pid || failed=1; done; \
+	for name in $(SIGNOFF_NAMES); do \
+	    echo "==== signoff run signoff/$$name.toml"; \
+	    cat build/signoff/$$name.log; \
+	done; \
+	exit $$failed
 
 check: test signoff
 	cat signoff/pending

@@ -156,3 +156,11 @@ Each failure met while building the macro, with its cause and fix.
   failed. The last period before the power-down also read 0.01% low, because the PFAL inputs
   stopped rising in its wait phase. The variant's fit now takes every period from the third, and
   the input trapezoid runs once more after the 30th period.
+- **The variant's whole-macro bench could not be split.** A power-down and wake bench of its own
+  needs a steady period before the power-down, and ten periods after the preset were planned for
+  it. At ff_hot the energy rises for six periods after the preset and then falls by about 0.14%
+  over the next twenty, decaying at about 0.8 a period. We read this as leakage moving the tanks'
+  steady levels away from the ladder's taps, since tt and ss_cold settle within seven periods. With the steady period anywhere from the 9th
+  to the 25th, the geometric fit found no convergence, and it left 0.046% at the 27th, so either
+  part would have needed nearly the whole start-up. `cycle8` stays one bench, and the
+  configurations run side by side instead.
