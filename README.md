@@ -181,7 +181,7 @@ from Debian, in one command as root:
 
 From the project's root, with the tools above on PATH:
 
-    make check        # tests, then signoff run on the three configurations, then the pending list
+    make check        # tests, then signoff run on the three configurations side by side, then the pending list
     make cycle        # the whole-macro bench at typical, with its figures
     make cycle8       # the 8-step variant's whole-macro bench at typical
     make variants     # both chargers against the load by the model, doc/variants.md and its plot
@@ -195,8 +195,12 @@ From the project's root, with the tools above on PATH:
 needs. The last `.ci/run` on a clean clone with an empty HOME (2026-12-23, commit e0f4fad, on the
 8-core AMD EPYC development host) took 31.2 minutes of wall time and 121.2 CPU-minutes (user and
 system), and ended SIGNOFF PASS for `pclk_core`, `pclk` and `pclk8`, the 4-step's with the figures
-above. Its `cycle8` runs cost 19.8 to 28.4 s of CPU a period (doc/cpu.md). The later commits
-change the docs and the pending list only.
+above. Its `cycle8` runs cost 19.8 to 28.4 s of CPU a period (doc/cpu.md). In that run the
+configurations ran one after another. They now run side by side, each on its own share of the
+8 cores, which should bring the run to about 24 minutes by the bench times of this branch ("CPU
+time of the cycle bench", section "Sign-off side by side"). No clean-clone run has confirmed it
+yet. `make cycle` and `make cycle8` say before they start how long they take and where ngspice's
+log is.
 `make cycle` alone took 6.6 minutes from a fresh clone on the development host, the flow and
 the layout included, with no output until its figures, `make sizing` for about 10 minutes, and `make sweep` for about 3 minutes after the flow (2 minutes) and the layout.
 `python3 scripts/datasheet_plots.py build/signoff/pclk doc` redraws the datasheet's plots from the

@@ -114,3 +114,89 @@ The clean-clone `.ci/run` of commit e0f4fad (2026-12-23, empty HOME, the 8-core 
 | `cycle8`, CPU s (s a period, 37.2 periods) | 753.6 (20.26) | 736.9 (19.81) | 1055.8 (28.38) |
 
 `cycle8` is the variant's largest cost, about 42 of its CPU-minutes. The five `core8` mismatch samples took 80 to 86 s each and `model8` about 3 minutes a corner in `signoff sim` runs of the same day. In the same CI run the 4-step's `cycle` read 9.6 s a period at tt.
+
+## Sign-off side by side
+
+`make signoff`, and so `make check` and CI, starts `signoff run` on every configuration at once. `SIGNOFF_RUNS` in the Makefile gives each its share of the 8 cores as `-j`, and the shares add up to 8:
+
+| Entry of `SIGNOFF_RUNS` | Cores |
+|---|---|
+| `pclk_core` | 1 |
+| `pclk` | 3 |
+| `pclk8` | 4 |
+
+Configurations joined by `+` in one entry run one after another on its share, which suits a second small drawn configuration beside `pclk_core`. Each run keeps its own build/signoff/NAME and writes its output to build/signoff/NAME.log, and the logs are printed whole, in the order of the list, once every run has ended. The target fails if any run exits non-zero. The flows and the layout are built before the runs start.
+
+signoff starts a configuration's runs in the order of its rows, one core each, and plants the faults only after every other check has ended, each fault on the configuration's cores divided by the number of faults. A configuration's wall time is therefore its runs packed onto its share, followed by its faults.
+
+### Bench times
+
+We ran each configuration alone with `-j 3` on this branch, one after another, under `/usr/bin/time -v`, on the development host (`nproc` 8, `lscpu` model name "AMD EPYC") on 2026-12-24, with other simulations beside them (load average 4 to 7). The minutes of each run come from the file times of its folder.
+
+| Configuration | Bench | Runs | Minutes each |
+|---|---|---|---|
+| `pclk_core` | `core` | tt, ss_cold, ff_hot | 0.81, 0.78, 0.85 |
+| | DRC, LVS and extraction | one each | under 0.1 |
+| | faults | three | 2.4 in all |
+| `pclk` | `cycle` | three corners, five mismatch samples | 4.84 to 5.68 |
+| | `model` | three corners | 0.66 to 0.70 |
+| | `model_blocks` | three corners | 0.18 to 0.19 |
+| | sequencer checks | three | under 0.02 |
+| | faults | three | 0.6 in all |
+| `pclk8` | `cycle8` | tt, ss_cold, ff_hot | 14.44, 13.67, 19.05 |
+| | `core8` | five mismatch samples | 1.11 to 1.17 |
+| | `model8` | three corners | 1.81 to 1.98 |
+| | `model8_blocks` | three corners | 0.44 to 0.51 |
+| | sequencer checks | three | under 0.02 |
+| | faults | two | 1.4 in all |
+
+| Configuration | Wall time at `-j 3`, minutes | CPU-minutes |
+|---|---|---|
+| `pclk_core` | 3.3 | 5.1 |
+| `pclk` | 16.6 | 46.0 |
+| `pclk8` | 22.3 | 60.8 |
+
+The `cycle` runs cost 289 to 339 s of CPU (6.7 to 7.8 s a period), and `cycle8` 848.1, 804.2 and 1125.4 s (22.8, 21.6 and 30.3 s a period). All three ended SIGNOFF PASS.
+
+### Shares
+
+- `pclk8` is bound by `cycle8` at ff_hot, 19.05 minutes, and then its faults. With 4 cores the three `cycle8` runs start at once and the fourth core takes the other 14 runs, about 13 minutes, beside them, so it ends in about 20.5 minutes. More cores do not shorten it, and 3 took 22.3.
+- `pclk` is bound by its eight `cycle` runs of about 5.3 minutes: three rounds on 3 cores (16.6 minutes), two on 4 (about 12), four on 2 (about 23).
+- `pclk_core` needs about 5 CPU-minutes, so one core ends it in about 5.5 minutes.
+
+Packing the runs above in order onto every split of the 8 cores, pclk_core 1, pclk 3 and pclk8 4 ends first, at about 20.5 minutes. The next splits end at about 23 minutes: (1, 2, 5) and (2, 2, 4), bound by `pclk`, and (1, 4, 3), bound by `pclk8`.
+
+### Expected wall time
+
+In the builds used here the two sequencer flows took about a minute each by their logs' file times, `make layout` 3 s, and the Python tests 45 s. With the sign-off at about 20.5 minutes, a clean-clone `.ci/run` should take about 24 minutes of wall time, and the three configurations about 112 CPU-minutes, within the 180 allowed. This has not yet been confirmed by a clean-clone run. That leaves about 6 minutes to 30, and every minute that the extracted variant leaf adds to `cycle8` at ff_hot adds one to the run. A configuration of that leaf can join `pclk_core` on its core (`pclk_core+pclk8_core:1`) as long as both end within `pclk8`'s chain.
+
+## 8-step whole-macro bench kept whole
+
+We planned to split `cycle8` into a start-up and pattern bench and a power-down and wake bench, which would reach a steady period of its own ten periods after the preset. The split needs the energy to converge within those periods, with the fit's remaining error under 0.05%. At tt and ss_cold it does, but at ff_hot the energy rises for six periods after the preset and then falls by about 0.14% over the next twenty, so with the steady period anywhere from the 9th to the 25th the fit finds no convergence. Either part would then need nearly the whole start-up, and the longest bench would stay about as long. `cycle8` therefore stays one bench, as the note in "Design failures" records.
+
+The records below come from `signoff sim signoff/pclk8.toml cycle8 --corner CORNER --samples 0` at the three corners side by side on this branch (schematic), which cost 793.9, 777.9 and 1133.2 s of CPU (21.34, 20.91 and 30.46 s a period), 13.3 minutes of wall time at tt and 19 at ff_hot. Their whole-bench figures equal those of the datasheet: 28.133, 26.931 and 31.350% of energy, wake 0.500, 0.394 and 0.168%. The period after wake reads within 0.04 percentage points of the first period after reset at every corner, since the preset sets the same levels both times. The tables below were computed from those records with the period energies and the geometric fit of the measurement module, with the steady period moved.
+
+The energy of each period against the 30th, in %:
+
+| Period | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 | -0.492 | -0.358 | -0.151 |
+| 3 | -0.174 | -0.132 | +0.137 |
+| 5 | -0.054 | -0.038 | +0.170 |
+| 7 | -0.012 | -0.014 | +0.163 |
+| 10 | +0.018 | +0.014 | +0.113 |
+| 15 | +0.008 | +0.004 | +0.060 |
+| 20 | +0.012 | +0.006 | +0.024 |
+| 25 | +0.015 | +0.007 | +0.031 |
+| 29 | +0.017 | +0.010 | +0.028 |
+| 31, after wake | -0.500 | -0.394 | -0.168 |
+
+The remaining error that the fit from the third period leaves, in %, with the steady period moved:
+
+| Steady period | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 10 | 0.0084 | 0.0052 | not converged |
+| 15 to 25 | under 0.0005 | under 0.0004 | not converged |
+| 26 | under 0.0001 | under 0.0001 | 0.0595 |
+| 27 | under 0.0001 | under 0.0001 | 0.0464 |
+| 30 | under 0.0001 | under 0.0001 | 0.0333 |
