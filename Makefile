@@ -76,15 +76,16 @@ test: seq
 	$(PYTHON) -m pytest -q tests
 
 # Each whole-macro run prints nothing until its figures, so it first says what runs, for how long and
-# where ngspice's log is. The times were measured on the 8-core AMD EPYC host of doc/cpu.md.
+# where ngspice's log is. The times were measured on the 8-core AMD EPYC host named in "CPU time of
+# the cycle bench".
 cycle: seq layout
-	@echo "cycle: the 4-step's whole-macro bench at tt, about 6 minutes on an 8-core AMD EPYC host;"
-	@echo "ngspice's log is build/signoff/cycle/spec/cycle/tt/run.log, and the figures follow at the end."
+	@echo "cycle: the 4-step's whole-macro bench at tt, about 6 minutes on an 8-core AMD EPYC host."
+	@echo "Its ngspice log is build/signoff/cycle/spec/cycle/tt/run.log, and the figures follow at the end."
 	signoff sim signoff/pclk.toml cycle --corner tt --samples 0 --out build/signoff/cycle
 
 cycle8: seq
-	@echo "cycle8: the 8-step variant's whole-macro bench at tt, about 14 minutes on an 8-core AMD EPYC host;"
-	@echo "ngspice's log is build/signoff/cycle8/spec/cycle8/tt/run.log, and the figures follow at the end."
+	@echo "cycle8: the 8-step variant's whole-macro bench at tt, about 14 minutes on an 8-core AMD EPYC host."
+	@echo "Its ngspice log is build/signoff/cycle8/spec/cycle8/tt/run.log, and the figures follow at the end."
 	signoff sim signoff/pclk8.toml cycle8 --corner tt --samples 0 --out build/signoff/cycle8
 
 # MODEL SWEEP
@@ -132,7 +133,8 @@ variants: seq layout
 # SIGN-OFF
 # Each entry of SIGNOFF_RUNS is CONFIGURATIONS:CORES and runs beside the others on its own share of the
 # 8 cores, so the shares add up to 8. Configurations joined by + run one after another on one share.
-# The shares follow the bench times in the CPU note, so that the longest chain of runs is shortest.
+# The shares follow the bench times in "CPU time of the cycle bench", section "Sign-off side by side",
+# so that the longest chain of runs is shortest.
 # Each configuration writes its output to build/signoff/NAME.log, and the logs are printed whole, in
 # this order, once every run has ended. An interrupt stops the runs, and any failed run fails the target.
 SIGNOFF_RUNS := pclk_core:1 pclk:3 pclk8:4
@@ -141,7 +143,8 @@ SIGNOFF_NAMES := $(subst +, ,$(foreach run,$(SIGNOFF_RUNS),$(firstword $(subst :
 signoff: seq layout
 	@mkdir -p build/signoff
 	@rm -f $(foreach name,$(SIGNOFF_NAMES),build/signoff/$(name).log)
-	@echo "signoff run side by side, configurations:cores $(SIGNOFF_RUNS); logs in build/signoff/NAME.log"
+	@echo "signoff run side by side, configurations:cores $(SIGNOFF_RUNS), about 21 minutes on 8 cores."
+	@echo "Each log is build/signoff/NAME.log, and all are printed here once every run has ended."
 	@pids=""; \
 	trap 'kill $$pids 2>/dev/null' INT TERM; \
 	for run in $(SIGNOFF_RUNS); do \

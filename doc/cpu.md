@@ -162,7 +162,7 @@ The `cycle` runs cost 289 to 339 s of CPU (6.7 to 7.8 s a period), and `cycle8` 
 
 - `pclk8` is bound by `cycle8` at ff_hot, 19.05 minutes, and then its faults. With 4 cores the three `cycle8` runs start at once and the fourth core takes the other 14 runs, about 13 minutes, beside them, so it ends in about 20.5 minutes. More cores do not shorten it, and 3 took 22.3.
 - `pclk` is bound by its eight `cycle` runs of about 5.3 minutes: three rounds on 3 cores (16.6 minutes), two on 4 (about 12), four on 2 (about 23).
-- `pclk_core` needs about 5 CPU-minutes, so one core ends it in about 5.5 minutes.
+- `pclk_core` needs about 5 CPU-minutes, and on one core `make signoff SIGNOFF_RUNS=pclk_core:1` ended it in 5.0 minutes with SIGNOFF PASS (this branch, same host).
 
 Packing the runs above in order onto every split of the 8 cores, pclk_core 1, pclk 3 and pclk8 4 ends first, at about 20.5 minutes. The next splits end at about 23 minutes: (1, 2, 5) and (2, 2, 4), bound by `pclk`, and (1, 4, 3), bound by `pclk8`.
 
