@@ -185,3 +185,11 @@ Each failure met while building the macro, with its cause and fix.
   in the variant too, for the header's gate, and the inverters beside the ladder then raised their
   `vss` sources to it, next to their `pre` gates (DRC and LVS both failed). A source on a rail is
   now left to its rail.
+- **The variant's whole-macro bench could not be split.** A power-down and wake bench of its own
+  needs a steady period before the power-down, and ten periods after the preset were planned for
+  it. At ff_hot the energy rises for six periods after the preset and then falls by about 0.14%
+  over the next twenty, decaying at about 0.8 a period. We read this as leakage moving the tanks'
+  steady levels away from the ladder's taps, since tt and ss_cold settle within seven periods.
+  With the steady period anywhere from the 9th to the 25th, the geometric fit found no convergence, and it left 0.046% at the 27th, so either
+  part would have needed nearly the whole start-up. `cycle8` stays one bench, and the
+  configurations run side by side instead.
