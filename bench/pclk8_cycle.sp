@@ -3,7 +3,9 @@
 .include ip/pclk8_core.spice
 .include ip/pclk8_power.spice
 .include bench/pclk8_seq_cosim.spice
-.option method=gear
+* KLU, because on the extracted leaf Sparse spent most of the run in factoring: at ff_hot the
+* same time points took 2.5 times the CPU.
+.option method=gear klu
 
 * SUPPLIES
 vsup vdd 0 {vdd}

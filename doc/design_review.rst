@@ -445,3 +445,87 @@ before it was kept.
        levels leaves little to converge. CPU is recorded bench by bench.
      - ``driver8_dead`` at ff_hot with 30 samples (286 s) and at ss_cold (doc/blocks/switch8.md);
        the clean-clone ``.ci/run`` with CPU-minutes per configuration (doc/cpu.md).
+
+Review of the one-device switches and the drawn variant
+-------------------------------------------------------
+
+The variant's landing was read with its clean-clone records and one steady period of ``cycle8`` at
+each corner, and the plan to take one-device switches and draw the variant's power half was given
+to one reviewer who had no part in it. Each case was checked against the landed files or the
+measured figures before the work below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - Any return of T4's leakage costs the drained charge times the voltage it comes from, so a
+       rule that keeps the return only where it saves energy removes it, and T4 then drifts about
+       67 fC a period at ff_hot against the 25 fC row. The landed return was a pMOS, which does
+       not follow S5's nMOS at fs and sf hot (about ±50 to 60 fC there).
+     - high
+     - The return stays while ``tank8_charge`` needs it and is booked in the leakage line with no
+       energy test. It is now ``xm5r``, an nMOS of S5's length from ``vdd`` with gate and source
+       on T4, 56 um in six fingers, sized by measurement at ff_hot.
+     - ``switch8_leak`` at tt, ss_cold and ff_hot, and at fs and sf hot (1.32 V, 85 C) as
+       recorded crossings: T4 reads +0.83, -0.25, -0.003, -1.07 and -0.51 fC a period and every
+       tank stays within 25 fC (doc/blocks/switch8.md); the row ``tank8_charge`` at three
+       corners in ``signoff run``.
+   * - 42
+     - One tank a row, as in the 4-step's script, makes the array 140 by 489 um and the leaf about
+       140,000 um², and the 61-unit ladder does not fit a 105 um column beside it.
+     - high
+     - Two rows of seven units, each tank a column of two stacked units on one ``vss`` plate, with
+       the bank, the nine chains and the ladder row in a strip along the array's long side, drawn
+       by the 4-step's functions from the variant's tables.
+     - ``make layout``: the leaf ``pclk8_core`` is 488.67 by 199.05 um, 97,270 um², 2.4% over the
+       budget of 95,000; its LEF passes signoff's ``lef`` check in ``pclk8_core`` and ``pclk8``
+       (doc/blocks/layout.md).
+   * - 43
+     - ``t4_half_width`` carried the minor pMOS as context, so it no longer applies to the
+       one-device netlist, and once the leaf is listed with its layout a patch of the schematic
+       alone is simulated nowhere. The shared layout functions also move the context of the
+       4-step's layout patches.
+     - high
+     - ``t4_half_width`` halves S5 in the netlist and in the layout's table and is built by
+       ``make layout``. The 4-step's layout patches were rebased onto the shared functions, and
+       each patched GDS equals the one the old patch gave (XOR). A planted precharge slip,
+       ``t4_tap_on_t5``, is the variant leaf's layout fault.
+     - Every ``[[fault]]`` of the four configurations in the clean-clone ``.ci/run``;
+       ``t4_half_width`` by ``settling8_blocks`` at ss_cold on the extraction (0.859 against
+       0.985 in a ``signoff sim`` of a patched copy), ``t4_tap_on_t5`` by ``lvs``.
+   * - 44
+     - At the start of S6's evaluate step its nMOS carried 5 to 8% of the current, so S6 alone
+       would settle about 98.5 to 98.6% at ss_cold, at the settling row's edge.
+     - medium
+     - Every one-device switch settles at least 99.0% at ss_cold. S6 went from 50 to 53 um and S5
+       from 22 to 23 um, and S3, S7 and S8 were trimmed to about 99.0%. The drive was measured
+       again after.
+     - ``switch8_ron`` at ss_cold (least settled step 0.99048, T7's); ``settling8`` and
+       ``settling8_blocks`` at three corners; ``drive8_split`` at ff_hot and ss_cold
+       (doc/blocks/switch8.md).
+   * - 45
+     - CI took 30.5 to 31.2 minutes of wall time against an aim of 30, because the configurations
+       ran one after another and ``cycle8`` at ff_hot is one thread, which the extracted leaf
+       makes longer.
+     - medium
+     - The configurations run side by side on shares of the 8 cores. ``cycle8`` stays one bench,
+       because at ff_hot its energy takes about 27 periods to settle, so a power-down and wake
+       bench of its own would need nearly the whole start-up (doc/failures.md).
+     - The clean-clone ``.ci/run`` with its wall time, CPU-minutes and each configuration's time,
+       recorded with the host in doc/cpu.md.
+   * - 46
+     - The variant's sleep current was 242 nA at ff_hot against the 4-step's 68 nA, and T4 moved
+       0.01·VDD within 0.79 us of a power-down, neither in the datasheet.
+     - medium
+     - The ladder's footer became a stack of two 16 um devices (57 to 24 nA at ff_hot). The
+       datasheet gives the sleep current of both variants at every corner, split by source. The
+       nMOS return grows as T4 sags through a power-down, so the variant's mean sleep current at
+       ff_hot rose, and that is stated there as an open item.
+     - ``sleep`` and ``sleep8`` at three corners, and ``cycle8``'s ``sleep_na`` at three corners
+       (doc/blocks/switch8.md, datasheet).

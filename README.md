@@ -33,7 +33,22 @@ runs at 1.25 MHz. Its power half is drawn as one leaf, `pclk8_core`, by the same
 from its own tables (`layout/pclk8_core.py`), and the benches simulate its extraction. It is signed
 in its own configurations `signoff/pclk8_core.toml` (the leaf alone) and `signoff/pclk8.toml`
 against the project's own rows in `signoff/pclk8_core.limits.toml` and `signoff/pclk8.limits.toml`
-(see "8-step variant" below).
+(see "8-step variant" below). Its switches to the tanks are single devices: nMOS up to T4 at
+0.54·VDD, pMOS from T5, each on a chain of its own kind, and T4 has an off nMOS from `vdd` that
+returns what S5 leaks in wait.
+
+```
+            vdd ──S9 (pMOS)──┐
+   T7 (14.1p) ──S8 (pMOS)────┤
+   T6 (14.1p) ──S7 (pMOS)────┤
+   T5 (14.1p) ──S6 (pMOS)────┤
+   T4 (14.1p) ──S5 (nMOS)────┼── pc ── CL 10 pF + PFAL gate + load gate
+   T3 (14.1p) ──S4 (nMOS)────┤
+   T2 (14.1p) ──S3 (nMOS)────┤
+   T1 (14.1p) ──S2 (nMOS)────┤
+            vss ──S1 (nMOS)──┘
+   vdd ──xm5r (off nMOS)──► T4     61-unit ladder ──► T1 .. T7     nine chains ◄── sequencer
+```
 
 | Block, 8-step variant | File |
 |---|---|
@@ -44,6 +59,7 @@ against the project's own rows in `signoff/pclk8_core.limits.toml` and `signoff/
 | Core, power half and macro | `ip/pclk8_core.spice`, `ip/pclk8_power.spice`, `ip/pclk8_macro.spice` |
 | Sequencer | `rtl/pclk8_seq.sv`, placed and routed by the same script (`scripts/seq_flow.sh run pclk8_seq`, `flow/pclk8_seq/`) |
 | Whole-macro and core benches | `bench/pclk8_cycle.sp`, `bench/pclk8_core.sp`, with `bench/pclk8_enables.spice` and `bench/pclk8_seq_cosim.spice` |
+| Leaf layout | `layout/pclk8_core.py`, the variant's tables for the functions that draw the 4-step |
 
 Block notes: `doc/blocks/`, with the drawn core in `doc/blocks/layout.md`. The design review's
 findings and what covers each: `doc/design_review.rst`. Runs at the crossing corners and the
