@@ -200,3 +200,20 @@ The remaining error that the fit from the third period leaves, in %, with the st
 | 26 | under 0.0001 | under 0.0001 | 0.0595 |
 | 27 | under 0.0001 | under 0.0001 | 0.0464 |
 | 30 | under 0.0001 | under 0.0001 | 0.0333 |
+
+## Drawn variant leaf
+
+The clean-clone `.ci/run` of 7fa56e9 (2026-12-24, empty HOME, the 8-core AMD EPYC development host, `nproc` 8, with a few short `signoff sim` runs beside it for its last 15 minutes) exited 0 with SIGNOFF PASS for `pclk_core`, `pclk8_core`, `pclk` and `pclk8`, but took 43.9 minutes of wall time and 166.1 CPU-minutes (user 9868 s, system 94 s). The tools and tests took 3.6 minutes before the sign-off started. `pclk8`'s rows took 38.8 minutes, all of it `cycle8` at ff_hot on the extracted leaf, which cost twice its schematic time.
+
+| `cycle8` in that run, Sparse | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| CPU s (s a period, 37.2 periods) | 1115.8 (29.99) | 1182.5 (31.79) | about 2329 (62.6), by the run's file times |
+
+We ran the first 6 us of the deck at ff_hot with ngspice's `rusage` (`exp` copies of the deck through a working configuration, not committed). The extracted leaf took the same time points and iterations as the schematic, 16,440 against 16,877, and its matrix load grew from 142 to 162 s, but its factoring and solving grew from 16 to 208 s. The coupling capacitors of the extraction fill the matrix, and Sparse's ordering handles that badly. With `.option klu` the same run took the same 16,440 time points and 152 s against 379 s. At tt and ss_cold the 6 us run took 127 and 118 s with KLU, against 169 s for Sparse at tt.
+
+The deck now runs on KLU. `signoff sim signoff/pclk8.toml cycle8 --corner CORNER --samples 0` on commit bbb6a25, three corners side by side on an otherwise quiet host, gave every figure of the CI run to its printed digits (energy 25.9073, 25.1155 and 28.3205%, worst plateau end 0.0712093, 0.0721272 and 0.0729903 VDD, wake 0.369911, 0.13803 and 0.275622%, start-up 0.036487, 0.002175 and 0.380307%, against 0.036488, 0.002189 and 0.380314% with Sparse):
+
+| `cycle8`, KLU | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| CPU s (s a period) | 717.2 (19.28) | 663.6 (17.84) | 894.7 (24.05) |
+| Wall time, minutes | 12.0 | 11.1 | 14.9 |

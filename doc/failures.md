@@ -190,6 +190,13 @@ Each failure met while building the macro, with its cause and fix.
   it. At ff_hot the energy rises for six periods after the preset and then falls by about 0.14%
   over the next twenty, decaying at about 0.8 a period. We read this as leakage moving the tanks'
   steady levels away from the ladder's taps, since tt and ss_cold settle within seven periods.
-  With the steady period anywhere from the 9th to the 25th, the geometric fit found no convergence, and it left 0.046% at the 27th, so either
-  part would have needed nearly the whole start-up. `cycle8` stays one bench, and the
-  configurations run side by side instead.
+  With the steady period anywhere from the 9th to the 25th, the geometric fit found no
+  convergence, and it left 0.046% at the 27th, so either part would have needed nearly the whole
+  start-up. `cycle8` stays one bench, and the configurations run side by side instead.
+- **The variant's whole-macro bench doubled its time on the extracted leaf.** In the clean-clone
+  CI run of 7fa56e9 `cycle8` at ff_hot took 38.8 minutes against 19 on the schematic, and the
+  run took 43.9 minutes of wall time. A 6 us run at ff_hot took the same time points and
+  iterations on both netlists (16,440 against 16,877), but the extraction's coupling capacitors
+  left ngspice's default Sparse solver 208 s of factoring against 16 s. The deck now asks for
+  KLU, which ran the same 16,440 points in 152 s against 379 s.
+
