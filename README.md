@@ -90,7 +90,8 @@ the `vlogic` level, and the drivers' first stages leak when `vlogic` sits well b
 The datasheet (`doc/datasheet.md`) holds the results at every corner and crossing, the model's
 agreement, the energy of a wake, each tank's retention in sleep and the plots. Every figure there
 names its run. In short, from `signoff run` of both configurations on merge commit d88fe38 on
-2026-12-23, which ended SIGNOFF PASS for both:
+2026-12-23, which ended SIGNOFF PASS for both, and which the clean-clone `.ci/run` of 65ba420
+gave again to the printed digits:
 
 | Row of the specification | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -100,18 +101,20 @@ names its run. In short, from `signoff run` of both configurations on merge comm
 | wake | first period after 100 us sleep, off steady state, % | at most 10 | 6.44 | 6.40 | 5.85 |
 | model | model against transistors, energy, % | at most 10 | 0.36 | 0.39 | 0.30 |
 
-The 8-step variant's own rows, from `signoff sim signoff/pclk8.toml cycle8` at each corner on
-the schematic (doc/datasheet.md, "8-step variant", names the runs):
+The 8-step variant's own rows, from the clean-clone `.ci/run` of commit 65ba420 on 2026-12-24,
+which ended SIGNOFF PASS for `pclk_core`, `pclk8_core`, `pclk` and `pclk8`, on the extracted leaf
+`pclk8_core` (doc/datasheet.md, "8-step variant"):
 
 | Row, 8-step variant | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| energy8 | supply energy per period, % of CL·VDD² | at most 32 (goal 28) | 28.13 | 26.93 | 31.35 |
-| plateau8 | worst plateau end from k·VDD/8, / VDD | at most 0.080 | 0.07162 | 0.07214 | 0.07263 |
-| settling8 | least settled part of a tank step | at least 0.985 | 0.99988 | 0.99155 | 0.99997 |
-| startup8 | fifth period off steady state, % | at most 5 (goal 1) | 0.054 | 0.038 | 0.170 |
-| wake8 | first period after a 100 us sleep, off steady state, % | at most 10 (goal 2) | 0.500 | 0.394 | 0.168 |
-| power8 | supply power, uW | at most 30, tt | 5.06 | | |
-| model8 | model against transistors, energy, % | at most 10 | 0.69 | 0.69 | 0.96 |
+| energy8 | supply energy per period, % of CL·VDD² | at most 32 (goal 28) | 25.91 | 25.12 | 28.32 |
+| plateau8 | worst plateau end from k·VDD/8, / VDD | at most 0.080 | 0.07121 | 0.07213 | 0.07299 |
+| settling8 | least settled part of a tank step | at least 0.985 | 0.99989 | 0.99259 | 0.99992 |
+| startup8 | fifth period off steady state, % | at most 5 (goal 1) | 0.036 | 0.002 | 0.380 |
+| wake8 | first period after a 100 us sleep, off steady state, % | at most 10 (goal 2) | 0.370 | 0.138 | 0.276 |
+| power8 | supply power, uW | at most 30, tt | 4.66 | | |
+| tank8_charge | largest drift of a tank a period while open, fC | at most 25 | 1.97 | 0.75 | 22.56 |
+| model8 | model against transistors, energy, % | at most 10 | 0.67 | 0.64 | 1.14 |
 
 These 4-step figures simulate the drawn leaf `pclk_core` as extracted (switch bank, drivers, precharge and the
 three tanks, doc/blocks/layout.md), with the load, the PFAL gates and the sequencer's output cells
@@ -206,19 +209,17 @@ From the project's root, with the tools above on PATH:
     make sweep        # the model's sweep: block simulations at three corners, doc/sweep.md and its plot
     make test         # the sequencer's flow and netlist, then the Python tests
     make sizing       # switch widths on the model, held to measured settling and offsets; doc/sizing.md
-    make layout       # draws the core and its tanks into build/layout/pclk_core.gds and its LEF abstract
-    make layout-plot  # redraws doc/pclk_core_layout.png from that GDS
+    make layout       # draws both leaves, build/layout/pclk_core.gds and pclk8_core.gds, and their LEF abstracts
+    make layout-plot  # redraws doc/pclk_core_layout.png and doc/pclk8_core_layout.png from those GDS
 
 `make check` is the test command that CI calls through `.ci/run`, which first installs what it
-needs. The last `.ci/run` on a clean clone with an empty HOME (2026-12-23, commit e0f4fad, on the
-8-core AMD EPYC development host) took 31.2 minutes of wall time and 121.2 CPU-minutes (user and
-system), and ended SIGNOFF PASS for `pclk_core`, `pclk` and `pclk8`, the 4-step's with the figures
-above. Its `cycle8` runs cost 19.8 to 28.4 s of CPU a period (doc/cpu.md). In that run the
-configurations ran one after another. They now run side by side, each on its own share of the
-8 cores, which should bring the run to about 24 minutes by the bench times of this branch ("CPU
-time of the cycle bench", section "Sign-off side by side"). No clean-clone run has confirmed it
-yet. `make cycle` and `make cycle8` say before they start how long they take and where ngspice's
-log is.
+needs. The configurations run side by side, each on its own share of the 8 cores (`SIGNOFF_RUNS`
+in the Makefile). The last `.ci/run` on a clean clone with an empty HOME (2026-12-24, commit
+65ba420, on the 8-core AMD EPYC development host) took 21.1 minutes of wall time and 123.6
+CPU-minutes (user and system), and ended SIGNOFF PASS for `pclk_core`, `pclk8_core`, `pclk` and
+`pclk8`, with the figures above. Its `cycle8` runs cost 18.1 to 25.3 s of CPU a period (doc/cpu.md,
+"Drawn variant leaf"). `make cycle` and `make cycle8` say before they start how long they take and
+where ngspice's log is.
 `make cycle` alone took 6.6 minutes from a fresh clone on the development host, the flow and
 the layout included, with no output until its figures, `make sizing` for about 10 minutes, and `make sweep` for about 3 minutes after the flow (2 minutes) and the layout.
 `python3 scripts/datasheet_plots.py build/signoff/pclk doc` redraws the datasheet's plots from the

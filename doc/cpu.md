@@ -168,7 +168,7 @@ Packing the runs above in order onto every split of the 8 cores, pclk_core 1, pc
 
 ### Expected wall time
 
-In the builds used here the two sequencer flows took about a minute each by their logs' file times, `make layout` 3 s, and the Python tests 45 s. With the sign-off at about 20.5 minutes, a clean-clone `.ci/run` should take about 24 minutes of wall time, and the three configurations about 112 CPU-minutes, within the 180 allowed. This has not yet been confirmed by a clean-clone run. That leaves about 6 minutes to 30, and every minute that the extracted variant leaf adds to `cycle8` at ff_hot adds one to the run. A configuration of that leaf can join `pclk_core` on its core (`pclk_core+pclk8_core:1`) as long as both end within `pclk8`'s chain.
+In the builds used here the two sequencer flows took about a minute each by their logs' file times, `make layout` 3 s, and the Python tests 45 s. With the sign-off at about 20.5 minutes, a clean-clone `.ci/run` should take about 24 minutes of wall time, and the three configurations about 112 CPU-minutes, within the 180 allowed. The clean-clone runs that followed are recorded under "Drawn variant leaf" below. That leaves about 6 minutes to 30, and every minute that the extracted variant leaf adds to `cycle8` at ff_hot adds one to the run. A configuration of that leaf can join `pclk_core` on its core (`pclk_core+pclk8_core:1`) as long as both end within `pclk8`'s chain.
 
 ## 8-step whole-macro bench kept whole
 
@@ -217,3 +217,18 @@ The deck now runs on KLU. `signoff sim signoff/pclk8.toml cycle8 --corner CORNER
 |---|---|---|---|
 | CPU s (s a period) | 717.2 (19.28) | 663.6 (17.84) | 894.7 (24.05) |
 | Wall time, minutes | 12.0 | 11.1 | 14.9 |
+
+The clean-clone `.ci/run` of 65ba420 (2026-12-24, empty HOME, the same host, nothing else running) exited 0 with SIGNOFF PASS for all four configurations, in 21.1 minutes of wall time and 123.6 CPU-minutes (user 7337 s, system 80 s). Every figure equals that of the run of 7fa56e9 to five significant digits. The tools, flows, layout and tests took 3.0 minutes before the sign-off started.
+
+| Configuration, share of the 8 cores | Wall time from the start of the sign-off, minutes |
+|---|---|
+| `pclk_core`, then `pclk8_core`, 1 core | 4.8, then 5.3 more |
+| `pclk`, 3 cores | 18.0 |
+| `pclk8`, 4 cores | 17.4 |
+
+| Whole-macro bench in that run, CPU s (s a period) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `cycle8`, KLU, 37.2 periods | 715.7 (19.24) | 672.4 (18.08) | 941.4 (25.31) |
+| `cycle`, 43.4 periods | 307.1 (7.08) | 286.2 (6.60) | 344.4 (7.94) |
+
+`pclk` now bounds the run, with its eight `cycle` runs in three rounds on 3 cores.

@@ -82,7 +82,7 @@ overdrive of its mid-rail switches, and four things were worked out again.
 
 Every figure below comes from `signoff run signoff/pclk_core.toml` and `signoff run
 signoff/pclk.toml` on merge commit d88fe38 (2026-12-23, 8 cores), which ended SIGNOFF PASS for
-both. The clean-clone `.ci/run` of commit 72c5ec1 gave the same figures. The source column says what was simulated. "Extracted" means the drawn leaf `pclk_core`
+both. The clean-clone `.ci/run` runs of commits 72c5ec1 and 65ba420 gave the same figures. The source column says what was simulated. "Extracted" means the drawn leaf `pclk_core`
 (switch bank, drivers, precharge and the three tanks) as extracted by Magic, with the load and
 the sequencer's output cells as schematics. The whole-macro figures come from the `cycle` bench,
 the model's from the `model` bench.
@@ -241,77 +241,137 @@ The variant keeps the 4-step's tank area, 99 pF of cap_cmim, in seven tanks of 1
 and the power-clock runs at 1.25 MHz (32 counts). The count closes T1 to T7 at c = 0 to 6, S9 to
 `vdd` from c = 7 to 15, T7 to T1 at c = 16 to 22 and S1 from c = 23 to 31. The ladder presets the
 tanks to their steady levels with CTT/CL = 9.9 (0.196 to 0.885·VDD, taps at (12 + 7k)/61 of the
-supply), not to k·VDD/8. The variant is schematic, with junction areas in every device and the
-wire estimates of `pclk8_core` and `pclk8_power`. Its blocks are described in
-doc/blocks/switch8.md, doc/blocks/precharge.md and doc/blocks/sequencer.md.
+supply), not to k·VDD/8.
 
-Its rows are the project's own, in `signoff/pclk8.toml` and `signoff/pclk8.limits.toml`, at the
-4-step's three corners. The whole-macro figures come from `cycle8`, which runs from empty tanks
-through reset, wake and the preset, 30 periods with the 16-vector pattern on periods 7 to 22, a
-100.4 us power-down with `clk` held, and wake and one more period. They were read in
-`signoff sim signoff/pclk8.toml cycle8 --corner CORNER --samples 0` on 2026-12-23 (schematic),
-on the design of commit e0f4fad but with the PFAL inputs stopping one period earlier, and the
-figures were computed from those records by that commit's measurement module. The mismatch row comes from
-`signoff sim signoff/pclk8.toml core8 --corner tt --samples 5`, the model rows from
-`signoff sim signoff/pclk8.toml model8 --corner CORNER`, and the sequencer rows from
-`seq8_flow`, all on the same design.
+```
+            vdd ──S9 (pMOS)──┐
+   T7 (14.1p) ──S8 (pMOS)────┤
+   T6 (14.1p) ──S7 (pMOS)────┤
+   T5 (14.1p) ──S6 (pMOS)────┤
+   T4 (14.1p) ──S5 (nMOS)────┼── pc ── CL 10 pF + PFAL gate + load gate
+   T3 (14.1p) ──S4 (nMOS)────┤
+   T2 (14.1p) ──S3 (nMOS)────┤
+   T1 (14.1p) ──S2 (nMOS)────┤
+            vss ──S1 (nMOS)──┘
+   vdd ──xm5r (off nMOS)──► T4     61-unit ladder ──► T1 .. T7     nine chains ◄── sequencer
+```
+
+Every switch to a tank is one device: nMOS up to T4 at 0.54·VDD and pMOS from T5, each driven by
+a chain of its own kind. The transmission gates that the variant first had carried almost
+nothing in their minor halves at these levels, and removing them cut the gate drive at ff_hot
+from 1.60 to 1.22 pJ a period. T4 has an off nMOS from `vdd` (xm5r, gate and source on T4) that
+returns what S5's long nMOS drains while `pc` sits below T4. The blocks are described in
+doc/blocks/switch8.md and doc/blocks/precharge.md, the leaf in doc/blocks/layout.md.
+
+The power half (switch bank, drivers, precharge and the seven tanks) is one drawn leaf,
+`pclk8_core`, and every bench simulates its extraction by Magic, with the load and the
+sequencer's output cells as schematics. Its rows are the project's own, in `signoff/pclk8.toml`
+with `signoff/pclk8.limits.toml`, and in `signoff/pclk8_core.toml` with
+`signoff/pclk8_core.limits.toml` for the leaf alone, at the 4-step's three corners. Every figure
+below comes from the clean-clone `.ci/run` of commit 65ba420 (2026-12-24), which ended SIGNOFF
+PASS for all four configurations. The whole-macro figures come from `cycle8`, which runs from
+empty tanks through reset, wake and the preset, 30 periods with the 16-vector pattern on periods
+7 to 22, a 100.4 us power-down with `clk` held, and wake and one more period. The mismatch row
+comes from `core8` with five samples at tt, the model rows from `model8` and `model8_blocks`.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| energy8, function8_typ | supply energy per period, % of CL·VDD² | at most 32 | 28.13 | 26.93 | 31.35 | schematic |
-| energy8_goal (gates nothing) | same | at most 28 | 28.13 | 26.93 | 31.35 | schematic, met at ss_cold, missed at tt, ff_hot |
-| power8 | supply power, uW | at most 30, tt only | 5.06 | (4.32) | (6.15) | schematic |
-| plateau8 | worst plateau end from k·VDD/8, / VDD | at most 0.080 | 0.07162 | 0.07214 | 0.07263 | schematic |
-| plateau8_mismatch | same, steady-state core, five samples at tt | at most 0.080 | 0.07156 to 0.07158 | | | schematic, `core8` |
-| settling8 | least settled part of a tank step | at least 0.985 | 0.99988 | 0.99155 | 0.99997 | schematic |
-| startup8 (goal 1) | fifth period off steady state, % | at most 5 | 0.054 | 0.038 | 0.170 | schematic |
-| wake8 (goal 2) | first period after the power-down, off steady state, % | at most 10 | 0.500 | 0.394 | 0.168 | schematic |
-| pfal8_pattern, pattern8_typ | wrong PFAL outputs in 16 vectors | 0 | 0 | 0 | 0 | schematic |
-| pfal8_high | lowest high PFAL output in hold, / VDD | at least 0.85 | 0.9983 | 0.9911 | 0.9999 | schematic |
-| model8 | model against transistors, energy, % | at most 10 | 0.69 | 0.69 | 0.96 | model and schematic, `model8` |
-| tank8_charge | largest drift of a tank a period while open, fC | at most 25 | 0.73 | 0.01 | 16.57 | schematic, `model8` |
-| settling8_blocks | least settled step in the model's block run | at least 0.985 | 0.99995 | 0.99070 | 0.99995 | schematic, `model8` |
+| energy8, function8_typ | supply energy per period, % of CL·VDD² | at most 32 | 25.91 | 25.12 | 28.32 | extracted |
+| energy8_goal (gates nothing) | same | at most 28 | 25.91 | 25.12 | 28.32 | extracted, missed at ff_hot |
+| power8 | supply power, uW | at most 30, tt only | 4.66 | (4.03) | (5.55) | extracted |
+| plateau8 | worst plateau end from k·VDD/8, / VDD | at most 0.080 | 0.07121 | 0.07213 | 0.07299 | extracted |
+| plateau8_mismatch | same, steady-state core, five samples at tt | at most 0.080 | 0.07122 to 0.07124 | | | extracted, `core8` |
+| core8_plateau | same, the leaf alone in `pclk8_core` | at most 0.080 | 0.07123 | 0.07238 | 0.07257 | extracted, `core8` |
+| settling8 | least settled part of a tank step | at least 0.985 | 0.99989 | 0.99259 | 0.99992 | extracted |
+| startup8 (goal 1) | fifth period off steady state, % | at most 5 | 0.036 | 0.002 | 0.380 | extracted |
+| wake8 (goal 2) | first period after the power-down, off steady state, % | at most 10 | 0.370 | 0.138 | 0.276 | extracted |
+| pfal8_pattern, pattern8_typ | wrong PFAL outputs in 16 vectors | 0 | 0 | 0 | 0 | extracted |
+| pfal8_high | lowest high PFAL output in hold, / VDD | at least 0.85 | 0.9984 | 0.9914 | 0.9999 | extracted |
+| model8 | model against transistors, energy, % | at most 10 | 0.67 | 0.64 | 1.14 | model and extracted |
+| model8_plateau | model's worst plateau end, / VDD | at most 0.080 | 0.0712 | 0.0723 | 0.0722 | model |
+| tank8_charge | largest drift of a tank a period while open, fC | at most 25 | 1.97 | 0.75 | 22.56 | extracted, `model8_blocks` |
+| settling8_blocks | least settled step in the model's block run | at least 0.985 | 0.99980 | 0.99067 | 0.99995 | extracted, `model8_blocks` |
+| model8_tanks | largest tank error at the corner's capacitor factor, % | at most 3 | 1.80 | 1.65 | 2.00 | extracted, `model8_blocks` |
 | seq8_route, seq8_setup, seq8_hold | violations; worst slack, slow and fast, 5% derate, ns | 0; at least 0 | 0; 3.819, 0.152 | | | flow |
 
-Of the energy, the model puts 19.86, 19.92, 19.73% in charge sharing at tt, ss_cold and ff_hot (19.8% for
-ideal switches would be the floor, against the 4-step's 30.3%), 8.43, 7.21, 10.39% in gate drive and 0.035, 0.003, 1.379% in
-leakage (`model8`). The gate drive is the variant's largest loss after charge sharing: at ff_hot
-the nine chains draw 1.60 pJ a period, 10.2% of CL·VDD², of which the switch gates take 0.73 pJ
-and S5 and S6 together 44% (`drive8_split`, doc/blocks/switch8.md). The leakage at ff_hot
-includes the off pMOS that returns T4's leakage from `vdd`.
+The model puts 19.81, 19.90 and 19.60% of CL·VDD² in charge sharing at tt, ss_cold and ff_hot
+(the floor of ideal switches at this tank ratio is 19.6%), 6.26, 5.43 and 7.67% in gate drive,
+and 0.036, 0.003 and 1.22% in leakage (`model8`). Against the schematic with transmission gates
+(28.13, 26.93 and 31.35%, with 8.43, 7.21 and 10.39% of drive) the drive fell by 2.2, 1.8 and
+2.7 points. The goal of 28% is met at
+tt and ss_cold and missed at ff_hot by 0.32 points. The leakage at ff_hot is mostly T4's return,
+which the `tank8_charge` row needs, and the drivers' idle current.
+
+### Layout
+
+The leaf measures 488.67 × 199.05 um (97,270 um²), 2.4% over the floorplan's budget of about
+95,000 um², with zero DRC errors in the kit's deck on one thread, LVS matched by netgen and a
+LEF abstract that passes signoff's check (`pclk8_core` and `pclk8` in the run above). The
+fourteen tank units stand in two rows of seven, each tank a column of two, with the switch bank,
+the nine chains and the 61-unit ladder in a strip along the array's lower edge. The extraction
+puts 20.4 fF of wiring on `pc` and 95.6 to 128.1 fF on the tank nets (doc/blocks/layout.md), and
+the leaf's worst plateau end sits within 0.0001·VDD of the schematic's.
+
+![8-step core layout](pclk8_core_layout.png)
+
+### Sleep current
+
+In sleep S1 grounds `pc`, the ladder is parked at `vdd` behind its held header, and each tank
+floats on its open switch. The table splits the current from `vdd` of each variant's core by
+source, from the block benches `sleep8` and `sleep` with the tanks at their steady levels, as at
+the start of a power-down.
+
+| Source, nA | 8-step, tt | 8-step, ss_cold | 8-step, ff_hot | 4-step, tt | 4-step, ss_cold | 4-step, ff_hot |
+|---|---|---|---|---|---|---|
+| T4's return | 1.63 | 0.010 | 90.2 | | | |
+| drivers, idle | 1.20 | 0.109 | 35.1 | 0.82 | 0.071 | 25.5 |
+| ladder's footer, with the header and the enable inverters | 2.46 | 0.374 | 23.9 | 0.38 | 0.009 | 21.6 |
+| precharge taps, into the tanks | 0.11 | 0.0007 | 8.3 | 0.002 | 0.0002 | 2.0 |
+| open switches, S9 or S5 and the wells | 0.16 | 0.0006 | 14.8 | 0.15 | 0.0005 | 14.3 |
+| sum of the blocks (schematic) | 5.57 | 0.494 | 172.3 | 1.36 | 0.081 | 63.3 |
+| whole core (extracted) | 5.04 | 0.425 | 168.2 | 1.30 | 0.073 | 62.9 |
+| whole macro, mean over a 100 us power-down (extracted) | 5.20 | 0.436 | 311.3 | 1.26 | 0.08 | 65.6 |
+
+The split comes from `signoff sim signoff/pclk8.toml sleep8 --corner CORNER` and `signoff sim
+signoff/pclk.toml sleep --corner CORNER` on commit 65ba420, where each block sits on its own
+supply as a schematic, and the whole core beside them is the extracted leaf. The whole-macro row
+is `sleep_na` of `cycle8` in the run above and of `cycle` in the 4-step's sign-off run.
+
+The 8-step's return is the largest part at ff_hot, and it grows through a power-down. S5 drains
+T4 the whole time, while the return was sized for the wait phase of a period, so T4 sags (from
+0.711 to about 0.43 V within about 60 us at ff_hot). As T4 falls, the return's source falls with
+it, its body effect goes and its leakage rises until it meets S5's. The mean over the power-down
+is therefore 311 nA at ff_hot, against 242 nA with the earlier pMOS return, even with the
+ladder's footer now a stack of two devices (24 nA at ff_hot against 57 nA before). The wake row
+does not move, because the preset refills T4 on every wake. A return that is switched off in
+sleep would need a sleep signal in the leaf and is not built.
 
 ### Tank retention in sleep
 
-In sleep S1 grounds `pc` and each tank holds its charge across its open switch. The figure is the
-time from the end of the last period until the tank has moved 0.01·VDD, and "at least" marks a
-tank that held through the whole 100.4 us power-down (`cycle8`, as above).
+The figure is the time from the end of the last period until the tank has moved 0.01·VDD, and
+"at least" marks a tank that held through the whole 100.4 us power-down (`cycle8`, the run
+above). The preset refills every tank on each wake, so retention sets no row.
 
 | Tank | tt, us | ss_cold, us | ff_hot, us |
 |---|---|---|---|
-| T1 | at least 100.4 | at least 100.4 | 54.99 |
-| T2 | at least 100.4 | at least 100.4 | 26.43 |
-| T3 | at least 100.4 | at least 100.4 | 6.83 |
-| T4 | 30.52 | at least 100.4 | 0.79 |
-| T5 | at least 100.4 | at least 100.4 | 10.00 |
-| T6 | at least 100.4 | at least 100.4 | 80.18 |
+| T1 | at least 100.4 | at least 100.4 | 54.42 |
+| T2 | at least 100.4 | at least 100.4 | 32.83 |
+| T3 | at least 100.4 | at least 100.4 | 6.65 |
+| T4 | 32.74 | at least 100.4 | 0.75 |
+| T5 | at least 100.4 | at least 100.4 | 90.07 |
+| T6 | at least 100.4 | at least 100.4 | 45.97 |
 | T7 | at least 100.4 | at least 100.4 | at least 100.4 |
 
-The preset refills every tank on each wake, so retention sets no row.
-
-### Sleep contract
-
-After `wake` falls, `clk` must run for at least 40 cycles before it is held, against 24 for the
-4-step. The sequencer finishes the period it is in, and its bench reads at most 33.92 cycles
-from `wake` falling (2 ns after the edge that starts c = 30) and 33.0 cycles from the end of the
-preset (`seq8_bench`, doc/blocks/sequencer.md).
+With the transmission gates T5 held for 10.0 us at ff_hot and T4 for 0.79 us (`cycle8` on the
+schematic of commit e0f4fad).
 
 ### Which variant to take
 
-The plot and doc/variants.md come from `make variants` (2026-12-23): the charger model on each
-variant's own block simulations at tt and ff_hot, the extracted 4-step leaf and the schematic
-variant, with the load varied and everything else kept, the ladder's taps included. The points
-are the variant's transistors: `cycle8` at 10 pF at every corner, and `core8_cl20` at 20 pF at tt
-(8.599 pJ against 8.647 pJ in the model).
+The plot and doc/variants.md come from `make variants` on commit 65ba420 (2026-12-24): the
+charger model on each variant's own block simulations of its extracted leaf at tt and ff_hot,
+with the load varied and everything else kept, the ladder's taps included. The points are the
+variant's transistors: `cycle8` at 10 pF at every corner in the CI run above, and `core8_cl20` at
+20 pF at tt (8.288 pJ against 8.323 pJ in the model).
 
 ![energy per period against the load at the same tank area](pclk_variants.png)
 
@@ -319,16 +379,17 @@ are the variant's transistors: `cycle8` at 10 pF at every corner, and `core8_cl2
 |---|---|---|
 | 4-step, 100 ns ramps, 400 ns period, pJ (%) | 5.025 (34.90) | 5.687 (36.25) |
 | 4-step, 200 ns ramps, 800 ns period, pJ (%) | 5.026 (34.90) | 5.720 (36.46) |
-| 8-step, 200 ns ramps, 800 ns period, pJ (%) | 4.078 (28.32) | 4.941 (31.50) |
+| 8-step, 200 ns ramps, 800 ns period, pJ (%) | 3.759 (26.10) | 4.469 (28.49) |
 
 Start-up and wake against the load, and the energy from 5 to 30 pF, are tabled in doc/variants.md.
 
-- At 10 pF the variant draws 19% and 13% less energy a period than the 4-step at tt and ff_hot, and
-  its period is twice as long, so its power is less than half.
+- At 10 pF the variant draws 25% and 21% less energy a period than the 4-step at tt and ff_hot,
+  and its period is twice as long, so its power is well under half.
 - At equal period (the 4-step at 200 ns ramps), the 4-step gains almost nothing, because its
   switches already settle in 25 ns, so the comparison holds at equal period too.
-- The variant's gate drive and leakage are fixed costs a period, so at 5 pF and ff_hot the two
-  draw the same (3.11 and 3.13 pJ), and only at smaller loads does the 4-step draw less.
+- The variant's gate drive and leakage are fixed costs a period. With the one-device switches
+  the variant draws less than the 4-step down to 5 pF at both corners (2.66 against 3.11 pJ at
+  ff_hot), where with transmission gates the two drew the same there.
 - The taps fit 10 pF. Start-up and wake grow with the distance from 10 pF on either side, and at
   20 pF the first period after a preset is about 6% off in the model. A larger core that runs at
   another load should move the taps with it (the ideal levels follow from the recursion).
@@ -353,5 +414,7 @@ Start-up and wake against the load, and the energy from 5 to 30 pF, are tabled i
 ## Open items
 
 The stretch goal of 35% is missed at ff_hot (36.39%), and the precharge's first tap exceeds its
-budget at two crossings. The 8-step variant's energy goal of 28% is missed at tt and ff_hot. Each
-stands in `signoff/pending` with its reason.
+budget at two crossings. The 8-step variant's energy goal of 28% is missed at ff_hot (28.32%).
+Each stands in `signoff/pending` with its reason. The 8-step variant's sleep current at ff_hot
+grew with its nMOS return (see "Sleep current"), and its leaf is 2.4% over the floorplan's area
+budget; neither has a row.
