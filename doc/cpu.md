@@ -131,7 +131,7 @@ signoff starts a configuration's runs in the order of its rows, one core each, a
 
 ### Bench times
 
-We ran each configuration alone with `-j 3` on this branch, one after another, under `/usr/bin/time -v`, on the development host (`nproc` 8, `lscpu` model name "AMD EPYC") on 2026-12-24, with other simulations beside them (load average 4 to 7). The minutes of each run come from the file times of its folder.
+We ran each configuration alone with `-j 3` on commit ee231ab (the variant with transmission gates, schematic), one after another, under `/usr/bin/time -v`, on the development host (`nproc` 8, `lscpu` model name "AMD EPYC") on 2026-12-24, with other simulations beside them (load average 4 to 7). The minutes of each run come from the file times of its folder.
 
 | Configuration | Bench | Runs | Minutes each |
 |---|---|---|---|
@@ -162,7 +162,7 @@ The `cycle` runs cost 289 to 339 s of CPU (6.7 to 7.8 s a period), and `cycle8` 
 
 - `pclk8` is bound by `cycle8` at ff_hot, 19.05 minutes, and then its faults. With 4 cores the three `cycle8` runs start at once and the fourth core takes the other 14 runs, about 13 minutes, beside them, so it ends in about 20.5 minutes. More cores do not shorten it, and 3 took 22.3.
 - `pclk` is bound by its eight `cycle` runs of about 5.3 minutes: three rounds on 3 cores (16.6 minutes), two on 4 (about 12), four on 2 (about 23).
-- `pclk_core` needs about 5 CPU-minutes, and on one core `make signoff SIGNOFF_RUNS=pclk_core:1` ended it in 5.0 minutes with SIGNOFF PASS (this branch, same host).
+- `pclk_core` needs about 5 CPU-minutes, and on one core `make signoff SIGNOFF_RUNS=pclk_core:1` ended it in 5.0 minutes with SIGNOFF PASS (commit c4cc612, same host).
 
 Packing the runs above in order onto every split of the 8 cores, pclk_core 1, pclk 3 and pclk8 4 ends first, at about 20.5 minutes. The next splits end at about 23 minutes: (1, 2, 5) and (2, 2, 4), bound by `pclk`, and (1, 4, 3), bound by `pclk8`.
 
@@ -174,7 +174,7 @@ In the builds used here the two sequencer flows took about a minute each by thei
 
 We planned to split `cycle8` into a start-up and pattern bench and a power-down and wake bench, which would reach a steady period of its own ten periods after the preset. The split needs the energy to converge within those periods, with the fit's remaining error under 0.05%. At tt and ss_cold it does, but at ff_hot the energy rises for six periods after the preset and then falls by about 0.14% over the next twenty, so with the steady period anywhere from the 9th to the 25th the fit finds no convergence. Either part would then need nearly the whole start-up, and the longest bench would stay about as long. `cycle8` therefore stays one bench, as the note in "Design failures" records.
 
-The records below come from `signoff sim signoff/pclk8.toml cycle8 --corner CORNER --samples 0` at the three corners side by side on this branch (schematic), which cost 793.9, 777.9 and 1133.2 s of CPU (21.34, 20.91 and 30.46 s a period), 13.3 minutes of wall time at tt and 19 at ff_hot. Their whole-bench figures equal those of the datasheet: 28.133, 26.931 and 31.350% of energy, wake 0.500, 0.394 and 0.168%. The period after wake reads within 0.04 percentage points of the first period after reset at every corner, since the preset sets the same levels both times. The tables below were computed from those records with the period energies and the geometric fit of the measurement module, with the steady period moved.
+The records below come from `signoff sim signoff/pclk8.toml cycle8 --corner CORNER --samples 0` at the three corners side by side on the design of commit 1e7cf37 (schematic, transmission gates), which cost 793.9, 777.9 and 1133.2 s of CPU (21.34, 20.91 and 30.46 s a period), 13.3 minutes of wall time at tt and 19 at ff_hot. Their whole-bench figures equal those of the datasheet: 28.133, 26.931 and 31.350% of energy, wake 0.500, 0.394 and 0.168%. The period after wake reads within 0.04 percentage points of the first period after reset at every corner, since the preset sets the same levels both times. The tables below were computed from those records with the period energies and the geometric fit of the measurement module, with the steady period moved.
 
 The energy of each period against the 30th, in %:
 

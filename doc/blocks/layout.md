@@ -57,7 +57,7 @@ The LEF abstract is written by Magic from the GDS (`gds readonly true`, then `le
 
 ## Shared functions and the 4-step's GDS
 
-The block functions took their tables as arguments, and the 4-step's assembly became a function of its floorplan table, with the 4-step's tables unchanged. Every new case is a parameter that the 4-step leaves at its old value (the tank array in columns, the precharge's tank lines without a jog, a gate tied to its tank, a strip floorplan), so the 4-step's GDS must not move. We checked this by an XOR in KLayout of `build/layout/pclk_core.gds` on this branch against the GDS built by the same Makefile from commit 1e7cf37, the scripts before the change:
+The block functions took their tables as arguments, and the 4-step's assembly became a function of its floorplan table, with the 4-step's tables unchanged. Every new case is a parameter that the 4-step leaves at its old value (the tank array in columns, the precharge's tank lines without a jog, a gate tied to its tank, a strip floorplan), so the 4-step's GDS must not move. We checked this by an XOR in KLayout of `build/layout/pclk_core.gds` at commit 0fc1003 against the GDS built by the same Makefile from commit 1e7cf37, the scripts before the change:
 
     git archive 1e7cf37 | tar -x -C build/landed && make -C build/landed build/layout/pclk_core.gds
     $PYTHON_EXE -c "
@@ -69,7 +69,7 @@ The block functions took their tables as arguments, and the 4-step's assembly be
     print('differing shapes', sum((region(a, k) ^ region(b, k)).count() for k in keys), 'differing label layers', sum(texts(a, k) != texts(b, k) for k in keys))
     " build/layout/pclk_core.gds build/landed/build/layout/pclk_core.gds
 
-It printed `differing shapes 0 differing label layers 0`, and the LEF abstract written from it is the same file. `signoff run signoff/pclk_core.toml --only drc,lvs` on this branch passed both (zero DRC errors, LVS matched).
+It printed `differing shapes 0 differing label layers 0`, and the LEF abstract written from it is the same file. `signoff run signoff/pclk_core.toml --only drc,lvs` at commit 0fc1003 passed both (zero DRC errors, LVS matched).
 
 The 4-step's layout faults were rebased onto the shared functions. Each patched GDS was built with the new scripts and XORed in the same way against the GDS that the old patch gives with the scripts of 1e7cf37: zero differing shapes for `s2_well_on_tank`, `tank_joint_short`, `s3_min_length` and `s3_finger_width`. Outside CI we then ran the catching check on the patched copies: `signoff run signoff/pclk_core.toml --only lvs` failed for `s2_well_on_tank` (a pMOS body on `t1`) and for `tank_joint_short` (6 cap_cmim in the layout, 3 in the schematic), and `signoff sim signoff/pclk_core.toml core --corner ss_cold` of `s3_min_length` read a worst plateau end of 0.07466·VDD, over the 0.06 of `core_plateau`. `s3_finger_width` was not simulated here; its patched GDS equals the old one, so `model_plateau` sees the same layout as before.
 
@@ -103,7 +103,7 @@ The leaf is 2.4% over the 95,000 um² of the floorplan estimate. The strip is 59
 | `t1` to `t7` | TopMetal1 | inside, on each column's drop where it meets its track |
 | `vdd`, `vss` | Metal5 | the supply straps, two each |
 
-`signoff run signoff/pclk8_core.toml -j 1` on this branch gave SIGNOFF PASS, with `core8_plateau` met at the three corners and `t4_tap_on_t5` caught. Its checks on the leaf: zero errors in the kit's DRC on one thread, LVS matched by netgen, capacitance-only extraction, and the LEF abstract (`build/layout/pclk8_core.lef`, written by Magic as for the 4-step) checked against the GDS. The wiring in that extraction, summed over the capacitors that touch each net, coupling included:
+`signoff run signoff/pclk8_core.toml -j 1` on commit 0fc1003 gave SIGNOFF PASS, with `core8_plateau` met at the three corners and `t4_tap_on_t5` caught. Its checks on the leaf: zero errors in the kit's DRC on one thread, LVS matched by netgen, capacitance-only extraction, and the LEF abstract (`build/layout/pclk8_core.lef`, written by Magic as for the 4-step) checked against the GDS. The wiring in that extraction, summed over the capacitors that touch each net, coupling included:
 
 | Net | `pc` | `t1` | `t2` | `t3` | `t4` | `t5` | `t6` | `t7` |
 |---|---|---|---|---|---|---|---|---|
@@ -113,7 +113,7 @@ The schematic carried 25 fF on `pc` and 100 fF on each tank before the drawing r
 
 `signoff/pclk8_core.toml` is of kind analog and holds one row on the leaf alone, `core8_plateau` (worst plateau end of `core8`, at most 0.080·VDD), in the project's own `signoff/pclk8_core.limits.toml` with the 4-step's three corners. Its planted fault `t4_tap_on_t5` gives T4's tap pMOS T5 as its source in the precharge table, which LVS must refuse.
 
-The variant's benches ran on the extracted leaf outside CI, on this branch:
+The variant's benches ran on the extracted leaf outside CI, on commit 0fc1003:
 
 | Figure, extracted leaf, schematic load | tt | ss_cold | ff_hot |
 |---|---|---|---|

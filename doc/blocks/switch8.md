@@ -4,7 +4,7 @@ The bank connects `pc` to one of nine nodes at a time: S1 (nMOS to vss), S2 to S
 
 The bank first had transmission gates at S2 to S8. Their minor halves carried almost nothing at their tanks' levels at ss_cold (`switch8_probe`), yet cost their own gate charge, a gate net with its wire, and one or two chain stages each. We removed them, and T4 keeps an off nMOS from `vdd` that returns the leakage of S5.
 
-Unless a row says otherwise, the figures come from the schematic on this branch, from `signoff sim signoff/pclk8.toml BENCH --corner CORNER --out build/signoff/sw8/NAME`. The benches load `pc` with `bench/pclk_load.spice` and carry the wire estimates of `pclk8_core` (25 fF on `pc`, 100 fF on each tank, 6 fF on each gate net, 15 fF on each enable).
+Unless a row says otherwise, the figures come from the schematic of commit 9bd4cdc, from `signoff sim signoff/pclk8.toml BENCH --corner CORNER --out build/signoff/sw8/NAME`. The benches load `pc` with `bench/pclk_load.spice` and carry the wire estimates of `pclk8_core` (25 fF on `pc`, 100 fF on each tank, 6 fF on each gate net, 15 fF on each enable).
 
 ## Sizing
 
@@ -68,7 +68,7 @@ The first stage (1 um pMOS, 0.3/1 um stack) and the middle stage's 0.5 um nMOS a
 
 The planted fault `t4_half_width` halves S5. On a patched copy, `signoff sim signoff/pclk8.toml model8_blocks --corner ss_cold` reads `settle_min` 0.860 against the row's 0.985, where the design reads 0.991.
 
-The middle column is the commit that removed the minor halves (cf1b5f0), the right one the sizes above (`--out build/signoff/sw8/ron_ss5`, this branch). Without its nMOS, S6 settled 98.79% and needed 53 um for 99.06%; without its pMOS, S5 settled 98.87% and needed 23 um. At the end of the period the tanks sit within 0.0012·VDD of their steady levels, `pc` is at 0.990·VDD when hold starts, and S9's time constant is 8.2 ns.
+The middle column is the commit that removed the minor halves (cf1b5f0), the right one the sizes above (`--out build/signoff/sw8/ron_ss5`, commit 08cecc2). Without its nMOS, S6 settled 98.79% and needed 53 um for 99.06%; without its pMOS, S5 settled 98.87% and needed 23 um. At the end of the period the tanks sit within 0.0012·VDD of their steady levels, `pc` is at 0.990·VDD when hold starts, and S9's time constant is 8.2 ns.
 
 ## Tank leakage
 
@@ -128,13 +128,13 @@ The gate charges count both closings of S2 to S8. The chains' own energy is now 
 
 ## Energy
 
-The whole-macro record was run once at each corner on this branch, on the schematic, after every change above: `signoff sim signoff/pclk8.toml cycle8 --corner CORNER --samples 0 --out build/signoff/sw8/cycle8_CORNER`.
+The whole-macro record was run once at each corner on commit 9bd4cdc, on the schematic, after every change above: `signoff sim signoff/pclk8.toml cycle8 --corner CORNER --samples 0 --out build/signoff/sw8/cycle8_CORNER`.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | `energy_pct`, transmission gates (landed) | 28.13 | 26.93 | 31.35 |
 | Plan's estimate, one-device switches trimmed | about 26.0 | about 25.0 | about 28.9 |
-| `energy_pct`, this branch | 26.15 | 25.22 | 28.73 |
+| `energy_pct`, commit 9bd4cdc | 26.15 | 25.22 | 28.73 |
 | `plateau_err_vdd` | 0.0714 | 0.0723 | 0.0732 |
 | `settle_min` | 0.99987 | 0.99264 | 0.99991 |
 | `startup_err_pct` | 0.052 | 0.002 | 0.340 |
@@ -178,7 +178,7 @@ In sleep the sequencer holds `en1` high and every other enable and `pre` low, so
 | Whole core | 0.476 | 5.42 | 171.1 | 0.073 | 1.30 | 62.9 |
 | Whole macro, mean over a 100 us power-down | 0.488 | 5.58 | 314 | 0.08 | 1.26 | 65.6 |
 
-The 8-step columns are `signoff sim signoff/pclk8.toml sleep8 --corner CORNER --out build/signoff/sw8/sleep8_CORNER` on the schematic, the 4-step ones `signoff sim signoff/pclk.toml sleep --corner CORNER --out build/signoff/sw8/sleep4_CORNER`, whose whole core is the extracted leaf and whose split is on the blocks' schematics. The last row is `sleep_na` of `cycle8` on this branch (schematic) and of `cycle` in the datasheet (extracted leaf).
+The 8-step columns are `signoff sim signoff/pclk8.toml sleep8 --corner CORNER --out build/signoff/sw8/sleep8_CORNER` on the schematic, the 4-step ones `signoff sim signoff/pclk.toml sleep --corner CORNER --out build/signoff/sw8/sleep4_CORNER`, whose whole core is the extracted leaf and whose split is on the blocks' schematics. The last row is `sleep_na` of `cycle8` on commit 9bd4cdc (schematic) and of `cycle` in the datasheet (extracted leaf).
 
 The return is the largest part at ff_hot, and it grows through a power-down. S5 drains T4 for the whole of it, while the return was sized for the wait phase alone, so T4 sags. As T4 falls, the return's source falls with it, its body effect goes, and its leakage rises until it meets S5's. In the `cycle8` record at ff_hot T4 goes from 0.711 V to 0.433 V within about 60 us and stays there, and the supply current from `vdd` rises from 186 nA between 1 and 3 us into the power-down to 330 nA, so the mean over the 100 us power-down is 314 nA against the 242 nA of the pMOS return. The whole macro's figure therefore rose by 72 nA at ff_hot even with the footer's 33 nA taken out. A return that stops growing as T4 sags is not done. The wake row is not moved by it (0.12% at ff_hot). The footer was a single 16 um device, which held the whole supply while the ladder was parked and drew about 57 nA at ff_hot. A stack of two 32 um devices kept its 40 ohm and drew about 38 nA. A stack of two 16 um devices draws 24 nA at 80 ohm, and is the one kept, with the bottom segment's short unit `xr1_1` shortened to 1.02 um so that the taps stay centred over the corners:
 
