@@ -516,9 +516,11 @@ measured figures before the work below.
      - medium
      - The configurations run side by side on shares of the 8 cores. ``cycle8`` stays one bench,
        because at ff_hot its energy takes about 27 periods to settle, so a power-down and wake
-       bench of its own would need nearly the whole start-up (doc/failures.md).
-     - The clean-clone ``.ci/run`` with its wall time, CPU-minutes and each configuration's time,
-       recorded with the host in doc/cpu.md.
+       bench of its own would need nearly the whole start-up (doc/failures.md). On the extracted
+       leaf ``cycle8`` doubled its time in Sparse's factoring, and its deck now runs on KLU.
+     - The clean-clone ``.ci/run`` of 65ba420: 21.1 minutes of wall time and 123.6 CPU-minutes on
+       the 8-core development host, with each configuration's time (doc/cpu.md, "Drawn variant
+       leaf").
    * - 46
      - The variant's sleep current was 242 nA at ff_hot against the 4-step's 68 nA, and T4 moved
        0.01·VDD within 0.79 us of a power-down, neither in the datasheet.
