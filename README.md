@@ -220,7 +220,9 @@ CPU-minutes (user and system), and ended SIGNOFF PASS for `pclk_core`, `pclk8_co
 `pclk8`, with the figures above. Its `cycle8` runs cost 18.1 to 25.3 s of CPU a period (doc/cpu.md,
 "Drawn variant leaf"). `make cycle` and `make cycle8` say before they start how long they take and
 where ngspice's log is.
-`make cycle` alone took 6.6 minutes from a fresh clone on the development host, the flow and
-the layout included, with no output until its figures, `make sizing` for about 10 minutes, and `make sweep` for about 3 minutes after the flow (2 minutes) and the layout.
+`make cycle` and `make cycle8` each ran from a fresh clone in a plain shell, with no `PDK_ROOT`
+or `FLOW_HOME` set (2026-12-24, commit 137bb52, the two side by side on the development host),
+and exited 0 in 7.7 and 14.6 minutes, the flows and the layout included, with the figures at tt.
+`make sizing` takes about 10 minutes, and `make sweep` about 3 minutes after the flow (2 minutes) and the layout.
 `python3 scripts/datasheet_plots.py build/signoff/pclk doc` redraws the datasheet's plots from the
 records of a `signoff run signoff/pclk.toml` and prints the energy of a wake.
