@@ -96,7 +96,7 @@ gave again to the printed digits:
 | Row of the specification | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | energy | supply energy per period, % of CL·VDD² | at most 45 | 34.82 | 34.17 | 36.39 |
-| plateau | worst plateau end, / VDD | at most 0.06 | 0.05423 | 0.05443 | 0.05636 |
+| plateau | worst plateau end in steady state, / VDD | at most 0.06 | 0.05423 | 0.05443 | 0.05636 |
 | startup | fifth period off steady state, % | at most 5 | 4.07 | 3.97 | 3.72 |
 | wake | first period after 100 us sleep, off steady state, % | at most 10 | 6.44 | 6.40 | 5.85 |
 | model | model against transistors, energy, % | at most 10 | 0.36 | 0.39 | 0.30 |
@@ -108,7 +108,7 @@ which ended SIGNOFF PASS for `pclk_core`, `pclk8_core`, `pclk` and `pclk8`, on t
 | Row, 8-step variant | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | energy8 | supply energy per period, % of CL·VDD² | at most 32 (goal 28) | 25.91 | 25.12 | 28.32 |
-| plateau8 | worst plateau end from k·VDD/8, / VDD | at most 0.080 | 0.07121 | 0.07213 | 0.07299 |
+| plateau8 | worst plateau end from k·VDD/8 in steady state, / VDD | at most 0.080 | 0.07121 | 0.07213 | 0.07299 |
 | settling8 | least settled part of a tank step | at least 0.985 | 0.99989 | 0.99259 | 0.99992 |
 | startup8 | fifth period off steady state, % | at most 5 (goal 1) | 0.036 | 0.002 | 0.380 |
 | wake8 | first period after a 100 us sleep, off steady state, % | at most 10 (goal 2) | 0.370 | 0.138 | 0.276 |

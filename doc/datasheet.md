@@ -19,8 +19,8 @@ lasts 100 ns and the 2.5 MHz power-clock has equal evaluate, hold, recover and w
 The sequencer closes exactly one switch per clock cycle, S2, S3, S4 and S5 up and S4, S3, S2 and
 S1 down, with S5 held through hold and S1 through wait. Break-before-make drivers open the
 outgoing switch before the incoming one closes. On `wake` a resistor ladder presets each tank to
-k·VDD/4 within 2 us, so the first period already runs near steady state, and the ladder is off at
-every other time.
+k·VDD/4 within 2 us, so the first period's energy is already near steady state, and the ladder is
+off at every other time.
 
 ## Ports
 
@@ -92,8 +92,8 @@ the model's from the `model` bench.
 | energy, function_typ | supply energy per period, % of CL·VDD² | at most 45 | 34.82 | 34.17 | 36.39 | extracted |
 | energy_stretch (gates nothing) | same | at most 35 | 34.82 | 34.17 | 36.39 | extracted, missed at ff_hot |
 | power | supply power, uW | at most 30, tt only | 12.54 | (10.95) | (14.27) | extracted |
-| plateau | worst plateau end, / VDD | at most 0.06 | 0.05423 | 0.05443 | 0.05636 | extracted |
-| plateau_mismatch | same, five samples at tt | at most 0.06 | 0.05423 to 0.05424 | | | extracted |
+| plateau | worst plateau end in steady state, / VDD | at most 0.06 | 0.05423 | 0.05443 | 0.05636 | extracted |
+| plateau_mismatch | worst plateau end in steady state, five samples at tt | at most 0.06 | 0.05423 to 0.05424 | | | extracted |
 | startup | fifth period off steady state, % | at most 5 | 4.07 | 3.97 | 3.72 | extracted |
 | wake | first period after a 100 us sleep, off steady state, % | at most 10 | 6.44 | 6.40 | 5.85 | extracted |
 | pattern_typ, pfal_pattern | wrong PFAL outputs in 16 vectors | 0 | 0 | 0 | 0 | extracted |
@@ -111,7 +111,7 @@ The same runs give the figures that the design review asked for:
 | largest tank error at the corner's capacitor factor (`model_tanks`, at most 3), % | 0.47 | 0.40 | 0.56 | extracted |
 | sleep current from `vdd`, 100 us power-down, nA | 1.26 | 0.08 | 65.6 | extracted |
 | `pc` one step after S5 closes, / VDD | 0.9966 | 0.9820 | 0.9998 | extracted |
-| worst tank preset error 2 us after `wake`, / VDD | 0.00006 | 0.00048 | 0.00075 | extracted |
+| worst tank preset error as `pre` falls (ladder on), / VDD | 0.00006 | 0.00048 | 0.00075 | extracted |
 | end of the preset after the `wake` pin, us | 1.963 | 1.963 | 1.963 | extracted |
 | estimated remaining steady-state error, % | 0.046 | 0.035 | 0.041 | extracted |
 | model's worst plateau end (`model_plateau`, at most 0.06), / VDD | 0.0530 | 0.0536 | 0.0530 | model |
@@ -279,7 +279,7 @@ comes from `core8` with five samples at tt, the model rows from `model8` and `mo
 | energy8, function8_typ | supply energy per period, % of CL·VDD² | at most 32 | 25.91 | 25.12 | 28.32 | extracted |
 | energy8_goal (gates nothing) | same | at most 28 | 25.91 | 25.12 | 28.32 | extracted, missed at ff_hot |
 | power8 | supply power, uW | at most 30, tt only | 4.66 | (4.03) | (5.55) | extracted |
-| plateau8 | worst plateau end from k·VDD/8, / VDD | at most 0.080 | 0.07121 | 0.07213 | 0.07299 | extracted |
+| plateau8 | worst plateau end from k·VDD/8 in steady state, / VDD | at most 0.080 | 0.07121 | 0.07213 | 0.07299 | extracted |
 | plateau8_mismatch | same, steady-state core, five samples at tt | at most 0.080 | 0.07122 to 0.07124 | | | extracted, `core8` |
 | core8_plateau | same, the leaf alone in `pclk8_core` | at most 0.080 | 0.07123 | 0.07238 | 0.07257 | extracted, `core8` |
 | settling8 | least settled part of a tank step | at least 0.985 | 0.99989 | 0.99259 | 0.99992 | extracted |
@@ -404,7 +404,9 @@ Start-up and wake against the load, and the energy from 5 to 30 pF, are tabled i
 - `ready` is high while the macro cycles, from the first step, which comes about 80 clock
   cycles (2 us) after `wake` rises. The datapath may use `pc` from then on. The first periods
   draw a few percent more energy than steady state (6.4% in the first and 4.1% in the fifth at
-  tt).
+  tt). Each preset leaves the tanks at k·VDD/4, below their steady levels, so in the first
+  periods after every preset the plateaus end more than 0.06·VDD from k·VDD/4 until the tanks
+  settle.
 - `phase1` and `phase0` give the phase of the period for the datapath's own sequencing.
 - `rst_n` may be asserted at any time and is released synchronously. After reset the macro
   sleeps with `pc` grounded through S1 and the tanks floating.
