@@ -93,7 +93,7 @@ the model's from the `model` bench.
 | energy_stretch (gates nothing) | same | at most 35 | 34.82 | 34.17 | 36.39 | extracted, missed at ff_hot |
 | power | supply power, uW | at most 30, tt only | 12.54 | (10.95) | (14.27) | extracted |
 | plateau | worst plateau end in steady state, / VDD | at most 0.06 | 0.05423 | 0.05443 | 0.05636 | extracted |
-| plateau_mismatch | worst plateau end in steady state, five samples at tt | at most 0.06 | 0.05423 to 0.05424 | | | extracted |
+| plateau_mismatch | same, five samples at tt | at most 0.06 | 0.05423 to 0.05424 | | | extracted |
 | startup | fifth period off steady state, % | at most 5 | 4.07 | 3.97 | 3.72 | extracted |
 | wake | first period after a 100 us sleep, off steady state, % | at most 10 | 6.44 | 6.40 | 5.85 | extracted |
 | pattern_typ, pfal_pattern | wrong PFAL outputs in 16 vectors | 0 | 0 | 0 | 0 | extracted |
